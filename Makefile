@@ -1,0 +1,54 @@
+# Hoksam build and checks
+
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+PYTHON ?= python3
+
+# Trim defaults
+CORNER ?= tt
+TEMP ?= 27
+VDD ?= 1.8
+SEED ?= 1
+
+.PHONY: all rtl test unit signoff sim trim pending clean
+
+all: rtl
+
+# Decoder for ngspice's d_cosim
+rtl: build/decoder/decoder.so
+
+build/decoder/decoder.so: rtl/decoder.sv
+	@echo "make: building the decoder with Verilator for d_cosim"
+	@mkdir -p build/decoder
+	cd build/decoder && ngspice vlnggen -- ../../rtl/decoder.sv
+	@test -f $@ || { echo "make: error: $@ was not built"; exit 1; }
+
+# Tests of the project's own scripts
+unit:
+	@echo "make: running the scripts' tests"
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+# Sign-off on every configuration
+signoff: rtl
+	@for config in $(SIGNOFF_CONFIGS); do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		echo "make: signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "make: rows and parts still pending (signoff/pending)"
+	@cat signoff/pending
+
+test: rtl unit signoff pending
+
+# Whole stage at tt on the full-scale sine
+sim: rtl
+	signoff sim signoff/hoksam.toml stage_sine --corner tt
+	$(PYTHON) benches/stage_plot.py build/signoff/hoksam.sim.stage_sine/spec/stage_sine/tt/stage_sine.dat doc/stage_sine.png
+
+# Production trim of the gain ratio
+trim: rtl
+	$(PYTHON) benches/trim.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --seed $(SEED)
+
+clean:
+	rm -rf build

@@ -1,0 +1,56 @@
+* Stage test fixture
+
+* Supply and references
+vsupply vdd 0 {vdd}
+vrefp_source vrefp_source 0 1.15
+vrefn_source vrefn_source 0 0.65
+rrefp vrefp_source vrefp 10
+rrefn vrefn_source vrefn 10
+
+* Clocks through 100 ohm
+.param period=200n hold=89.5n
+vphi1_source phi1_source 0 pulse(0 {vdd} 0 0.5n 0.5n 89.5n {period})
+vphi2_source phi2_source 0 pulse(0 {vdd} 100n 0.5n 0.5n {hold} {period})
+vphi2b_source phi2b_source 0 pulse({vdd} 0 100n 0.5n 0.5n {hold} {period})
+rphi1 phi1_source phi1 100
+rphi2 phi2_source phi2 100
+rphi2b phi2b_source phi2b 100
+
+* Input legs of 50 ohm
+rinp vinp_source vinp 50
+rinn vinn_source vinn 50
+
+* Static pins
+* Hold the decoder in reset for the first period, then release it.
+vrst rst_n 0 pwl(0 0 150n 0 151n {vdd})
+vtrim4 trim4 0 {trim4*vdd}
+vtrim3 trim3 0 {trim3*vdd}
+vtrim2 trim2 0 {trim2*vdd}
+vtrim1 trim1 0 {trim1*vdd}
+vtrim0 trim0 0 {trim0*vdd}
+vforce force_aux 0 {force*vdd}
+.param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0 force=0
+
+* Stage under test
+xdut vdd 0 vinp vinn vrefp vrefn phi1 phi2 trim4 trim3 trim2 trim1 trim0 force_aux rst_n
++ voutp voutn code2 code1 code0 aux_flag hoksam
+
+* Next-stage sampling network
+* Close a transmission gate in phi2 onto 1 pF per side, as the next stage samples the residue.
+xnext_np voutp phi2 next_p 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnext_pp voutp phi2b next_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnext_nn voutn phi2 next_n 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnext_pn voutn phi2b next_n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Bottom plates face the switch, as in a bottom-plate sampler
+xnext_cp next_cm next_p sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xnext_cn next_cm next_n sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+vnext_cm next_cm 0 0.9
+* Bottom-plate parasitic of the next-stage capacitors
+c_bottom_next_p next_p 0 50f
+c_bottom_next_n next_n 0 50f
+
+* Register loads
+c_load_code2 code2 0 5f
+c_load_code1 code1 0 5f
+c_load_code0 code0 0 5f
+c_load_aux_flag aux_flag 0 5f

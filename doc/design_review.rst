@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan, and again in a second reading of the plan. Each finding below is a failing case worked by hand, with the fix that the design carries and the bench or test that covers it. Where that bench is not built yet, the table says so, and the part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An injector from an auxiliary output to a tap of the same string only shunts the units between them, so the trim reaches −0.73% to +0.42% with uneven steps, and code 31 has no upper neighbour.
+     - blocks gain_ratio_trimmed
+     - Taps from a separate trim divider that is linear in the code, injectors of about 200 kΩ sized by a nodal solution, selectors under 1% of the injector path, and a search clamped at codes 0 and 31 with an end-of-range report.
+     - ``scaler`` bench at every corner (range, largest step, monotonicity), and the trim tests beyond each end of the range.
+   * - R2
+     - The string's midpoint is a virtual ground for a differential signal, so each auxiliary tap has 3.33 kΩ of Thevenin resistance. A 6.6 kΩ main scaler would make the channels sample 1.6 ns apart.
+     - blocks the equal time constants
+     - ``scaler_main`` and the flash input network are 3.33 kΩ per leg, built from the string's own units.
+     - ``lag`` bench at codes 0, 16 and 31.
+   * - R3
+     - At ss_cold and 1.62 V a standard NMOS switch is off near mid-rail, so the switch resistance of the two channels differs by hundreds of ohms.
+     - blocks the 50 ps budget
+     - Transmission gates of low-Vt devices, flat within 100 Ω over 0.69 V to 1.11 V at ss_cold.
+     - ``lag`` bench at ss_cold and ff_hot. The crossing at fast and hot with 1.62 V is not run yet.
+   * - R4
+     - A one-pole settling budget with 60 degrees of margin leaves 0.41 mV to 0.95 mV of error after 80 ns at ss_cold.
+     - blocks residue_settling
+     - A two-pole budget with β·GBW of at least 22 MHz at ss_cold and 65 to 70 degrees of margin.
+     - ``settle`` in both directions, with ``ota_loop`` on the same network.
+   * - R5
+     - The switched-capacitor CMFB node and the summing nodes in hold have no DC path, so ``.op``, ``.ac`` and ``.noise`` set them through gmin and report figures from a wrong operating point.
+     - blocks the OTA rows and noise_main
+     - DC gain from a clocked transient. AC and noise decks hold those nodes through 1 TΩ at values from a transient in the same deck, print them, and fail beyond 10 mV.
+     - ``ota_dc``, ``ota_loop`` and ``noise``.
+   * - R6
+     - The 30 kΩ string loads the 50 Ω source legs, so the pins carry 0.33% less than the source, 2.8 mV to 3.1 mV of model error at full scale.
+     - blocks model_agreement
+     - The model takes the source and input resistance from a scaler bench driven through 50 Ω per leg.
+     - Not built yet (the model).
+   * - R7
+     - A 2 MHz tone at 5 MS/s repeats every five samples, and counting the source at the sampling edge turns the channel lag into false errors.
+     - blocks stage_sine_codes
+     - 13 cycles in 32 samples, a bench that fails unless all five codes and both switch-overs occur, and the main sampler's held input as the reference.
+     - ``stage_sine``, and the tests of the record check with a known lag and a planted wrong reference.
+   * - R8
+     - The OTA offset reaches both channels as Vos/β, so the rebuilt input steps by Vos/β at each channel boundary, 6 mV at 2.4 mV of offset.
+     - costs model_sndr_gain
+     - The OTA is sized for an offset sigma under 0.5 mV, and the trim reports each die's offset step from its intercepts.
+     - ``ota_dc`` with 30 mismatch samples (offset), and ``trim`` printing the offset step. The model's part is not built yet.
+   * - R9
+     - Main readings at ±Vref/8 lie 62.5 mV from the inner thresholds, which the flash row lets move 60 mV.
+     - costs margin
+     - Main readings at ±Vref/16 and auxiliary readings at ±3Vref/8.
+     - The trim test with an inner threshold moved by −63 mV, and ``trim`` at every corner.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A single residue reading on a real die carries about 340 µV of noise, so each compared ratio is uncertain by about 0.43% against a 0.1% step. Silent transistor runs hide it.
+     - trims real dice at random
+     - A production reading is the mean of 1024 conversions (about 0.014% in ratio). The trim script takes an averaging count, and silent transistor runs keep single readings.
+     - The trim script's averaging option. A test of the search on the model with its noise is not built yet.
+   * - S2
+     - A main scaler 2 kΩ too high makes the channels sample 1 ns apart, which no binding row sees.
+     - hides a missed time-constant match
+     - The model command must fail at every corner when the ``lag`` bench finds more than 50 ps between the channels at codes 0, 16 or 31, or gives no reading.
+     - ``lag`` prints the figures now. The binding check in the model command is not built yet.
+   * - S3
+     - In phi1 the OTA drives a quarter of its hold load, so a common-mode loop that just meets 45 degrees in hold can ring in track.
+     - can break ota_cm_pm
+     - The common-mode loop is measured in both the phi1 and the phi2 networks, the lower margin is reported as ``cm_pm_deg``, and a common-mode step in phi1 is simulated.
+     - ``ota_loop``.
+   * - S4
+     - A 1 µs supply ramp can start a bias loop through coupling even when its start-up circuit is too weak, which a slow chip supply would not.
+     - can hide a dead bias
+     - The bias must start both from the 1 µs ramp and from a forced zero-current state released at full supply, at every corner.
+     - ``ota_start`` (the worse of the two cases is ``time_us``).
