@@ -16,10 +16,12 @@ all: rtl
 # Decoder for ngspice's d_cosim
 rtl: build/decoder/decoder.so
 
+# vlnggen names its output after a .v argument, so it is given a link to the source.
 build/decoder/decoder.so: rtl/decoder.sv
 	@echo "make: building the decoder with Verilator for d_cosim"
 	@mkdir -p build/decoder
-	cd build/decoder && ngspice vlnggen -- ../../rtl/decoder.sv
+	ln -sf ../../rtl/decoder.sv build/decoder/decoder.v
+	cd build/decoder && ngspice vlnggen -- --top-module decoder decoder.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { echo "make: error: $@ was not built"; exit 1; }
 
 # Tests of the project's own scripts

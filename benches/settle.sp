@@ -1,5 +1,6 @@
 Hoksam residue settling
 .include $ROOT/spice/flash.spice
+.include $ROOT/spice/decoder_io.spice
 .include $ROOT/spice/hoksam.spice
 .include $ROOT/benches/stage_fixture.inc
 

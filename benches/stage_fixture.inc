@@ -1,5 +1,9 @@
 * Stage test fixture
 
+* Restore the default truncation tolerance, which ngspice cuts to 1 for XSPICE devices.
+* The decoder's events keep their own breakpoints, and the analog time step is then about half as dense.
+.option xtrtol=7
+
 * Supply and references
 vsupply vdd 0 {vdd}
 vrefp_source vrefp_source 0 1.15
@@ -54,3 +58,7 @@ c_load_code2 code2 0 5f
 c_load_code1 code1 0 5f
 c_load_code0 code0 0 5f
 c_load_aux_flag aux_flag 0 5f
+
+* Start the floating CMFB node near its settled level
+* Set it, as the operating point would leave it wherever gmin puts it.
+.ic v(xdut.xamp.cmfb)=0.7

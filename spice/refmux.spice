@@ -55,8 +55,9 @@ xgate_aux_zero vdd vss aux_on ref_zero aux_zero aux_zero_b refmux_and
 xgate_aux_neg vdd vss aux_on ref_neg aux_neg aux_neg_b refmux_and
 
 * Main channel to the OTA
-xmain_sump main_sump ota_inp main_on main_on_b vdd vss refmux_switch
-xmain_sumn main_sumn ota_inn main_on main_on_b vdd vss refmux_switch
+* Cross the summing nodes to the OTA inputs, because ota_inp drives ota_outp without inversion.
+xmain_sump main_sump ota_inn main_on main_on_b vdd vss refmux_switch
+xmain_sumn main_sumn ota_inp main_on main_on_b vdd vss refmux_switch
 xmain_cfp main_cfp ota_outp main_on main_on_b vdd vss refmux_switch
 xmain_cfn main_cfn ota_outn main_on main_on_b vdd vss refmux_switch
 
@@ -69,8 +70,8 @@ xmain_csp_neg main_csp vrefn main_neg main_neg_b vdd vss refmux_switch
 xmain_csn_neg main_csn vrefp main_neg main_neg_b vdd vss refmux_switch
 
 * Auxiliary channel to the OTA
-xaux_sump aux_sump ota_inp aux_on aux_on_b vdd vss refmux_switch
-xaux_sumn aux_sumn ota_inn aux_on aux_on_b vdd vss refmux_switch
+xaux_sump aux_sump ota_inn aux_on aux_on_b vdd vss refmux_switch
+xaux_sumn aux_sumn ota_inp aux_on aux_on_b vdd vss refmux_switch
 xaux_cfp aux_cfp ota_outp aux_on aux_on_b vdd vss refmux_switch
 xaux_cfn aux_cfn ota_outn aux_on aux_on_b vdd vss refmux_switch
 

@@ -1,0 +1,173 @@
+Hoksam input-referred noise
+* ngspice has no periodic noise analysis, so this is an estimate from .noise on two
+* static networks: the channels in track, whose integrated noise is the charge they
+* sample, and the OTA in the hold network, whose integrated output noise the next
+* stage samples.
+
+* Supply, references and clocks
+vsupply vdd 0 {vdd}
+vrefp_source vrefp_source 0 1.15
+vrefn_source vrefn_source 0 0.65
+rrefp vrefp_source vrefp 10
+rrefn vrefn_source vrefn 10
+vhigh high 0 {vdd}
+* Give the clocks hold-phase dc values for .op and .noise.
+vphi1 phi1 0 dc 0 pulse(0 {vdd} 0 0.5n 0.5n 89.5n 200n)
+vphi1b phi1_b 0 dc {vdd} pulse({vdd} 0 0 0.5n 0.5n 89.5n 200n)
+vphi2 phi2 0 dc {vdd} pulse(0 {vdd} 100n 0.5n 0.5n 89.5n 200n)
+vphi2b phi2_b 0 dc 0 pulse({vdd} 0 100n 0.5n 0.5n 89.5n 200n)
+
+* Main channel in track
+vtrack_main_p track_main_source_p 0 dc 0.9 ac 1
+vtrack_main_n track_main_source_n 0 dc 0.9
+rtrack_main_p track_main_source_p track_main_p 50
+rtrack_main_n track_main_source_n track_main_n 50
+xtrack_scale_main 0 track_main_p track_main_n track_main_inp track_main_inn scaler_main
+xtrack_sample_main vdd 0 track_main_inp track_main_inn high 0 high 0 vrefmid
++ track_main_sump track_main_sumn track_main_csp track_main_csn track_main_cfp track_main_cfn sampler
+
+* Auxiliary channel in track, at the middle trim code
+vtrack_aux_p track_aux_source_p 0 dc 0.9 ac 1
+vtrack_aux_n track_aux_source_n 0 dc 0.9
+rtrack_aux_p track_aux_source_p track_aux_p 50
+rtrack_aux_n track_aux_source_n track_aux_n 50
+xtrack_scale_aux vdd 0 track_aux_p track_aux_n track_aux_inp track_aux_inn high 0 0 0 0 scaler_aux
+xtrack_sample_aux vdd 0 track_aux_inp track_aux_inn high 0 high 0 vrefmid
++ track_aux_sump track_aux_sumn track_aux_csp track_aux_csn track_aux_cfp track_aux_cfn sampler
+
+* Common mode for the track networks
+xrefmid_top vrefp vrefmid 0 sky130_fd_pr__res_high_po w=1 l=30
+xrefmid_bottom vrefmid vrefn 0 sky130_fd_pr__res_high_po w=1 l=30
+xrefmid_decouple vrefmid 0 sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+
+* Probes of the sampled charge
+* Take the mean voltage across Cs and Cf of each side, which is the charge over Cs + Cf.
+e_main_1 main_probe_1 0 track_main_csp track_main_sump 0.5
+e_main_2 main_probe_2 main_probe_1 track_main_cfp track_main_sump 0.5
+e_main_3 main_probe_3 main_probe_2 track_main_csn track_main_sumn -0.5
+e_main_4 main_sampled main_probe_3 track_main_cfn track_main_sumn -0.5
+e_aux_1 aux_probe_1 0 track_aux_csp track_aux_sump 0.5
+e_aux_2 aux_probe_2 aux_probe_1 track_aux_cfp track_aux_sump 0.5
+e_aux_3 aux_probe_3 aux_probe_2 track_aux_csn track_aux_sumn -0.5
+e_aux_4 aux_sampled aux_probe_3 track_aux_cfn track_aux_sumn -0.5
+
+* Hold network: main channel selected, D = 0
+vhold_p hold_source_p 0 0.9
+vhold_n hold_source_n 0 0.9
+rhold_p hold_source_p hold_p 50
+rhold_n hold_source_n hold_n 50
+xscale_main 0 hold_p hold_n main_inp main_inn scaler_main
+xsample_main vdd 0 main_inp main_inn phi1 phi1_b phi1 phi1_b vcm
++ main_sump main_sumn main_csp main_csn main_cfp main_cfn sampler
+xscale_aux vdd 0 hold_p hold_n aux_inp aux_inn high 0 0 0 0 scaler_aux
+xsample_aux vdd 0 aux_inp aux_inn phi1 phi1_b phi1 phi1_b vcm
++ aux_sump aux_sumn aux_csp aux_csn aux_cfp aux_cfn sampler
+vsel_main sel_main 0 {vdd}
+vsel_aux sel_aux 0 0
+vref_pos ref_pos 0 0
+vref_zero ref_zero 0 {vdd}
+vref_neg ref_neg 0 0
+xmux vdd 0 vrefp vrefn vcm phi1 phi1_b phi2 phi2_b sel_main sel_aux ref_pos ref_zero ref_neg
++ main_sump main_sumn main_csp main_csn main_cfp main_cfn
++ aux_sump aux_sumn aux_csp aux_csn aux_cfp aux_cfn ota_inp ota_inn voutp voutn refmux
+xamp vdd 0 ota_inp ota_inn voutp voutn vcm phi1 phi1_b phi2 phi2_b ota
+
+* Next-stage sampling network
+xnext_np voutp phi2 next_p 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnext_pp voutp phi2_b next_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnext_nn voutn phi2 next_n 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnext_pn voutn phi2_b next_n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnext_cp next_cm next_p sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xnext_cn next_cm next_n sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+vnext_cm next_cm 0 0.9
+c_bottom_next_p next_p 0 50f
+c_bottom_next_n next_n 0 50f
+
+* Holds for the floating nodes
+* Hold them through 1 GOhm at transient values: switch junctions leak about 0.5 pA,
+* which through 1 TOhm would move them by up to 0.5 V. The CMFB node is held at its
+* step below the output common mode, as a fixed level would open the common-mode loop.
+vhold_cmfb hold_shift 0 -0.2
+ehold_cmfb_p hold_mid hold_shift voutp 0 0.5
+ehold_cmfb_n hold_cmfb hold_mid voutn 0 0.5
+rhold_cmfb xamp.cmfb hold_cmfb 1e9
+vhold_sump hold_sump 0 0.9
+rhold_sump main_sump hold_sump 1e9
+vhold_sumn hold_sumn 0 0.9
+rhold_sumn main_sumn hold_sumn 1e9
+* The idle auxiliary channel floats in hold; its level does not reach the noise.
+rhold_aux_sump aux_sump vcm 1e9
+rhold_aux_sumn aux_sumn vcm 1e9
+rhold_aux_csp aux_csp vcm 1e9
+rhold_aux_csn aux_csn vcm 1e9
+rhold_aux_cfp aux_cfp vcm 1e9
+rhold_aux_cfn aux_cfn vcm 1e9
+
+.control
+set num_threads=1
+save voutp voutn main_sump main_sumn xamp.cmfb vdd
+
+* Clocked transient for the floating nodes
+tran 0.1n 2000n
+let hold_end = 1789n
+meas tran level_cmfb find v(xamp.cmfb) at=hold_end
+meas tran level_sump find v(main_sump) at=hold_end
+meas tran level_sumn find v(main_sumn) at=hold_end
+meas tran level_outp find v(voutp) at=hold_end
+meas tran level_outn find v(voutn) at=hold_end
+meas tran vdd_level find v(vdd) at=100n
+set level_cmfb = "$&level_cmfb"
+set level_sump = "$&level_sump"
+set level_sumn = "$&level_sumn"
+set level_outp = "$&level_outp"
+set level_outn = "$&level_outn"
+
+* Hold operating point
+* Lower gmin, as its 1e-12 S on every junction would rival the 1 GOhm holds.
+option gmin=1e-18
+let shift = $level_cmfb - ($level_outp + $level_outn)/2
+alter vhold_cmfb dc = shift
+alter vhold_sump dc = $level_sump
+alter vhold_sumn dc = $level_sumn
+op
+echo "transient: cmfb $level_cmfb sump $level_sump sumn $level_sumn outp $level_outp outn $level_outn"
+print v(xamp.cmfb) v(main_sump) v(main_sumn) v(voutp) v(voutn)
+let miss_cmfb = abs(v(xamp.cmfb) - $level_cmfb)
+let miss_sump = abs(v(main_sump) - $level_sump)
+let miss_sumn = abs(v(main_sumn) - $level_sumn)
+let miss_outp = abs(v(voutp) - $level_outp)
+let miss_outn = abs(v(voutn) - $level_outn)
+let op_error_mv = 1000*max(max(max(miss_cmfb, miss_sump), max(miss_sumn, miss_outp)), miss_outn)
+echo "op_error_mv = $&op_error_mv"
+if op_error_mv > 10
+  echo "error: the hold operating point differs from the transient by over 10 mV"
+  quit 1
+end
+
+* OTA noise at the residue
+noise v(voutp,voutn) vtrack_main_p dec 20 1k 10g
+setplot noise2
+let ota_output_uv = onoise_total*1e6
+setplot const
+
+* Charge sampled by each channel
+noise v(main_sampled) vtrack_main_p dec 20 1k 100g
+setplot noise4
+let main_sampled_uv = onoise_total*1e6
+setplot const
+noise v(aux_sampled) vtrack_aux_p dec 20 1k 100g
+setplot noise6
+let aux_sampled_uv = onoise_total*1e6
+
+* Refer to the input
+* The main channel has unity input gain and a residue gain of 2. The auxiliary channel
+* divides by 3 and has a residue gain of 2/3, and shares the OTA and its hold network.
+let main_uv = sqrt(noise4.main_sampled_uv^2 + (noise2.ota_output_uv/2)^2)
+let aux_uv = sqrt((3*aux_sampled_uv)^2 + (noise2.ota_output_uv*1.5)^2)
+echo "ota_output_uv = $&noise2.ota_output_uv"
+echo "main_sampled_uv = $&noise4.main_sampled_uv"
+echo "aux_sampled_uv = $&aux_sampled_uv"
+echo "main_uv = $&main_uv"
+echo "aux_uv = $&aux_uv"
+.endc
+.end
