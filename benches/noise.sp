@@ -108,7 +108,7 @@ set num_threads=1
 save voutp voutn main_sump main_sumn xamp.cmfb vdd
 
 * Clocked transient for the floating nodes
-tran 0.1n 2000n
+tran 1n 2000n 0 2n
 let hold_end = 1789n
 meas tran level_cmfb find v(xamp.cmfb) at=hold_end
 meas tran level_sump find v(main_sump) at=hold_end
@@ -145,6 +145,8 @@ if op_error_mv > 10
 end
 
 * OTA noise at the residue
+* Drop the transient's save list, which would leave the noise analysis nothing to keep.
+delete all
 noise v(voutp,voutn) vtrack_main_p dec 20 1k 10g
 setplot noise2
 let ota_output_uv = onoise_total*1e6

@@ -12,7 +12,7 @@ vinn_source vinn_source 0 sin(0.9 {-amplitude} {fsig} 0 0 7)
 .control
 set num_threads=1
 save i(vsupply) i(vrefp_source) i(vrefn_source) v(vdd)
-tran 0.1n 2.4u 0 0.5n
+tran 0.1n 2.4u 0 2n
 
 * Average over eight periods after the start-up
 let supply = -999

@@ -17,7 +17,7 @@ set num_threads=1
 * Tighten reltol, because the error sought is 250 uV on a 333 mV step.
 option reltol=1e-5
 save v(voutp) v(voutn)
-tran 0.1n 4.4u 0 0.5n
+tran 0.1n 4.4u 0 1n
 
 * Compare 89 ns into each hold with its end
 let worst = -1

@@ -14,7 +14,7 @@ vinn_source vinn_source 0 sin(0.9 {-amplitude} {fsig} 0 0 {phase_deg})
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(code2) v(code1) v(code0) v(aux_flag) v(xdut.main_csp) v(xdut.main_csn) v(xdut.main_cfp) v(xdut.main_cfn) v(xdut.phi1e) v(vinp_source) v(vinn_source)
-tran 0.1n 6.83u 0 0.5n
+tran 0.1n 6.83u 0 2n
 
 * Record 32 samples from the third period on
 let samples = 32
