@@ -34,7 +34,10 @@ signoff: rtl
 	@for config in $(SIGNOFF_CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "make: signoff run $$config"; \
+		start=$$(date +%s); \
 		signoff run $$config || exit 1; \
+		end=$$(date +%s); \
+		echo "make: signoff run $$config took $$(( (end - start) / 60 )) min $$(( (end - start) % 60 )) s"; \
 	done
 
 pending:

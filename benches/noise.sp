@@ -87,21 +87,23 @@ c_bottom_next_n next_n 0 50f
 * Hold them through 1 GOhm at transient values: switch junctions leak about 0.5 pA,
 * which through 1 TOhm would move them by up to 0.5 V. The CMFB node is held at its
 * step below the output common mode, as a fixed level would open the common-mode loop.
+* The holds are bench parts, so their own noise is switched off. Through Cf it would add
+* about 116 uV at the output from 1 kHz up.
 vhold_cmfb hold_shift 0 -0.2
 ehold_cmfb_p hold_mid hold_shift voutp 0 0.5
 ehold_cmfb_n hold_cmfb hold_mid voutn 0 0.5
-rhold_cmfb xamp.cmfb hold_cmfb 1e9
+rhold_cmfb xamp.cmfb hold_cmfb 1e9 noisy=0
 vhold_sump hold_sump 0 0.9
-rhold_sump main_sump hold_sump 1e9
+rhold_sump main_sump hold_sump 1e9 noisy=0
 vhold_sumn hold_sumn 0 0.9
-rhold_sumn main_sumn hold_sumn 1e9
+rhold_sumn main_sumn hold_sumn 1e9 noisy=0
 * The idle auxiliary channel floats in hold; its level does not reach the noise.
-rhold_aux_sump aux_sump vcm 1e9
-rhold_aux_sumn aux_sumn vcm 1e9
-rhold_aux_csp aux_csp vcm 1e9
-rhold_aux_csn aux_csn vcm 1e9
-rhold_aux_cfp aux_cfp vcm 1e9
-rhold_aux_cfn aux_cfn vcm 1e9
+rhold_aux_sump aux_sump vcm 1e9 noisy=0
+rhold_aux_sumn aux_sumn vcm 1e9 noisy=0
+rhold_aux_csp aux_csp vcm 1e9 noisy=0
+rhold_aux_csn aux_csn vcm 1e9 noisy=0
+rhold_aux_cfp aux_cfp vcm 1e9 noisy=0
+rhold_aux_cfn aux_cfn vcm 1e9 noisy=0
 
 .control
 set num_threads=1

@@ -77,7 +77,8 @@ xdut vdd 0 inp inn outp outn vcm phi1 phi1_b phi2 phi2_b ota
 .control
 set num_threads=1
 save outp outn inp inn vsupply#branch
-tran 0.05n 4000n
+* Cap the step at 1 ns, as TSTEP alone would force 80000 steps.
+tran 0.05n 4000n 0 1n
 let vod = v(outp)-v(outn)
 let vid = v(inp)-v(inn)
 let voc = (v(outp)+v(outn))/2

@@ -123,7 +123,8 @@ cf_fpp f_fpp xdut.fold_p 1e-21
 .control
 set num_threads=1
 save vdd outp outn inp inn sum_a sum_b load_a load_b xdut.cmfb xdut.gate_np xdut.sink_p xdut.gate_pp xdut.fold_p
-tran 0.1n 3300n
+* Cap the step at 1 ns, as TSTEP alone would force 33000 steps.
+tran 0.1n 3300n 0 1n
 
 * Floating-node values at the end of a hold and of a track phase
 meas tran t_cmfb2 find v(xdut.cmfb) at=2988n

@@ -128,7 +128,8 @@ xhold_p xdut_h.pbias hold_b vdd_h vdd_h sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.
 .control
 set num_threads=1
 save outp_r outn_r outp_h outn_h @m.xdut_r.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdut_h.xtail.msky130_fd_pr__nfet_01v8[id]
-tran 0.2n 14u
+* Cap the step at 2 ns, as TSTEP alone would force 70000 steps.
+tran 0.2n 14u 0 2n
 let ocm_r = (v(outp_r)+v(outn_r))/2
 let ocm_h = (v(outp_h)+v(outn_h))/2
 let itail_r = @m.xdut_r.xtail.msky130_fd_pr__nfet_01v8[id]

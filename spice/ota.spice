@@ -63,7 +63,7 @@ xtail_diode ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=6.0 l=2 ad=1.74 as=1.7
 * current. A low-Vt diode on each gives the gate level for the cascoded mirrors below.
 xbias_refn ncas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 10 uA into the NMOS reference
 xrefn_diode ncas ncas vref_n vss sky130_fd_pr__nfet_01v8_lvt w=5.0 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 1/8 of an NMOS cascode
-xrefn_r vref_n vss vss sky130_fd_pr__res_high_po w=1 l=90   $ about 0.3 V for the sink drains
+xrefn_r vref_n vss vss sky130_fd_pr__res_high_po w=1 l=140   $ about 0.42 V for the sink drains, headroom for quiet sinks
 xrefp_r vdd vref_p vss sky130_fd_pr__res_high_po w=1 l=90   $ about vdd - 0.3 V for the fold nodes
 xrefp_diode pcas pcas vref_p vdd sky130_fd_pr__pfet_01v8_lvt w=10.0 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 1/8 of a PMOS cascode
 xbias_refp pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA through the PMOS reference
@@ -76,15 +76,15 @@ xfold_diode fold_ref pfold vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=2 ad=3.625 a
 xfold_series pfold pcas fold_ref vdd sky130_fd_pr__pfet_01v8_lvt w=10.0 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ holds fold_ref at vref_p
 xbias_sink nsink pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 10 uA to the sink diode
 xsink_series nsink ncas sink_ref vss sky130_fd_pr__nfet_01v8_lvt w=5.0 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ holds sink_ref at vref_n
-xsink_diode sink_ref nsink vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58   $ 1/4 of the fixed sink, one finger
+xsink_diode sink_ref nsink vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08   $ 10 uA copied to the 32 uA fixed sinks, one finger
 xbias_cm ncm pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 10 uA to the common-mode level diode
 xcm_series ncm ncas cm_ref vss sky130_fd_pr__nfet_01v8_lvt w=5.0 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ holds cm_ref at vref_n
-xcm_diode cm_ref ncm vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58   $ 1/4 of a control sink, sets the CMFB level
+xcm_diode cm_ref ncm vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08   $ 1/4 of a control sink, sets the CMFB level
 
 * Input pair and tail
 xtail tail ntail vss vss sky130_fd_pr__nfet_01v8 w=96 l=2 nf=16 ad=27.84 as=27.84 pd=192.58 ps=192.58   $ 160 uA, sets slew and gm
-xin_p fold_n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58   $ 80 uA in weak inversion, width for offset
-xin_n fold_p inn tail vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58   $ matches xin_p
+xin_p fold_n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.3 ad=41.76 as=41.76 pd=288.58 ps=288.58   $ 73 uA in weak inversion, short for a small gate load (beta 0.30)
+xin_n fold_p inn tail vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.3 ad=41.76 as=41.76 pd=288.58 ps=288.58   $ matches xin_p
 
 * Fold sources
 xfold_p fold_p pfold vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=2 nf=16 ad=58.0 as=58.0 pd=400.58 ps=400.58   $ 160 uA, wide for offset, 0.25 V saturation drop
@@ -103,10 +103,10 @@ xboost_np vdd vss sink_p vref_n gate_np pbias ota_booster_n
 xboost_nn vdd vss sink_n vref_n gate_nn pbias ota_booster_n
 
 * Current sinks
-xsink_p sink_p nsink vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58   $ 40 uA fixed, long for offset
-xsink_n sink_n nsink vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58   $ matches xsink_p
-xctl_p sink_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58   $ 40 uA under common-mode control
-xctl_n sink_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58   $ matches xctl_p
+xsink_p sink_p nsink vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 nf=2 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ 32 uA fixed, the fold current less the input, narrow for low gm
+xsink_n sink_n nsink vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 nf=2 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ matches xsink_p
+xctl_p sink_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 nf=2 ad=2.61 as=2.61 pd=18.58 ps=18.58   $ 40 uA under common-mode control, narrow for low gm
+xctl_n sink_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 nf=2 ad=2.61 as=2.61 pd=18.58 ps=18.58   $ matches xctl_p
 
 * Common-mode feedback
 * Sense capacitors hold outp/outn to cmfb continuously. In phi1 the switched
@@ -124,6 +124,13 @@ xsw_n2 cm_top_n ncm phi1 phi1_b vdd vss ota_switch
 xsw_n3 cm_bot_n outn phi2 phi2_b vdd vss ota_switch
 xsw_n4 cm_top_n cmfb phi2 phi2_b vdd vss ota_switch
 
+* Output noise capacitors
+* About 0.4 pF a side of differential load, which sets the noise bandwidth and
+* leaves the common-mode loop alone. The plates are crossed so each output
+* carries one bottom plate.
+xout_cap_p outp outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 0.1 pF, beta*GBW has room above 22 MHz
+xout_cap_n outn outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ matches xout_cap_p
+
 * Wire loads (estimated)
 c_wire_outp outp vss 20f
 c_wire_outn outn vss 20f
@@ -139,8 +146,8 @@ c_wire_gate_np gate_np vss 5f
 c_wire_gate_nn gate_nn vss 5f
 c_wire_inp inp vss 10f
 c_wire_inn inn vss 10f
-c_bottom_outp outp vss 7.5f
-c_bottom_outn outn vss 7.5f
+c_bottom_outp outp vss 12.5f   $ sense and noise capacitor plates
+c_bottom_outn outn vss 12.5f
 c_bottom_cm_bot_p cm_bot_p vss 7.5f
 c_bottom_cm_bot_n cm_bot_n vss 7.5f
 .ends
