@@ -20,6 +20,7 @@ save v(voutp) v(voutn)
 tran 0.1n 4.4u 0 1n
 
 * Compare 89 ns into each hold with its end
+let residue_output = v(voutp) - v(voutn)
 let worst = -1
 let k = 2
 while k < 4
@@ -27,8 +28,8 @@ while k < 4
   let tfinal = k*1100n + 1089n
   let nominal = 999
   let final = 999
-  meas tran nominal find v(voutp,voutn) at=tnominal
-  meas tran final find v(voutp,voutn) at=tfinal
+  meas tran nominal find residue_output at=tnominal
+  meas tran final find residue_output at=tfinal
   if nominal = 999 | final = 999
     echo "error: a settling reading of period $&k is missing"
     quit 1

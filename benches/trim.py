@@ -1,0 +1,544 @@
+#!/usr/bin/env python3
+"""Gain ratio trim of the two channels.
+
+Trims the auxiliary channel's gain against the main channel's in one ngspice
+session, as a production test trims each die:
+
+  1. At the trim conditions (27 C, 1.8 V) read the main channel at
+     vin = +-Vref/16 with force_aux low and the auxiliary channel at
+     vin = +-3Vref/8 with force_aux high. Every reading must come with code 2.
+     ratio = slope_aux / slope_main, and its error is 3*ratio - 1.
+  2. Search the 5 trim bits from the MSB down, keeping a bit while the
+     auxiliary gain is still low, then compare the final code with its upper
+     neighbour and keep the nearer one. Codes 0 and 31 are the range's ends.
+  3. At the measuring conditions (the corner's supply and temperature) read
+     the ratio at the trimmed code and at the untrimmed middle (code 16), and
+     the intercepts of both channels.
+
+The session stays open from the first reading to the last, so a mismatch
+sample keeps its draw.
+
+With SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP
+and SIGNOFF_SEED set (signoff's command bench) it uses them. Without them it
+builds its own header from the kit for the corner, supply, temperature and
+seed given on the command line, and loads the project's spice/ files.
+
+Production note: a reading on a real die averages many conversions. The main
+channel's noise makes a single conversion's ratio uncertain by about 0.4%,
+against a 0.1% step, so the production test takes the mean of 1024
+conversions per reading (--average 1024). Transistors are noiseless in an
+ngspice transient, so the simulated procedure takes single conversions by
+default.
+"""
+
+import argparse
+import bisect
+import ctypes
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+LIBNGSPICE = "/usr/local/lib/libngspice.so"
+CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+
+# Stage timing, as the bench drives it
+PERIOD = 200e-9
+HOLD_READ = 189.5e-9      # just before phi2 falls at 190 ns
+CODE_READ = 10e-9         # after phi1 rises and the code is registered
+
+# Readings
+VREF = 0.5
+VIN_MAIN = VREF / 16      # 94 mV from the inner thresholds
+VIN_AUX = 3 * VREF / 8    # 187 mV from the outer thresholds
+MIDDLE_CODE = 16
+
+# Corners by name: process, resistors, capacitors, corner factor
+CORNERS = {
+    "tt": ("tt", "nom", "nom", 0),
+    "ss": ("ss", "nom", "nom", 0),
+    "ff": ("ff", "nom", "nom", 0),
+    "sf": ("sf", "nom", "nom", 0),
+    "fs": ("fs", "nom", "nom", 0),
+    "ss_cold": ("ss", "high", "high", 1),
+    "ff_hot": ("ff", "low", "low", 1),
+}
+RESCAP = {("nom", "nom"): "res_typical__cap_typical", ("high", "high"): "res_high__cap_high",
+          ("low", "low"): "res_low__cap_low"}
+
+
+class TrimError(Exception):
+    """A reading or a simulation that the procedure cannot use."""
+
+
+def say(text):
+    """Print a progress line at once."""
+    print(f"trim: {text}", flush=True)
+
+
+# Settings
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(
+        description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS),
+                        help="process corner for the own header (default tt)")
+    parser.add_argument("--temp", type=float, default=27.0,
+                        help="measuring temperature in C (default 27)")
+    parser.add_argument("--vdd", type=float, default=1.8,
+                        help="measuring supply in V (default 1.8)")
+    parser.add_argument("--seed", type=int, default=1, help="mismatch seed (default 1)")
+    parser.add_argument("--mismatch", action="store_true",
+                        help="draw device mismatch in the own header")
+    parser.add_argument("--trim-temp", type=float, default=27.0,
+                        help="trim temperature in C (default 27)")
+    parser.add_argument("--trim-vdd", type=float, default=1.8,
+                        help="trim supply in V (default 1.8)")
+    parser.add_argument("--average", type=int, default=1,
+                        help="conversions averaged per reading (default 1 in simulation; "
+                             "a production test on a real die takes the mean of 1024)")
+    parser.add_argument("--warmup", type=int, default=3,
+                        help="clock periods from the start of a transient before the first "
+                             "reading, for the OTA and its common-mode feedback (default 3)")
+    parser.add_argument("--stage", nargs="+", type=Path,
+                        help="netlists that define the hoksam subcircuit in place of the "
+                             "project's spice/ files (test fixtures)")
+    parser.add_argument("--reltol", type=float, default=1e-3,
+                        help="transient reltol (default 1e-3, which agreed with 1e-6 within "
+                             "3 uV of main residue on the stage at tt)")
+    parser.add_argument("--dir", type=Path, help="working folder (default build/trim)")
+    arguments = parser.parse_args(argv)
+    if arguments.average < 1 or arguments.warmup < 0:
+        parser.error("--average takes at least 1 and --warmup at least 0")
+    return arguments
+
+
+def settings_from(arguments):
+    """Merge the command line with signoff's environment."""
+    environment = os.environ
+    settings = {
+        "header": environment.get("SIGNOFF_HEADER"),
+        "netlist": environment.get("SIGNOFF_NETLIST"),
+        "dir": Path(environment["SIGNOFF_DIR"]) if environment.get("SIGNOFF_DIR") else None,
+        "vdd": float(environment["SIGNOFF_VDD"]) if environment.get("SIGNOFF_VDD") else arguments.vdd,
+        "temp": float(environment["SIGNOFF_TEMP"]) if environment.get("SIGNOFF_TEMP") else arguments.temp,
+        "seed": int(environment["SIGNOFF_SEED"]) if environment.get("SIGNOFF_SEED") else arguments.seed,
+    }
+    settings["dir"] = settings["dir"] or arguments.dir or ROOT / "build" / "trim"
+    return settings
+
+
+# Deck
+
+def own_header(corner, temp, vdd, seed, mismatch):
+    """Kit header for one corner, as signoff writes it."""
+    process, resistors, capacitors, factor = CORNERS[corner]
+    rescap = RESCAP[(resistors, capacitors)]
+    switch = 1 if mismatch else 0
+    lines = [
+        f"* Trim header: {process}, res {resistors}, cap {capacitors}, {vdd} V, {temp} C, seed {seed}",
+        f".param MC_MM_SWITCH={switch}",
+        ".param MC_PR_SWITCH=0",
+        f".param corner_factor={factor}",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+    ]
+    for name in (f"parameters_fet_{process}", f"parameters_res_{resistors}",
+                 f"parameters_cap_{capacitors}", "models_global", "models_fet", "models_bjt",
+                 "models_diodes", "models_resistors", "models_capacitors"):
+        lines.append(f".include {KIT}/continuous/{name}.spice")
+    lines += [
+        f".include {KIT}/corners/{process}.spice",
+        f".include {KIT}/corners/{process}/specialized_cells.spice",
+        f".include {KIT}/rescap/{rescap}.spice",
+        f".include {KIT}/rescap/{rescap}__lin.spice",
+        f".option seed={seed}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_text(path):
+    """Read a netlist and resolve $ROOT in it."""
+    path = Path(path)
+    if not path.is_file():
+        raise TrimError(f"netlist {path} does not exist")
+    return path.read_text().replace("$ROOT", str(ROOT))
+
+
+def subcircuits(text):
+    """Names of the subcircuits that a netlist defines."""
+    return {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
+
+
+def standard_cells(text):
+    """Subcircuits of the kit's standard cells that a netlist uses and does not define."""
+    used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", text, re.IGNORECASE))
+    defined = set(re.findall(r"^\.subckt\s+(sky130_fd_sc_hd__\w+)", text, re.IGNORECASE | re.MULTILINE))
+    needed = {name.lower() for name in used - defined}
+    if not needed:
+        return ""
+    if not CELLS.is_file():
+        raise TrimError(f"the kit's standard cells are not at {CELLS}")
+    found, keep, lines = set(), False, ["* Kit standard cells"]
+    for line in CELLS.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            keep = len(words) > 1 and words[1].lower() in needed
+            if keep:
+                found.add(words[1].lower())
+        if keep:
+            lines.append(line)
+        if words and words[0].lower() == ".ends":
+            keep = False
+    missing = needed - found
+    if missing:
+        raise TrimError(f"standard cells not in the kit: {', '.join(sorted(missing))}")
+    return "\n".join(lines) + "\n"
+
+
+def build_deck(arguments, settings):
+    """Write the session's deck and return its path."""
+    parts = ["* Gain ratio trim session\n"]
+    # Header
+    if settings["header"]:
+        parts.append(read_text(settings["header"]))
+    else:
+        parts.append(own_header(arguments.corner, settings["temp"], settings["vdd"],
+                                settings["seed"], arguments.mismatch))
+    # Stage
+    if arguments.stage:
+        stage_files = arguments.stage
+    elif settings["netlist"]:
+        # Take signoff's cells first, then every project file whose subcircuits it lacks.
+        netlist = read_text(settings["netlist"])
+        parts.append(netlist)
+        defined = subcircuits(netlist)
+        stage_files = [path for path in sorted((ROOT / "spice").glob("*.spice"))
+                       if not subcircuits(path.read_text()) <= defined]
+    else:
+        stage_files = sorted((ROOT / "spice").glob("*.spice"))
+    for path in stage_files:
+        parts.append(f"* {Path(path).name}\n" + read_text(path))
+    # Kit standard cells that the stage uses
+    cells = standard_cells("".join(parts))
+    if cells:
+        parts.append(cells)
+    # Bench, with the start of the stage's floating nodes unless a stand-in replaces it
+    parts.append(read_text(ROOT / "benches" / "trim_bench.sp"))
+    if not arguments.stage:
+        parts.append(read_text(ROOT / "benches" / "trim_start.sp"))
+    parts.append(".end\n")
+    settings["dir"].mkdir(parents=True, exist_ok=True)
+    deck = settings["dir"] / "trim_session.sp"
+    deck.write_text("\n".join(parts))
+    return deck
+
+
+# Session
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [("vname", ctypes.c_char_p), ("vtype", ctypes.c_int), ("vflags", ctypes.c_short),
+                ("vrealdata", ctypes.POINTER(ctypes.c_double)), ("vcompdata", ctypes.c_void_p),
+                ("vlength", ctypes.c_int)]
+
+
+SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+CONTROLLED_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,
+                                   ctypes.c_int, ctypes.c_void_p)
+BACKGROUND = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+# ngspice lines that void a simulation
+FAILURES = ("error", "aborted", "timestep too small", "singular matrix", "no convergence",
+            "fatal")
+
+
+class Session:
+    """One ngspice session through libngspice, kept for the whole procedure."""
+
+    def __init__(self, deck, log_path):
+        self.log = open(log_path, "w")
+        self.lines = []
+        self.exited = False
+        self.library = ctypes.CDLL(LIBNGSPICE)
+        self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        # Keep the callbacks referenced for the library's lifetime.
+        self.callbacks = (SEND_CHAR(self._text), SEND_STAT(self._status),
+                          CONTROLLED_EXIT(self._exit), BACKGROUND(self._background))
+        self.library.ngSpice_Init(self.callbacks[0], self.callbacks[1], self.callbacks[2],
+                                  None, None, self.callbacks[3], None)
+        self.command("set ngbehavior=hsa")
+        self.command("set ng_nomodcheck")
+        self.command("set num_threads=1")
+        self.vdd = None
+        self.command(f"source {deck}", "loading the deck")
+
+    def _text(self, text, ident, user):
+        line = text.decode(errors="replace")
+        # Skip the transient's progress lines.
+        if "Reference value" in line:
+            return 0
+        self.lines.append(line)
+        self.log.write(line + "\n")
+        return 0
+
+    def _status(self, text, ident, user):
+        return 0
+
+    def _exit(self, status, unload, quit_request, ident, user):
+        self.exited = True
+        self.lines.append(f"stderr ngspice exited with status {status}")
+        return 0
+
+    def _background(self, running, ident, user):
+        return 0
+
+    def command(self, text, what=None):
+        """Run one command, and fail on any error line it prints."""
+        if self.exited:
+            raise TrimError("the ngspice session has ended")
+        start = len(self.lines)
+        self.log.write(f"> {text}\n")
+        status = self.library.ngSpice_Command(text.encode())
+        self.log.flush()
+        errors = [line for line in self.lines[start:]
+                  if line.startswith("stderr") and any(word in line.lower() for word in FAILURES)]
+        if status != 0 or errors or self.exited:
+            detail = errors[0][7:].strip() if errors else f"status {status}"
+            raise TrimError(f"ngspice failed {what or 'on ' + repr(text)}: {detail}")
+
+    def vector(self, name, first=0):
+        """A real vector of the current plot from index first on, or None."""
+        pointer = self.library.ngGet_Vec_Info(name.encode())
+        if not pointer:
+            return None
+        info = pointer.contents
+        if not info.vrealdata or info.vlength < 1:
+            return None
+        return [info.vrealdata[i] for i in range(first, info.vlength)]
+
+    def set_conditions(self, temp, vdd):
+        """Set temperature and supply, with every source that follows the supply."""
+        self.command(f"option temp={temp}")
+        self.command(f"alter vsupply dc = {vdd}")
+        self.command(f"alter @vphi1_source[pulse] = [ 0 {vdd} 0 0.5n 0.5n 89.5n 200n ]")
+        self.command(f"alter @vphi2_source[pulse] = [ 0 {vdd} 100n 0.5n 0.5n 89.5n 200n ]")
+        self.command(f"alter @vphi2b_source[pulse] = [ {vdd} 0 100n 0.5n 0.5n 89.5n 200n ]")
+        self.command(f"alter @vrst[pwl] = [ 0 0 150n 0 151n {vdd} ]")
+        self.vdd = vdd
+
+
+def interpolate(times, values, at):
+    """Value at a time, linear between the two nearest points."""
+    index = bisect.bisect_left(times, at)
+    if index == 0 or index >= len(times):
+        raise TrimError(f"no simulated point around {at * 1e9:.1f} ns")
+    t0, t1 = times[index - 1], times[index]
+    v0, v1 = values[index - 1], values[index]
+    return v0 + (v1 - v0) * (at - t0) / (t1 - t0) if t1 > t0 else v1
+
+
+class Trim:
+    """The procedure: readings, slopes, search and report.
+
+    Each set of conditions is one transient that pauses after every reading:
+    the sources change 10 ns into a track phase, and the conversions of the
+    following periods are read. Only a new temperature starts a new transient.
+    """
+
+    def __init__(self, session, average, warmup):
+        self.session = session
+        self.average = average
+        self.warmup = warmup
+        self.lines = {}
+        self.conditions = None
+        self.now = None
+        self.limit = None
+
+    def use_conditions(self, temp, vdd):
+        if self.conditions == (temp, vdd):
+            return
+        self.session.set_conditions(temp, vdd)
+        self.conditions = (temp, vdd)
+        self.now = None
+        say(f"conditions {temp:g} C, {vdd:g} V")
+
+    def set_sources(self, vin, force_aux, code):
+        vdd = self.session.vdd
+        command = self.session.command
+        for bit in range(5):
+            command(f"alter vtrim{bit} dc = {vdd if (code >> bit) & 1 else 0.0}")
+        command(f"alter vforce dc = {vdd if force_aux else 0.0}")
+        command(f"alter vinp_source dc = {0.9 + vin / 2!r}")
+        command(f"alter vinn_source dc = {0.9 - vin / 2!r}")
+
+    def advance(self, periods, what):
+        """Simulate whole periods, starting the transient if needed."""
+        session = self.session
+        first = self.now is None
+        if first:
+            periods += self.warmup
+            self.now = CODE_READ
+        target = self.now + periods * PERIOD
+        try:
+            session.command("delete all")
+            session.command(f"stop when time > {target!r}")
+            if first:
+                # Leave room for every reading that can follow at these conditions.
+                self.limit = target + 200 * PERIOD
+                session.command(f"tran 0.1n {self.limit!r} 0 2n")
+            else:
+                if target > self.limit:
+                    raise TrimError("more readings than the transient has room for")
+                session.command("resume")
+        except TrimError as error:
+            raise TrimError(f"missing {what}: {error}") from None
+        times = session.vector("time")
+        if times is None or times[-1] < target:
+            end = "nothing" if times is None else f"{times[-1] * 1e9:.1f} ns"
+            raise TrimError(f"missing {what}: the transient reached {end} of {target * 1e9:.1f} ns")
+        self.now = target
+        return times
+
+    def conversions(self, times, count, what, force_aux):
+        """Residues and codes of the last count periods before self.now."""
+        vdd = self.session.vdd
+        window = self.now - count * PERIOD
+        first = max(bisect.bisect_left(times, window) - 2, 0)
+        times = times[first:]
+        waves = {}
+        for name in ("voutp", "voutn", "code2", "code1", "code0", "aux_flag"):
+            wave = self.session.vector(name, first)
+            if wave is None or len(wave) != len(times):
+                raise TrimError(f"missing {what}: no waveform for {name}")
+            waves[name] = wave
+        residues = []
+        for period in range(count):
+            begin = window + period * PERIOD - CODE_READ
+            at = begin + HOLD_READ
+            residue = (interpolate(times, waves["voutp"], at)
+                       - interpolate(times, waves["voutn"], at))
+            if not math.isfinite(residue):
+                raise TrimError(f"garbled {what}: residue {residue!r} V")
+            if abs(residue) > VREF:
+                raise TrimError(f"garbled {what}: residue {residue * 1e3:+.1f} mV at "
+                                f"{at * 1e9:.1f} ns is beyond the stage's range")
+            bits = []
+            for name in ("code2", "code1", "code0", "aux_flag"):
+                level = interpolate(times, waves[name], begin + PERIOD + CODE_READ)
+                if not math.isfinite(level) or 0.3 * vdd < level < 0.7 * vdd:
+                    raise TrimError(f"garbled {what}: {name} at {level!r} V of {vdd} V")
+                bits.append(1 if level >= 0.7 * vdd else 0)
+            stage_code = 4 * bits[0] + 2 * bits[1] + bits[2]
+            if stage_code != 2:
+                raise TrimError(f"{what} came with code {stage_code}, not 2")
+            if bits[3] != force_aux:
+                raise TrimError(f"{what} came with aux_flag {bits[3]}")
+            residues.append(residue)
+        return residues
+
+    def reading(self, vin, force_aux, code):
+        """Mean residue of the averaged conversions at one input."""
+        channel = "aux" if force_aux else "main"
+        what = f"{channel} reading at {vin * 1e3:+.2f} mV"
+        started = time.monotonic()
+        self.set_sources(vin, force_aux, code)
+        times = self.advance(self.average, what)
+        residues = self.conversions(times, self.average, what, force_aux)
+        mean = sum(residues) / len(residues)
+        say(f"{channel} at {vin * 1e3:+.2f} mV, code {code}: residue {mean * 1e3:+.4f} mV, "
+            f"stage code 2, {self.now * 1e9:.0f} ns simulated ({time.monotonic() - started:.0f} s)")
+        return mean
+
+    def line(self, vin, force_aux, code):
+        """Slope and intercept from readings at +vin and -vin."""
+        key = (self.conditions, vin, force_aux, code)
+        if key not in self.lines:
+            high = self.reading(vin, force_aux, code)
+            low = self.reading(-vin, force_aux, code)
+            slope = (high - low) / (2 * vin)
+            if slope == 0 or not math.isfinite(slope):
+                raise TrimError(f"no slope from the readings at +-{vin * 1e3:.2f} mV")
+            self.lines[key] = (slope, (high + low) / 2)
+        return self.lines[key]
+
+    def main_line(self):
+        return self.line(VIN_MAIN, 0, MIDDLE_CODE)
+
+    def error_pct(self, code):
+        """Ratio error against 1/3 at one code, in %."""
+        slope_main, _ = self.main_line()
+        slope_aux, _ = self.line(VIN_AUX, 1, code)
+        error = (3 * slope_aux / slope_main - 1) * 100
+        say(f"code {code}: ratio error {error:+.4f} %")
+        return error
+
+    def search(self):
+        """Bits from the MSB down, then the nearer of the code and its upper neighbour."""
+        code = 0
+        for bit in range(4, -1, -1):
+            trial = code | (1 << bit)
+            if self.error_pct(trial) < 0:
+                code = trial
+        if code < 31 and abs(self.error_pct(code + 1)) < abs(self.error_pct(code)):
+            code += 1
+        return code
+
+
+def run(arguments):
+    settings = settings_from(arguments)
+    say(f"working in {settings['dir']}")
+    deck = build_deck(arguments, settings)
+    say(f"loading {deck}")
+    session = Session(deck, settings["dir"] / "trim_session.log")
+    # Set reltol from the command line. A 0.01% ratio step is 12 uV of main residue at
+    # Vref/16, and a reading at 1e-3 agreed with one at 1e-6 within 3 uV.
+    session.command(f"option reltol={arguments.reltol}")
+    trim = Trim(session, arguments.average, arguments.warmup)
+
+    # Trim
+    trim.use_conditions(arguments.trim_temp, arguments.trim_vdd)
+    code = trim.search()
+    end_of_range = 1 if code in (0, 31) else 0
+    say(f"trimmed code {code}" + (", at the end of the range" if end_of_range else ""))
+
+    # Measure
+    trim.use_conditions(settings["temp"], settings["vdd"])
+    slope_main, intercept_main = trim.main_line()
+    slope_aux, intercept_aux = trim.line(VIN_AUX, 1, code)
+    ratio_error = (3 * slope_aux / slope_main - 1) * 100
+    untrimmed_error = trim.error_pct(MIDDLE_CODE)
+    offset_step = intercept_aux / slope_aux - intercept_main / slope_main
+
+    print(f"code = {code}")
+    print(f"end_of_range = {end_of_range}")
+    print(f"untrimmed_error_pct = {untrimmed_error:.6g}")
+    print(f"ratio_error_pct = {ratio_error:.6g}")
+    print(f"intercept_main_mv = {intercept_main * 1e3:.6g}")
+    print(f"intercept_aux_mv = {intercept_aux * 1e3:.6g}")
+    print(f"offset_step_mv = {offset_step * 1e3:.6g}", flush=True)
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
+    try:
+        run(arguments)
+    except TrimError as error:
+        print(f"trim: error: {error}", file=sys.stderr, flush=True)
+        return 1
+    except OSError as error:
+        print(f"trim: error: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

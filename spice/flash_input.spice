@@ -1,0 +1,49 @@
+* Flash input network
+* The flash sees the input through the same differential time constant as
+* the channels: per leg the main scaler's resistance (11 of the string's
+* 312.5 ohm units, the last one longer, 3.47 kohm), and per side a MIM
+* capacitor that with its comparator's input matches a sampler's Cs + Cf,
+* its switches and their junctions (0.85 pF, set on the lag bench).
+*
+* Ports: vss, differential input, filtered outputs to the comparators
+
+.subckt flash_input vss vinp vinn outp outn
+
+* Positive leg, 11 units in series, 3.47 kohm
+xrp1  vinp  np1   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
+xrp2  np1   np2   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
+xrp3  np2   np3   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
+xrp4  np3   np4   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
+xrp5  np4   np5   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
+xrp6  np5   np6   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
+xrp7  np6   np7   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
+xrp8  np7   np8   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
+xrp9  np8   np9   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
+xrp10 np9   np10  vss sky130_fd_pr__res_high_po w=2.85 l=1.485
+* Lengthen the last unit by 0.3 um (+36 ohm), which centres the lag over the corners.
+xrp11 np10  outp  vss sky130_fd_pr__res_high_po w=2.85 l=1.8
+* Use the string's unit (w=2.85 l=1.485, 312.5 ohm) so corners track it.
+
+* Negative leg, the same
+xrn1  vinn  nn1   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
+xrn2  nn1   nn2   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
+xrn3  nn2   nn3   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
+xrn4  nn3   nn4   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
+xrn5  nn4   nn5   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
+xrn6  nn5   nn6   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
+xrn7  nn6   nn7   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
+xrn8  nn7   nn8   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
+xrn9  nn8   nn9   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
+xrn10 nn9   nn10  vss sky130_fd_pr__res_high_po w=2.85 l=1.485
+xrn11 nn10  outn  vss sky130_fd_pr__res_high_po w=2.85 l=1.8
+
+* Hold capacitors, top plate on the signal
+* Size 20.3 um square for 0.85 pF at about 2.05 fF/um2.
+xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
+
+* Wire loads (estimated)
+c_wire_outp outp vss 10f
+c_wire_outn outn vss 10f
+
+.ends flash_input
