@@ -21,6 +21,81 @@ Whole-stage transient too slow for CI
 Decoder library not found
    ``d_cosim`` looked for ``$ROOT/build/decoder/decoder.so`` literally. signoff substitutes ``$ROOT`` in decks and in the files that they include, but not in the cells that the configuration lists. ``decoder_io`` is therefore included by the whole-stage decks and is not listed as a cell.
 
+OTA
+---
+
+Minimum-length low-Vt PMOS rejected
+   ngspice found no model bin for ``pfet_01v8_lvt`` at L = 0.15 µm. Its minimum length is 0.35 µm, which every low-Vt PMOS now uses.
+
+Hold-phase output oscillating at 180 MHz
+   The PMOS cascodes' boosters had their mirror poles too low (W = 8 µm, L = 1 µm diodes). The mirror devices were made smaller and the booster outputs got 50 fF and 200 fF MIM capacitors.
+
+Output common mode at 0.83 V
+   The bias copies were off. The fold diode ran at 1.2 V drain-source against 0.29 V on the fold sources, the 1 µm tail was short enough for channel-length modulation to count, and single-finger widths fell in other model bins than the reference. The mirror diodes are now cascoded at the reference levels, the tail is 2 µm long, ratioed devices are fingers of the reference width, and the sinks are split evenly between fixed and CMFB-controlled halves.
+
+Fold source in triode
+   At L = 4 µm the fold source needed 0.32 V of overdrive against 0.28 V available. It is now 2 µm long.
+
+Operating point of the loop bench 0.2 V to 0.9 V off the transient
+   Holds of 1 TΩ lose to gmin (1e-12 S on every junction) and to the switches' junction leakage (0.2 pA at 27 C, 0.5 pA at 85 C). A hold at a fixed level on the CMFB node also opens the common-mode loop at DC. The AC and noise decks therefore lower gmin to 1e-18 for their operating point, hold the floating nodes through 1 GΩ, whose corners lie below 300 Hz, far under the crossovers, and hold the CMFB node at its transient step below the output common mode. The operating point then lands within 6 mV of the transient, and the decks still fail beyond 10 mV.
+
+Main-channel noise of 224 µV at tt
+   The first OTA had a 240 µm input pair for an offset sigma under 0.5 mV. Its gate capacitance brought β down to 0.21 from the planned 0.4, and the OTA's output noise rises as 1/β. The pair is now 144/0.3 (the same W/L and gm with a third of the capacitance), which lifts β to 0.30, the sinks run at a higher saturation voltage for less gm, and two crossed MIM capacitors (0.1 pF each) from outp to outn narrow the noise bandwidth. The noise bench's 1 GΩ holds were also made noiseless, as they are bench parts and added 116 µV at the output through Cf. noise_main went from 223.6 µV to 169.8 µV. The offset sigma grew to about 1.2 mV to 1.6 mV, above the plan's 0.5 mV, and is listed in ``signoff/pending``.
+
+Output common mode 40 mV low after the sink change
+   The fixed sink took 40 µA of the 72 µA cascode current, so the controlled sink ran at 31 µA against a 40 µA replica. The fixed sink is now 32 µA.
+
+Decision path
+-------------
+
+Thresholds pulled 6.75 mV inward at tt
+   Kickback, because the shared signal nodes and the ladder taps had different capacitance per comparator gate. Each comparator input now has its own ``flash_input`` network, on the signal and on the reference side alike, so the kick cancels by symmetry (±0.4 mV at every corner).
+
+Threshold sigma of about 12 mV
+   Input devices of 2.5 µm² and short latch devices. The inputs are now 6 µm² and the latch devices 0.5 µm long, for 5 mV to 8 mV.
+
+Flash searches left open at ss_cold
+   Decisions close to the threshold were still metastable when the 7 ns window ended. The bench now runs 12 ns and takes a decision still open within a 4 mV window as the threshold, and a run fails unless both outcomes were seen.
+
+Clock edges of 0.34 ns at tt and 0.52 ns at ss_cold
+   The drivers were doubled (6 µm NMOS, 12 µm PMOS) with larger predrivers, for 0.20 ns at tt and 0.26 ns at ss_cold.
+
+Channels
+--------
+
+Selector resistance 1.4% of the injector path at ss_cold
+   The low-Vt NMOS is near threshold at 0.9 V. The trim divider's midpoint is now pulled to about 0.2 V, where the selector NMOS has full drive, and the selectors use 12 µm NMOS, for 0.89%. The divider draws about 90 µA of common-mode current from the input pins.
+
+Auxiliary lag moving 70 ps to 230 ps with the code
+   The selector tree's capacitance delayed the injected signal. A 25 kΩ divider, a 0.35 µm injector and a 12 fF feed-forward capacitor across each injector bring the spread to about 20 ps.
+
+Auxiliary channel 120 ps behind the main one at tt
+   The string's distributed poly capacitance adds delay that the Thevenin resistance does not show. The main and flash legs have 11 units (3.47 kΩ) instead of 10.67.
+
+Lag readings moving with switch size
+   The lag bench first read the held voltage at 95 ns, into hold, which added the input switches' injected charge. It now reads at 89.9 ns, after ``phi1e`` opens and before ``phi1d`` does.
+
+Sampler switch spread at ss_cold
+   The input switches measure 77 Ω to 317 Ω over 0.69 V to 1.11 V at ss_cold, against the plan's 100 Ω flatness, after their width was doubled. Both low-Vt devices are near threshold at mid-rail there. The channel lag still meets 50 ps at every corner, and the flatness is listed in ``signoff/pending``.
+
+Trim
+----
+
+First trim reading at −1.3 V
+   The CMFB node had no start value and the warm-up was too short. The trim deck starts the node with ``.ic``, and one paused transient (stop, alter, resume) serves every reading at one temperature.
+
+Trim session over the 30-minute run limit
+   The first sessions ran at reltol 1e-6 without the truncation fix above and took about 200 s a reading. A main reading of +Vref/16 on the stage at tt gave 62.077 mV and 62.078 mV of residue at reltol 1e-6 and 1e-5 alike, 62.073 mV and 62.076 mV at 1e-4, and 62.074 mV and 62.076 mV at 1e-3, so 1e-3 agrees with 1e-6 within 3 µV (0.003% of ratio, against a 0.1% step). The trim now runs at the default reltol with ``xtrtol`` restored, a 2 ns largest step and a 3-period warm-up.
+
+Trim session time
+   In the sign-off run of 2026-12-20, with all eight cores busy, one trim session took 447 s at ss_cold (sample 1: 14 readings at 27 C and 1.8 V, then 6 at −40 C and 1.62 V), 409 s at ff_hot and 292 s at tt, where the trim conditions are the corner's own and no second transient is needed. The 24 sessions took about 21 of the run's 38 minutes.
+
+Trimmed ratio off at ss_cold and ff_hot
+   The trimmed ratio meets ±0.15% in every tt sample (within ±0.05%) but drifts by −0.13% to −0.20% from the trim conditions to ss_cold, and in two ff_hot samples the residue falls to about a third of its value because the OTA's output common mode leaves the CMFB's range (1.1 V in track in sample 6). Neither is fixed yet, and the row stands in ``signoff/pending``.
+
+Test stand-in stopping on a small time step
+   Hard steps in the stand-in's behavioural sources. They are smooth now.
+
 Reference multiplexer
 ---------------------
 

@@ -29,7 +29,7 @@ First review
      - At ss_cold and 1.62 V a standard NMOS switch is off near mid-rail, so the switch resistance of the two channels differs by hundreds of ohms.
      - blocks the 50 ps budget
      - Transmission gates of low-Vt devices, flat within 100 Ω over 0.69 V to 1.11 V at ss_cold.
-     - ``lag`` bench at ss_cold and ff_hot. The crossing at fast and hot with 1.62 V is not run yet.
+     - ``lag`` bench at ss_cold and ff_hot, where the channels meet 50 ps. The switches' flatness is not met at ss_cold (77 Ω to 317 Ω) and stands in ``signoff/pending``. The crossing at fast and hot with 1.62 V is not run yet.
    * - R4
      - A one-pole settling budget with 60 degrees of margin leaves 0.41 mV to 0.95 mV of error after 80 ns at ss_cold.
      - blocks residue_settling
@@ -54,7 +54,7 @@ First review
      - The OTA offset reaches both channels as Vos/β, so the rebuilt input steps by Vos/β at each channel boundary, 6 mV at 2.4 mV of offset.
      - costs model_sndr_gain
      - The OTA is sized for an offset sigma under 0.5 mV, and the trim reports each die's offset step from its intercepts.
-     - ``ota_dc`` with 30 mismatch samples (offset), and ``trim`` printing the offset step. The model's part is not built yet.
+     - ``ota_dc`` prints each sample's offset, and ``trim`` prints the offset step. The OTA's offset sigma is about 1.2 mV to 1.6 mV after the noise fix (a 10-sample run and a hand estimate), above the 0.5 mV budget, and stands in ``signoff/pending``. The model's part is not built yet.
    * - R9
      - Main readings at ±Vref/8 lie 62.5 mV from the inner thresholds, which the flash row lets move 60 mV.
      - costs margin
@@ -77,7 +77,7 @@ Second review
      - A single residue reading on a real die carries about 340 µV of noise, so each compared ratio is uncertain by about 0.43% against a 0.1% step. Silent transistor runs hide it.
      - trims real dice at random
      - A production reading is the mean of 1024 conversions (about 0.014% in ratio). The trim script takes an averaging count, and silent transistor runs keep single readings.
-     - The trim script's averaging option. A test of the search on the model with its noise is not built yet.
+     - The trim script's ``--average`` option, whose help gives the production count. A test of the search on the model with its noise is not built yet.
    * - S2
      - A main scaler 2 kΩ too high makes the channels sample 1 ns apart, which no binding row sees.
      - hides a missed time-constant match
@@ -87,9 +87,9 @@ Second review
      - In phi1 the OTA drives a quarter of its hold load, so a common-mode loop that just meets 45 degrees in hold can ring in track.
      - can break ota_cm_pm
      - The common-mode loop is measured in both the phi1 and the phi2 networks, the lower margin is reported as ``cm_pm_deg``, and a common-mode step in phi1 is simulated.
-     - ``ota_loop``.
+     - ``ota_loop`` prints ``cm_pm_phi1_deg``, ``cm_pm_phi2_deg``, their minimum as ``cm_pm_deg``, and ``cm_step_overshoot_pct`` from a common-mode step in phi1.
    * - S4
      - A 1 µs supply ramp can start a bias loop through coupling even when its start-up circuit is too weak, which a slow chip supply would not.
      - can hide a dead bias
      - The bias must start both from the 1 µs ramp and from a forced zero-current state released at full supply, at every corner.
-     - ``ota_start`` (the worse of the two cases is ``time_us``).
+     - ``ota_start`` runs both cases at every corner and reports the worse as ``time_us``. A case that never starts prints no time, so the row fails.

@@ -4,8 +4,6 @@
 * 312.5 ohm units, the last one longer, 3.47 kohm), and per side a MIM
 * capacitor that with its comparator's input matches a sampler's Cs + Cf,
 * its switches and their junctions (0.85 pF, set on the lag bench).
-*
-* Ports: vss, differential input, filtered outputs to the comparators
 
 .subckt flash_input vss vinp vinn outp outn
 

@@ -6,15 +6,6 @@
 *
 * The refmux connects the bottom plates to the references and the OTA in phi2.
 *
-* Ports
-*   vdd vss           supplies
-*   inp inn           input from the scaler
-*   phi1d phi1d_b     input switches, track high
-*   phi1e phi1e_b     summing-node switches, track high, fall 1 ns earlier
-*   vcm               common mode
-*   sump sumn         summing nodes (top plates)
-*   csp csn cfp cfn   Cs and Cf bottom plates
-*
 * Switch sizes
 * At ss_cold (1.62 V, -40 C) an nfet_01v8_lvt with its source at 0.9 V and
 * its body at vss sits near threshold, and so does the pfet, so mid-rail

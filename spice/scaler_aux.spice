@@ -3,12 +3,6 @@
 * gain in steps of 0.1%. Higher code gives higher auxiliary gain; code 16 is
 * the untrimmed middle (1/3 exactly, apart from mismatch).
 *
-* Ports
-*   vdd vss               supplies (vdd only for the trim inverters)
-*   vinp vinn             differential input pins
-*   outp outn             outputs to the auxiliary sampler
-*   trim4 .. trim0        static trim code, 0 or vdd
-*
 * Nodal solution (differential half-circuit, input v, the string's and the
 * trim divider's midpoints are virtual grounds)
 *   The string tap outp is 32 units from vinp and 16 units from the

@@ -6,8 +6,6 @@
 * 0.4 units of delay, so the leg has 11 units, the last one 0.3 um longer
 * (3.47 kohm), set on the lag bench. Built of the string's own 312.5 ohm
 * units so that corners, temperature and heads track the auxiliary string.
-*
-* Ports: vss, differential input, outputs to the main sampler
 
 .subckt scaler_main vss vinp vinn outp outn
 
