@@ -53,7 +53,7 @@ sim: rtl
 
 # Production trim of the gain ratio
 trim: rtl
-	$(PYTHON) benches/trim.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --seed $(SEED)
+	$(PYTHON) benches/trim.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --seed $(SEED) --mismatch
 
 clean:
 	rm -rf build
