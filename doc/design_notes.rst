@@ -107,3 +107,9 @@ Benches
 
 Empty code column in the record
    In ngspice's control language ``>`` inside a ``let`` is taken as output redirection. The comparisons use ``gt``.
+
+No reading from ``meas`` on a node pair
+   ``meas tran ... find v(voutp,voutn)`` fails with "no such vector" in ngspice 45. The stage decks form each differential signal with ``let`` first and measure that vector.
+
+OTA benches taking minutes a run
+   Without a largest step, ngspice limits the transient step to the smaller of TSTEP and a fiftieth of the span, so ``tran 0.05n 4000n`` forced 80000 steps. Each OTA bench now gives an explicit largest step, and its figures moved by less than 0.01 dB, 0.01 degree and 0.01 µs at tt (ota_dc 118 s to 20 s, ota_start 380 s to 64 s a run).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan, and again in a second reading of the plan. Each finding below is a failing case worked by hand, with the fix that the design carries and the bench or test that covers it. Where that bench is not built yet, the table says so, and the part stands in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan, and again in a second reading of the plan. Each finding below is a failing case worked by hand, with the fix that the design carries and the bench or test that covers it. Where that bench is not built yet, the table says so, and the part stands in ``signoff/pending``. Every figure quoted here comes from schematic runs, as no block is drawn yet.
 
 First review
 ------------
