@@ -1,50 +1,19 @@
 #!/usr/bin/env python3
-"""Gain ratio trim of the two channels.
-
-Trims the auxiliary channel's gain against the main channel's in one ngspice
-session, as a production test trims each die:
-
-  1. At the trim conditions (27 C, 1.8 V) read the main channel at
-     vin = +-Vref/16 with force_aux low and the auxiliary channel at
-     vin = +-3Vref/8 with force_aux high. Every reading must come with code 2.
-     ratio = slope_aux / slope_main, and its error is 3*ratio - 1.
-  2. Search the 5 trim bits from the MSB down, keeping a bit while the
-     auxiliary gain is still low, then compare the final code with its upper
-     neighbour and keep the nearer one. Codes 0 and 31 are the range's ends.
-  3. At the measuring conditions (the corner's supply and temperature) read
-     the ratio at the trimmed code and at the untrimmed middle (code 16), and
-     the intercepts of both channels.
-
-The session stays open from the first reading to the last, so a mismatch
-sample keeps its draw.
-
-With SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_TEMP
-and SIGNOFF_SEED set (signoff's command bench) it uses them. Without them it
-builds its own header from the kit for the corner, supply, temperature and
-seed given on the command line, and loads the project's spice/ files.
-
-Production note: a reading on a real die averages many conversions. The main
-channel's noise makes a single conversion's ratio uncertain by about 0.4%,
-against a 0.1% step, so the production test takes the mean of 1024
-conversions per reading (--average 1024). Transistors are noiseless in an
-ngspice transient, so the simulated procedure takes single conversions by
-default.
-"""
+"""Gain ratio trim of the two channels."""
 
 import argparse
 import bisect
 import ctypes
+import ctypes.util
 import math
 import os
 import re
+import shutil
 import sys
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-LIBNGSPICE = "/usr/local/lib/libngspice.so"
-CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
 # Stage timing, as the bench drives it
 PERIOD = 200e-9
@@ -55,7 +24,16 @@ CODE_READ = 10e-9         # after phi1 rises and the code is registered
 VREF = 0.5
 VIN_MAIN = VREF / 16      # 94 mV from the inner thresholds
 VIN_AUX = 3 * VREF / 8    # 187 mV from the outer thresholds
+VIN_MAIN_OUTER = VREF / 2     # codes 1 and 3, residue near zero
+VIN_AUX_OUTER = 3 * VREF / 2  # codes 0 and 4 with force_aux, residue near zero
 MIDDLE_CODE = 16
+
+# Stage codes: channel (1 for the auxiliary), reference D and nominal gain G
+STAGE_CODES = {0: (1, -1, 2 / 3), 1: (0, -1, 2.0), 2: (0, 0, 2.0), 3: (0, 1, 2.0), 4: (1, 1, 2 / 3)}
+
+# Boundaries: name, threshold, code below, code above
+BOUNDARIES = (("m3", -3 * VREF / 4, 0, 1), ("m1", -VREF / 4, 1, 2),
+              ("p1", VREF / 4, 2, 3), ("p3", 3 * VREF / 4, 3, 4))
 
 # Corners by name: process, resistors, capacitors, corner factor
 CORNERS = {
@@ -73,6 +51,40 @@ RESCAP = {("nom", "nom"): "res_typical__cap_typical", ("high", "high"): "res_hig
 
 class TrimError(Exception):
     """A reading or a simulation that the procedure cannot use."""
+
+
+# Tools and kit
+
+def kit_folder():
+    """The kit's folder, from PDK_ROOT and PDK."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise TrimError("PDK_ROOT is not set, so the kit's models and cells cannot be found")
+    kit = Path(root) / os.environ.get("PDK", "sky130A")
+    if not kit.is_dir():
+        raise TrimError(f"no kit at {kit} (from PDK_ROOT and PDK)")
+    return kit
+
+
+def find_libngspice():
+    """The shared ngspice library: NGSPICE_LIBRARY, else beside the ngspice on PATH."""
+    named = os.environ.get("NGSPICE_LIBRARY")
+    if named:
+        if not Path(named).is_file():
+            raise TrimError(f"NGSPICE_LIBRARY names {named}, which does not exist")
+        return named
+    program = shutil.which("ngspice")
+    if program:
+        prefix = Path(program).resolve().parent.parent
+        for folder in ("lib", "lib64", "lib/x86_64-linux-gnu"):
+            candidate = prefix / folder / "libngspice.so"
+            if candidate.is_file():
+                return str(candidate)
+    found = ctypes.util.find_library("ngspice")
+    if found:
+        return found
+    raise TrimError("libngspice is not installed: no NGSPICE_LIBRARY, none beside the ngspice "
+                    "on PATH, and none that the loader knows")
 
 
 def say(text):
@@ -138,6 +150,7 @@ def own_header(corner, temp, vdd, seed, mismatch):
     """Kit header for one corner, as signoff writes it."""
     process, resistors, capacitors, factor = CORNERS[corner]
     rescap = RESCAP[(resistors, capacitors)]
+    models = kit_folder() / "libs.tech" / "combined"
     switch = 1 if mismatch else 0
     lines = [
         f"* Trim header: {process}, res {resistors}, cap {capacitors}, {vdd} V, {temp} C, seed {seed}",
@@ -150,12 +163,12 @@ def own_header(corner, temp, vdd, seed, mismatch):
     for name in (f"parameters_fet_{process}", f"parameters_res_{resistors}",
                  f"parameters_cap_{capacitors}", "models_global", "models_fet", "models_bjt",
                  "models_diodes", "models_resistors", "models_capacitors"):
-        lines.append(f".include {KIT}/continuous/{name}.spice")
+        lines.append(f".include {models}/continuous/{name}.spice")
     lines += [
-        f".include {KIT}/corners/{process}.spice",
-        f".include {KIT}/corners/{process}/specialized_cells.spice",
-        f".include {KIT}/rescap/{rescap}.spice",
-        f".include {KIT}/rescap/{rescap}__lin.spice",
+        f".include {models}/corners/{process}.spice",
+        f".include {models}/corners/{process}/specialized_cells.spice",
+        f".include {models}/rescap/{rescap}.spice",
+        f".include {models}/rescap/{rescap}__lin.spice",
         f".option seed={seed}",
         f".temp {temp}",
         f".param vdd={vdd}",
@@ -183,10 +196,11 @@ def standard_cells(text):
     needed = {name.lower() for name in used - defined}
     if not needed:
         return ""
-    if not CELLS.is_file():
-        raise TrimError(f"the kit's standard cells are not at {CELLS}")
+    cells = kit_folder() / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if not cells.is_file():
+        raise TrimError(f"the kit's standard cells are not at {cells}")
     found, keep, lines = set(), False, ["* Kit standard cells"]
-    for line in CELLS.read_text().splitlines():
+    for line in cells.read_text().splitlines():
         words = line.split()
         if words and words[0].lower() == ".subckt":
             keep = len(words) > 1 and words[1].lower() in needed
@@ -215,12 +229,13 @@ def build_deck(arguments, settings):
     if arguments.stage:
         stage_files = arguments.stage
     elif settings["netlist"]:
-        # Take signoff's cells first, then every project file whose subcircuits it lacks.
+        # Take signoff's blocks first, extracted where drawn, then the levels above them.
+        # A drawn block's netlist is flat, so a file counts as given when its own block is.
         netlist = read_text(settings["netlist"])
         parts.append(netlist)
         defined = subcircuits(netlist)
         stage_files = [path for path in sorted((ROOT / "spice").glob("*.spice"))
-                       if not subcircuits(path.read_text()) <= defined]
+                       if path.stem.lower() not in defined]
     else:
         stage_files = sorted((ROOT / "spice").glob("*.spice"))
     for path in stage_files:
@@ -266,7 +281,7 @@ class Session:
         self.log = open(log_path, "w")
         self.lines = []
         self.exited = False
-        self.library = ctypes.CDLL(LIBNGSPICE)
+        self.library = ctypes.CDLL(find_libngspice())
         self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
@@ -408,7 +423,7 @@ class Trim:
         self.now = target
         return times
 
-    def conversions(self, times, count, what, force_aux):
+    def conversions(self, times, count, what, force_aux, expected):
         """Residues and codes of the last count periods before self.now."""
         vdd = self.session.vdd
         window = self.now - count * PERIOD
@@ -438,25 +453,50 @@ class Trim:
                     raise TrimError(f"garbled {what}: {name} at {level!r} V of {vdd} V")
                 bits.append(1 if level >= 0.7 * vdd else 0)
             stage_code = 4 * bits[0] + 2 * bits[1] + bits[2]
-            if stage_code != 2:
-                raise TrimError(f"{what} came with code {stage_code}, not 2")
+            if stage_code != expected:
+                raise TrimError(f"{what} came with code {stage_code}, not {expected}")
             if bits[3] != force_aux:
                 raise TrimError(f"{what} came with aux_flag {bits[3]}")
             residues.append(residue)
         return residues
 
-    def reading(self, vin, force_aux, code):
+    def reading(self, vin, force_aux, code, expected=2):
         """Mean residue of the averaged conversions at one input."""
         channel = "aux" if force_aux else "main"
         what = f"{channel} reading at {vin * 1e3:+.2f} mV"
         started = time.monotonic()
         self.set_sources(vin, force_aux, code)
         times = self.advance(self.average, what)
-        residues = self.conversions(times, self.average, what, force_aux)
+        residues = self.conversions(times, self.average, what, force_aux, expected)
         mean = sum(residues) / len(residues)
         say(f"{channel} at {vin * 1e3:+.2f} mV, code {code}: residue {mean * 1e3:+.4f} mV, "
-            f"stage code 2, {self.now * 1e9:.0f} ns simulated ({time.monotonic() - started:.0f} s)")
+            f"stage code {expected}, {self.now * 1e9:.0f} ns simulated "
+            f"({time.monotonic() - started:.0f} s)")
         return mean
+
+    def point(self, vin, force_aux, code, expected):
+        """One reading away from code 2, kept for the conditions."""
+        key = (self.conditions, vin, force_aux, code, expected)
+        if key not in self.lines:
+            self.lines[key] = self.reading(vin, force_aux, code, expected)
+        return self.lines[key]
+
+    def code_lines(self, code):
+        """Slope and zero-input residue of each stage code at one trim code.
+
+        Codes 1 and 3 take the main slope, codes 0 and 4 the auxiliary one, each
+        through its own reading with the residue near zero.
+        """
+        slope_main, intercept_main = self.main_line()
+        slope_aux, intercept_aux = self.line(VIN_AUX, 1, code)
+        lines = {2: (slope_main, intercept_main)}
+        for stage_code, vin, force_aux, slope in ((1, -VIN_MAIN_OUTER, 0, slope_main),
+                                                  (3, VIN_MAIN_OUTER, 0, slope_main),
+                                                  (0, -VIN_AUX_OUTER, 1, slope_aux),
+                                                  (4, VIN_AUX_OUTER, 1, slope_aux)):
+            residue = self.point(vin, force_aux, code, stage_code)
+            lines[stage_code] = (slope, residue - slope * vin)
+        return lines
 
     def line(self, vin, force_aux, code):
         """Slope and intercept from readings at +vin and -vin."""
@@ -493,6 +533,43 @@ class Trim:
         return code
 
 
+# Channel steps
+
+def rebuilt_error(lines, stage_code, vin):
+    """Rebuilt input less the input, as the backend's (residue + D Vref)/G gives it."""
+    _, reference, gain = STAGE_CODES[stage_code]
+    slope, intercept = lines[stage_code]
+    return (slope * vin + intercept + reference * VREF) / gain - vin
+
+
+def boundary_steps(lines):
+    """Step of the rebuilt input at each threshold, the code above less the code below."""
+    return {name: rebuilt_error(lines, above, threshold) - rebuilt_error(lines, below, threshold)
+            for name, threshold, below, above in BOUNDARIES}
+
+
+def corrections(lines):
+    """Constants the backend adds to the rebuilt input by code.
+
+    They null the rebuilt error at zero input and every step at the nominal
+    thresholds, so the corrected transfer is continuous.
+    """
+    steps = boundary_steps(lines)
+    constants = {2: -rebuilt_error(lines, 2, 0.0)}
+    constants[1] = constants[2] + steps["m1"]
+    constants[0] = constants[1] + steps["m3"]
+    constants[3] = constants[2] - steps["p1"]
+    constants[4] = constants[3] - steps["p3"]
+    return constants
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    if not values:
+        raise TrimError("no value to pick the worst of")
+    return max(values, key=abs)
+
+
 def run(arguments):
     settings = settings_from(arguments)
     say(f"working in {settings['dir']}")
@@ -509,6 +586,10 @@ def run(arguments):
     code = trim.search()
     end_of_range = 1 if code in (0, 31) else 0
     say(f"trimmed code {code}" + (", at the end of the range" if end_of_range else ""))
+    trimmed_error = trim.error_pct(code)
+    lines_trimmed = trim.code_lines(code)
+    steps_trimmed = boundary_steps(lines_trimmed)
+    constants = corrections(lines_trimmed)
 
     # Measure
     trim.use_conditions(settings["temp"], settings["vdd"])
@@ -517,14 +598,24 @@ def run(arguments):
     ratio_error = (3 * slope_aux / slope_main - 1) * 100
     untrimmed_error = trim.error_pct(MIDDLE_CODE)
     offset_step = intercept_aux / slope_aux - intercept_main / slope_main
+    steps = boundary_steps(trim.code_lines(code))
+    corrected = {name: steps[name] - steps_trimmed[name] for name in steps}
 
     print(f"code = {code}")
     print(f"end_of_range = {end_of_range}")
     print(f"untrimmed_error_pct = {untrimmed_error:.6g}")
     print(f"ratio_error_pct = {ratio_error:.6g}")
+    print(f"drift_pct = {ratio_error - trimmed_error:.6g}")
     print(f"intercept_main_mv = {intercept_main * 1e3:.6g}")
     print(f"intercept_aux_mv = {intercept_aux * 1e3:.6g}")
-    print(f"offset_step_mv = {offset_step * 1e3:.6g}", flush=True)
+    print(f"offset_step_mv = {offset_step * 1e3:.6g}")
+    for name, *_ in BOUNDARIES:
+        print(f"step_trim_{name}_mv = {steps_trimmed[name] * 1e3:.6g}")
+        print(f"step_{name}_mv = {steps[name] * 1e3:.6g}")
+        print(f"step_corrected_{name}_mv = {corrected[name] * 1e3:.6g}")
+    for stage_code in sorted(constants):
+        print(f"correction_{stage_code}_mv = {constants[stage_code] * 1e3:.6g}")
+    print(f"step_error_mv = {worst(list(corrected.values())) * 1e3:.6g}", flush=True)
 
 
 def main(argv=None):

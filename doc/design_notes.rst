@@ -81,6 +81,14 @@ Sampler switch spread at ss_cold
 Trim
 ----
 
+The trim runs in one ngspice session, so a mismatch sample keeps its draw from the first reading to the last. At the trim conditions (27 C and 1.8 V on the corner's process) it reads the main channel at ±Vref/16 with ``force_aux`` low and the auxiliary channel at ±3Vref/8 with ``force_aux`` high. Every such reading must come with code 2. The ratio is the auxiliary slope over the main slope, and its error is 3·ratio − 1. The search sets the 5 bits from the MSB down, keeping a bit while the auxiliary gain is still low, then keeps the nearer of the final code and its upper neighbour. Codes 0 and 31 are the ends of the range and are reported as such.
+
+At the trimmed code it then reads each channel at D = −1 and +1 with the residue near zero: the main channel at ±Vref/2 (codes 1 and 3) and the auxiliary channel with ``force_aux`` at ±3Vref/2 (codes 0 and 4). Each reading gives its code's residue at zero input along its channel's slope. From these five lines the backend's rebuilt input (residue + D·Vref)/G is formed for each code, and the step at each threshold is the rebuilt input of the code above less that of the code below (``step_trim_m3_mv`` to ``step_trim_p3_mv``). The five constants that the backend adds by code (``correction_0_mv`` to ``correction_4_mv``) null the rebuilt error at zero input and every step at the nominal thresholds.
+
+At the corner's supply and temperature the session reads the same lines again. It prints the trimmed ratio error, its drift from the trim conditions (``drift_pct``), the untrimmed error at code 16, the steps at the corner (``step_m3_mv`` and so on), and the steps left after the trim's constants (``step_corrected_m3_mv`` and so on, their worst as ``step_error_mv``). At tt the corner's conditions are the trim conditions, so the corrected steps there are zero by construction and the figures come from the other corners.
+
+A step follows from three parts. The OTA's offset reaches the channels with gains of 2 and 2/3, each channel's Cs/Cf mismatch scales the reference it subtracts, and a ratio error ε moves the outer steps by ε times 375 mV. After the correction only their drift from the trim conditions is left, so a ratio drift of 0.067% alone uses the ±0.25 mV budget.
+
 First trim reading at −1.3 V
    The CMFB node had no start value and the warm-up was too short. The trim deck starts the node with ``.ic``, and one paused transient (stop, alter, resume) serves every reading at one temperature.
 

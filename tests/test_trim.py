@@ -76,6 +76,166 @@ class KnownRatio(unittest.TestCase):
         self.assertAlmostEqual(figures["untrimmed_error_pct"], expected_error_pct(9928.6, 16), delta=0.002)
 
 
+def expected_steps(off_main, off_aux, outer, error_pct, aux_pos_shift=0.0):
+    """Steps of the stand-in's rebuilt input at the four thresholds, in mV.
+
+    outer holds the residue offsets of codes 1, 3, 0 and 4 beyond each channel's
+    own, and aux_pos_shift a further offset of code 4.
+    """
+    slope_main = 2 * (1 - 100 / 20050)
+    slope_aux = slope_main * (1 + error_pct / 100) / 3
+    lines = {  # code: slope, offset, D, G
+        0: (slope_aux, off_aux + outer[0], -1, 2 / 3),
+        1: (slope_main, off_main + outer[1], -1, 2),
+        2: (slope_main, off_main, 0, 2),
+        3: (slope_main, off_main + outer[3], 1, 2),
+        4: (slope_aux, off_aux + outer[4] + aux_pos_shift, 1, 2 / 3),
+    }
+
+    def error(code, vin):
+        slope, offset, reference, gain = lines[code]
+        residue = slope * vin - reference * 0.5 + offset
+        return (residue + reference * 0.5) / gain - vin
+
+    return {name: (error(above, threshold) - error(below, threshold)) * 1e3
+            for name, threshold, below, above in (("m3", -0.375, 0, 1), ("m1", -0.125, 1, 2),
+                                                  ("p1", 0.125, 2, 3), ("p3", 0.375, 3, 4))}
+
+
+class ChannelSteps(unittest.TestCase):
+    """Steps at the thresholds and their per-code correction, on known offsets."""
+
+    OUTER = {0: 0.0006, 1: 0.0004, 3: -0.0002, 4: -0.001}
+
+    def test_steps_at_trim_conditions(self):
+        status, figures, output, _ = run_trim("trim_steps.sp")
+        self.assertEqual(status, 0, output)
+        expected = expected_steps(0.0015, -0.003, self.OUTER, expected_error_pct(9935.6, 20))
+        for name, value in expected.items():
+            self.assertAlmostEqual(figures[f"step_trim_{name}_mv"], value, delta=0.005, msg=name)
+            self.assertAlmostEqual(figures[f"step_corrected_{name}_mv"], 0.0, delta=0.005, msg=name)
+        # The inner steps are half the outer main offsets, with their signs.
+        self.assertAlmostEqual(figures["step_trim_m1_mv"], -0.2, delta=0.005)
+        self.assertAlmostEqual(figures["step_trim_p1_mv"], -0.1, delta=0.005)
+
+    def test_corrections_join_the_codes(self):
+        status, figures, output, _ = run_trim("trim_steps.sp")
+        self.assertEqual(status, 0, output)
+        steps = {name: figures[f"step_trim_{name}_mv"] for name in ("m3", "m1", "p1", "p3")}
+        constants = [figures[f"correction_{code}_mv"] for code in range(5)]
+        # Code 2 nulls the main offset at zero input, 1.5 mV of residue over G = 2.
+        self.assertAlmostEqual(constants[2], -0.75, delta=0.005)
+        self.assertAlmostEqual(constants[1] - constants[0], -steps["m3"], delta=1e-3)
+        self.assertAlmostEqual(constants[2] - constants[1], -steps["m1"], delta=1e-3)
+        self.assertAlmostEqual(constants[3] - constants[2], -steps["p1"], delta=1e-3)
+        self.assertAlmostEqual(constants[4] - constants[3], -steps["p3"], delta=1e-3)
+
+    def test_drift_from_trim_conditions(self):
+        work = Path(tempfile.mkdtemp(prefix="trim_steps_cold_"))
+        header = work / "header.sp"
+        header.write_text(trim.own_header("tt", -40, 1.8, 1, False))
+        status, figures, output, _ = run_trim("trim_steps.sp", {
+            "SIGNOFF_HEADER": str(header), "SIGNOFF_DIR": str(work), "SIGNOFF_VDD": "1.8",
+            "SIGNOFF_TEMP": "-40", "SIGNOFF_SEED": "1"})
+        self.assertEqual(status, 0, output)
+        # Code 4's offset falls 0.67 mV at -40 C, 1.005 mV of rebuilt input over G = 2/3.
+        self.assertAlmostEqual(figures["step_corrected_p3_mv"], -1.005, delta=0.005)
+        for name in ("m3", "m1", "p1"):
+            self.assertAlmostEqual(figures[f"step_corrected_{name}_mv"], 0.0, delta=0.005, msg=name)
+        self.assertAlmostEqual(figures["step_error_mv"], -1.005, delta=0.005)
+
+    def test_outer_reading_with_wrong_code_stops(self):
+        status, figures, output, _ = run_trim("trim_outer_code.sp")
+        self.assertNotEqual(status, 0, output)
+        self.assertNotIn("step_error_mv", figures, output)
+        self.assertIn("trim: error: main reading at +250.00 mV came with code 2, not 3", output)
+
+
+class StepArithmetic(unittest.TestCase):
+    """The step and correction arithmetic alone, on straight lines."""
+
+    @staticmethod
+    def ideal_lines():
+        return {0: (2 / 3, 0.5), 1: (2.0, 0.5), 2: (2.0, 0.0), 3: (2.0, -0.5), 4: (2 / 3, -0.5)}
+
+    def test_ideal_stage_has_no_step(self):
+        print("  step arithmetic on ideal and offset lines", flush=True)
+        steps = trim.boundary_steps(self.ideal_lines())
+        for name, value in steps.items():
+            self.assertAlmostEqual(value, 0.0, places=12, msg=name)
+
+    def test_offset_of_code_4_steps_p3_alone(self):
+        lines = self.ideal_lines()
+        lines[4] = (2 / 3, -0.5 + 0.001)
+        steps = trim.boundary_steps(lines)
+        # 1 mV of residue over G = 2/3 is +1.5 mV of rebuilt input, the code above less the one below.
+        self.assertAlmostEqual(steps["p3"], 0.0015, places=9)
+        self.assertAlmostEqual(steps["m3"], 0.0, places=12)
+        self.assertAlmostEqual(trim.corrections(lines)[4], -0.0015, places=9)
+
+    def test_offset_of_code_0_steps_m3_the_other_way(self):
+        lines = self.ideal_lines()
+        lines[0] = (2 / 3, 0.5 + 0.001)
+        steps = trim.boundary_steps(lines)
+        self.assertAlmostEqual(steps["m3"], -0.0015, places=9)
+        self.assertAlmostEqual(trim.corrections(lines)[0], -0.0015, places=9)
+
+    def test_gain_error_steps_at_the_threshold(self):
+        lines = self.ideal_lines()
+        lines[4] = (2 / 3 * 1.001, -0.5)
+        # A 0.1% higher auxiliary gain lifts code 4 by 0.1% of 375 mV at the p3 threshold.
+        self.assertAlmostEqual(trim.boundary_steps(lines)["p3"], 0.000375, places=9)
+
+    def test_worst_in_both_orders(self):
+        self.assertEqual(trim.worst([0.1, -0.3, 0.2]), -0.3)
+        self.assertEqual(trim.worst([-0.1, 0.3, -0.2]), 0.3)
+        self.assertEqual(trim.worst([0.3, -0.1]), 0.3)
+
+    def test_worst_of_nothing_fails(self):
+        with self.assertRaises(trim.TrimError):
+            trim.worst([])
+
+
+class Paths(unittest.TestCase):
+    """Tools and kit come from the environment, and their absence is named."""
+
+    def test_missing_kit_is_named(self):
+        saved = os.environ.pop("PDK_ROOT", None)
+        try:
+            with self.assertRaises(trim.TrimError) as caught:
+                trim.kit_folder()
+            self.assertIn("PDK_ROOT is not set", str(caught.exception))
+        finally:
+            if saved is not None:
+                os.environ["PDK_ROOT"] = saved
+
+    def test_wrong_kit_is_named(self):
+        saved = os.environ.get("PDK")
+        os.environ["PDK"] = "nokit"
+        try:
+            with self.assertRaises(trim.TrimError) as caught:
+                trim.kit_folder()
+            self.assertIn("nokit", str(caught.exception))
+        finally:
+            if saved is None:
+                os.environ.pop("PDK", None)
+            else:
+                os.environ["PDK"] = saved
+
+    def test_missing_library_is_named(self):
+        saved = os.environ.get("NGSPICE_LIBRARY")
+        os.environ["NGSPICE_LIBRARY"] = "/nonexistent/libngspice.so"
+        try:
+            with self.assertRaises(trim.TrimError) as caught:
+                trim.find_libngspice()
+            self.assertIn("/nonexistent/libngspice.so", str(caught.exception))
+        finally:
+            if saved is None:
+                os.environ.pop("NGSPICE_LIBRARY", None)
+            else:
+                os.environ["NGSPICE_LIBRARY"] = saved
+
+
 class EndsOfRange(unittest.TestCase):
     """A ratio beyond either end clamps there and says so."""
 
@@ -138,6 +298,10 @@ class Conditions(unittest.TestCase):
         ra_cold = 20e3 * (1 + 1e-4 * (-40 - 27))
         self.assertAlmostEqual(figures["ratio_error_pct"], expected_error_pct(9935.6, 20, ra_cold), delta=0.002)
         self.assertAlmostEqual(figures["untrimmed_error_pct"], expected_error_pct(9935.6, 16, ra_cold), delta=0.002)
+        # Drift: the error at -40 C less the one at the trim conditions
+        drift = expected_error_pct(9935.6, 20, ra_cold) - expected_error_pct(9935.6, 20)
+        self.assertAlmostEqual(figures["drift_pct"], drift, delta=0.002)
+        self.assertGreater(abs(drift), 0.01)
 
 
 class Search(unittest.TestCase):
