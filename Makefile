@@ -2,6 +2,7 @@
 
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
+SHELL := /bin/bash
 
 # Trim defaults
 CORNER ?= tt
@@ -30,15 +31,28 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 # Sign-off on every configuration
+# Run the configurations side by side, so that one's planted faults overlap the other's runs.
+# Each line carries its configuration's name, and every verdict is printed again at the end.
 signoff: rtl
-	@for config in $(SIGNOFF_CONFIGS); do \
+	@mkdir -p build
+	@set -o pipefail; status=0; pids=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
-		echo "make: signoff run $$config"; \
-		start=$$(date +%s); \
-		signoff run $$config || exit 1; \
-		end=$$(date +%s); \
-		echo "make: signoff run $$config took $$(( (end - start) / 60 )) min $$(( (end - start) % 60 )) s"; \
-	done
+		name=$$(basename $$config .toml); \
+		echo "make: signoff run $$config started"; \
+		( start=$$(date +%s); \
+		  signoff run $$config 2>&1 | tee build/$$name.signoff.log | sed -u "s|^|$$name: |"; code=$$?; \
+		  end=$$(date +%s); \
+		  echo "make: signoff run $$config ended with exit $$code after $$(( (end - start) / 60 )) min $$(( (end - start) % 60 )) s"; \
+		  exit $$code ) & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		name=$$(basename $$config .toml); \
+		echo "make: $$config: $$(tail -n 1 build/$$name.signoff.log)"; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "make: rows and parts still pending (signoff/pending)"

@@ -93,3 +93,78 @@ Second review
      - can hide a dead bias
      - The bias must start both from the 1 µs ramp and from a forced zero-current state released at full supply, at every corner.
      - ``ota_start`` runs both cases at every corner and reports the worse as ``time_us``. A case that never starts prints no time, so the row fails.
+
+Review of the first landing
+---------------------------
+
+The first landing's netlists, benches and runs were read and probed, and the plan was changed (L1 to L7). One reviewer who had no part in the plan then read the specification, the changed plan and the limits, and worked cases by hand (P1 to P5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ss_cold the main channel's residue is 2.0125 times the voltage its sampler holds, against 2.0013 at tt, so the ratio trimmed at 27 C drifts by −0.13% to −0.20% at −40 C. Without the PMOS halves of the summing-node switches and their bridge the gain is 1.999 at both corners.
+     - blocks gain_ratio_trimmed
+     - GAIN_FIX
+     - ``trim`` at every corner with ``drift_pct``, and the Channels section of the design notes.
+   * - L2
+     - The trim's intercepts give steps of the rebuilt input of up to ±11 mV at the channel boundaries over 24 samples, from the OTA's offset (σ 1.2 mV to 1.6 mV) reaching the channels with gains of 2 and 2/3.
+     - costs the stage's purpose
+     - The trim reads each channel at D = −1 and +1 as well, prints each boundary's step at the trim and the corner conditions, and gives the backend five constants to add by code. Only the drift from the trim conditions is left, with a budget of ±0.25 mV a boundary.
+     - ``trim`` prints ``step_trim_*``, ``step_*``, ``step_corrected_*``, ``correction_*`` and the worst corrected step as ``step_error_mv``, held to ±0.25 mV by the project's ``channel_step`` row. The arithmetic has known-answer tests on a stand-in with offsets by code.
+   * - L3
+     - The trim script named machine paths for libngspice and the kit.
+     - breaks a fresh machine
+     - The kit comes from ``PDK_ROOT`` and ``PDK``, and libngspice from ``NGSPICE_LIBRARY`` or the ngspice on ``PATH``. A missing one stops the script with its name.
+     - The trim's tests of a missing kit, a kit named nokit and a missing library.
+   * - L4
+     - The input draws about 100 µA of common-mode current and loads the 100 Ω source with about 13.6 kΩ differential, so a full-scale input is rebuilt up to 9 mV off at ff_hot.
+     - hides a datasheet figure
+     - The input resistance and common-mode current are in the README's port table. The model carries the loading when it is built.
+     - INPUT_FIX
+   * - L5
+     - The next-stage network and the bench sources were written out in four decks.
+     - costs upkeep
+     - FIXTURE_FIX
+     - every stage deck.
+   * - L6
+     - Four netlists and the trim script opened with long derivations or step summaries.
+     - costs upkeep
+     - Each starts with a title, and the derivations are in the design notes.
+     - reading.
+   * - L7
+     - ``make sim``, the README's first command, stopped on a fresh machine because its plot script imports matplotlib, which nothing installed.
+     - breaks the main job on a fresh machine
+     - SIM_FIX
+     - ``.ci/run`` runs ``make sim``.
+   * - P1
+     - Cs/Cf mismatch (σ 0.042% a plate pair) scales each channel's reference, so the steps at ±3Vref/4 differ with σ 0.33 mV, and readings at code 2 cannot see it.
+     - blocks the step budget, hides a defect
+     - Readings at D = ±1 in both channels and five constants by code.
+     - ``trim`` step figures at each boundary, and the stand-in test whose four steps differ in size and sign.
+   * - P2
+     - Once the OTA has a layout key, a reversed booster planted in its schematic reaches no simulation, and a bench that prints no figure is a crash, not a catch.
+     - blocks the faults check
+     - The booster fault goes into the schematic and the layout script alike, both layout faults draw the layout again, and ``ota_dc`` prints a very low gain for a flat or inverted segment.
+     - FAULTS_COVER
+   * - P3
+     - Sizing the OTA alone leaves the input pair's 1.17 mV of offset sigma, and reaching the step budget by area needs about 380 times today's pair, which already failed noise_main.
+     - blocks the step budget if chosen
+     - Sizing only shrinks the part that drifts. The drift is in the step budget.
+     - ``trim`` corrected steps at the corner's conditions.
+   * - P4
+     - A step of 0.5 mV with a ratio error of 0.1% leaves the dual stage about 1.8 dB worse than a plain stage, and the 4 dB stretch row lies above the error-free estimate of about 3 dB.
+     - costs the stage's purpose
+     - A step budget of ±0.25 mV. The stretch row is printed and not expected.
+     - Not built yet (the model's SNDR sweep over the trim samples).
+   * - P5
+     - Planted faults run after every other check, and the model and the drawn OTA bring the sign-off run near 30 minutes before any growth.
+     - costs CI time
+     - The two configurations run side by side, and the run's time is recorded.
+     - The timing section of the design notes.
