@@ -4,18 +4,12 @@ Hoksam input-referred noise
 * sample, and the OTA in the hold network, whose integrated output noise the next
 * stage samples.
 
-* Supply, references and clocks
-vsupply vdd 0 {vdd}
-vrefp_source vrefp_source 0 1.15
-vrefn_source vrefn_source 0 0.65
-rrefp vrefp_source vrefp 10
-rrefn vrefn_source vrefn 10
+* Supply, references, clocks and pins
+.include $ROOT/benches/stage_fixture.inc
 vhigh high 0 {vdd}
-* Give the clocks hold-phase dc values for .op and .noise.
-vphi1 phi1 0 dc 0 pulse(0 {vdd} 0 0.5n 0.5n 89.5n 200n)
-vphi1b phi1_b 0 dc {vdd} pulse({vdd} 0 0 0.5n 0.5n 89.5n 200n)
-vphi2 phi2 0 dc {vdd} pulse(0 {vdd} 100n 0.5n 0.5n 89.5n 200n)
-vphi2b phi2_b 0 dc 0 pulse({vdd} 0 100n 0.5n 0.5n 89.5n 200n)
+* Add the complement of phi1 that the clock generator makes in the stage, with a hold-phase dc value.
+vphi1b phi1_source_b 0 dc {vdd} pulse({vdd} 0 0 0.5n 0.5n 89.5n 200n)
+rphi1b phi1_source_b phi1_b 100
 
 * Main channel in track
 vtrack_main_p track_main_source_p 0 dc 0.9 ac 1
@@ -31,7 +25,7 @@ vtrack_aux_p track_aux_source_p 0 dc 0.9 ac 1
 vtrack_aux_n track_aux_source_n 0 dc 0.9
 rtrack_aux_p track_aux_source_p track_aux_p 50
 rtrack_aux_n track_aux_source_n track_aux_n 50
-xtrack_scale_aux vdd 0 track_aux_p track_aux_n track_aux_inp track_aux_inn high 0 0 0 0 scaler_aux
+xtrack_scale_aux vdd 0 track_aux_p track_aux_n track_aux_inp track_aux_inn trim4 trim3 trim2 trim1 trim0 scaler_aux
 xtrack_sample_aux vdd 0 track_aux_inp track_aux_inn high 0 high 0 vrefmid
 + track_aux_sump track_aux_sumn track_aux_csp track_aux_csn track_aux_cfp track_aux_cfn sampler
 
@@ -51,15 +45,13 @@ e_aux_2 aux_probe_2 aux_probe_1 track_aux_cfp track_aux_sump 0.5
 e_aux_3 aux_probe_3 aux_probe_2 track_aux_csn track_aux_sumn -0.5
 e_aux_4 aux_sampled aux_probe_3 track_aux_cfn track_aux_sumn -0.5
 
-* Hold network: main channel selected, D = 0
-vhold_p hold_source_p 0 0.9
-vhold_n hold_source_n 0 0.9
-rhold_p hold_source_p hold_p 50
-rhold_n hold_source_n hold_n 50
-xscale_main 0 hold_p hold_n main_inp main_inn scaler_main
+* Hold network: main channel selected, D = 0, input at 0.9 V through the 50 ohm legs
+vinp_source vinp_source 0 0.9
+vinn_source vinn_source 0 0.9
+xscale_main 0 vinp vinn main_inp main_inn scaler_main
 xsample_main vdd 0 main_inp main_inn phi1 phi1_b phi1 phi1_b vcm
 + main_sump main_sumn main_csp main_csn main_cfp main_cfn sampler
-xscale_aux vdd 0 hold_p hold_n aux_inp aux_inn high 0 0 0 0 scaler_aux
+xscale_aux vdd 0 vinp vinn aux_inp aux_inn trim4 trim3 trim2 trim1 trim0 scaler_aux
 xsample_aux vdd 0 aux_inp aux_inn phi1 phi1_b phi1 phi1_b vcm
 + aux_sump aux_sumn aux_csp aux_csn aux_cfp aux_cfn sampler
 vsel_main sel_main 0 {vdd}
@@ -67,21 +59,13 @@ vsel_aux sel_aux 0 0
 vref_pos ref_pos 0 0
 vref_zero ref_zero 0 {vdd}
 vref_neg ref_neg 0 0
-xmux vdd 0 vrefp vrefn vcm phi1 phi1_b phi2 phi2_b sel_main sel_aux ref_pos ref_zero ref_neg
+xmux vdd 0 vrefp vrefn vcm phi1 phi1_b phi2 phi2b sel_main sel_aux ref_pos ref_zero ref_neg
 + main_sump main_sumn main_csp main_csn main_cfp main_cfn
 + aux_sump aux_sumn aux_csp aux_csn aux_cfp aux_cfn ota_inp ota_inn voutp voutn refmux
-xamp vdd 0 ota_inp ota_inn voutp voutn vcm phi1 phi1_b phi2 phi2_b ota
+xamp vdd 0 ota_inp ota_inn voutp voutn vcm phi1 phi1_b phi2 phi2b ota
 
 * Next-stage sampling network
-xnext_np voutp phi2 next_p 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnext_pp voutp phi2_b next_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnext_nn voutn phi2 next_n 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnext_pn voutn phi2_b next_n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnext_cp next_cm next_p sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xnext_cn next_cm next_n sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-vnext_cm next_cm 0 0.9
-c_bottom_next_p next_p 0 50f
-c_bottom_next_n next_n 0 50f
+xnext voutp voutn phi2 phi2b vdd 0 next_stage
 
 * Holds for the floating nodes
 * Hold them through 1 GOhm at transient values: switch junctions leak about 0.5 pA,

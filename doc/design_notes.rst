@@ -113,3 +113,9 @@ No reading from ``meas`` on a node pair
 
 OTA benches taking minutes a run
    Without a largest step, ngspice limits the transient step to the smaller of TSTEP and a fiftieth of the span, so ``tran 0.05n 4000n`` forced 80000 steps. Each OTA bench now gives an explicit largest step, and its figures moved by less than 0.01 dB, 0.01 degree and 0.01 µs at tt (ota_dc 118 s to 20 s, ota_start 380 s to 64 s a run).
+
+Shared fixture refused by signoff and by ngspice
+   The first shared fixture gave each deck its part through ``.lib`` sections, which signoff refuses in a deck. ngspice's ``.if`` blocks then made the kit's parameters undefined (``rrdl``, ``cp1f`` and more) as soon as the deck held one. The fixture now holds the supply, references, clocks, input legs and static pins at the top level, where the trim procedure alters them by name, and the next-stage network and the register loads as the subcircuits ``next_stage`` and ``register_loads``. Each deck instantiates the stage and then those loads, so that a mismatch sample draws its devices in the same order as before. Before and after the change, ``python3 benches/trim.py --corner tt --seed 1 --mismatch`` gave the same code 13, ratio error +0.0360% and untrimmed error +0.3385%, and ``settle`` at tt the same 44 µV.
+
+Noise deck with ideal clocks
+   The noise deck drove its switches from ideal sources, unlike every other bench. It now takes its clocks through the fixture's 100 Ω, with hold-phase dc values for ``.op`` and ``.noise``. The transient's summing-node level moved from 0.8959 V to 0.9040 V and the main-channel noise at tt from 169.787 µV to 169.821 µV (auxiliary 509.003 µV to 509.103 µV).
