@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met while building the stage is listed here with its cause and its fix, block by block. Figures come from schematic runs of ``signoff sim`` at the corner named.
+These notes give the derivations behind the sizing of the channels and the flash input, and list each design failure met while building the stage with its cause and its fix, block by block. Figures come from schematic runs of ``signoff sim`` at the corner named.
 
 Whole stage
 -----------
@@ -48,6 +48,9 @@ Output common mode 40 mV low after the sink change
 Decision path
 -------------
 
+Flash input network
+   The flash sees the input through the same differential time constant as the channels, so that each comparator decides on the input that the channels sample. Each leg has the main scaler's resistance, 11 of the string's 312.5 Ω units with the last one 0.3 µm longer (3.47 kΩ). Each side has a 0.85 pF MIM capacitor, which together with its comparator's input matches a sampler's Cs + Cf with its switches and their junctions. The capacitor and the longer last unit were set on the ``lag`` bench.
+
 Thresholds pulled 6.75 mV inward at tt
    Kickback, because the shared signal nodes and the ladder taps had different capacitance per comparator gate. Each comparator input now has its own ``flash_input`` network, on the signal and on the reference side alike, so the kick cancels by symmetry (±0.4 mV at every corner).
 
@@ -62,6 +65,14 @@ Clock edges of 0.34 ns at tt and 0.52 ns at ss_cold
 
 Channels
 --------
+
+Trim network
+   For a differential input v, the midpoints of the divide-by-3 string and of the trim divider are virtual grounds. The string tap ``outp`` is 32 units from ``vinp`` and 16 units from the midpoint, so it has a Thevenin voltage of v/6 and a Thevenin resistance R\ :sub:`th` of 10 kΩ ∥ 5 kΩ = 3.33 kΩ. The selected trim tap sits at t·v/2 (t = 1 at ``vinp``, t = 0 at the midpoint) and reaches ``outp`` through R\ :sub:`path` = R\ :sub:`tap` + R\ :sub:`selector` + R\ :sub:`injector`. With g = R\ :sub:`th`/R\ :sub:`path`, the tap carries (v/6)(1 + 3gt)/(1 + g), so the gain error against 1/3 is g(3t − 1)/(1 + g), which is zero at t = 1/3.
+
+   The trim divider has 99 equal units, the centre one split in two, so adjacent taps differ by 2/99 in t and a step is 3g·(2/99)/(1 + g). A step of 0.1% needs g = 0.01678, so R\ :sub:`path` is 198.7 kΩ. Code c selects the tap 49 − c units from ``vinp``, t = 1 − 2(49 − c)/99, which gives t = 1/3 at code 16, 0.010 at code 0 (−1.6%) and 0.636 at code 31 (+1.5%). The tap resistance (R\ :sub:`div`/2)·t(1 − t) is 0.12 kΩ to 2.9 kΩ for R\ :sub:`div` = 25 kΩ, which bends the steps by at most 2%. The injector is therefore 198.7 kΩ less 2.8 kΩ of tap at code 16 and 0.5 kΩ of selector, 195.4 kΩ. The injection loads ``outp`` by g, so the Thevenin resistance becomes R\ :sub:`th` ∥ R\ :sub:`path` = 3.28 kΩ and moves by under 0.1% with the code.
+
+Selector common mode
+   At ss_cold an nfet_01v8_lvt and a pfet_01v8_lvt are both near threshold at 0.9 V, so a 1.77 kΩ pull-down holds the trim divider's midpoint at about 0.2 V. It carries common-mode current only, because the midpoint is a virtual ground for the differential signal. The taps then sit at 0.2 V to 0.65 V, where the selector nfets conduct well, and the 3 µA of common-mode injector current lowers the outputs' common mode by about 10 mV on both sides. The input pins supply this common-mode current (see the ``input`` bench in the datasheet's port table).
 
 Selector resistance 1.4% of the injector path at ss_cold
    The low-Vt NMOS is near threshold at 0.9 V. The trim divider's midpoint is now pulled to about 0.2 V, where the selector NMOS has full drive, and the selectors use 12 µm NMOS, for 0.89%. The divider draws about 90 µA of common-mode current from the input pins.

@@ -1,13 +1,10 @@
 * Flash input network
-* The flash sees the input through the same differential time constant as
-* the channels: per leg the main scaler's resistance (11 of the string's
-* 312.5 ohm units, the last one longer, 3.47 kohm), and per side a MIM
-* capacitor that with its comparator's input matches a sampler's Cs + Cf,
-* its switches and their junctions (0.85 pF, set on the lag bench).
 
 .subckt flash_input vss vinp vinn outp outn
 
 * Positive leg, 11 units in series, 3.47 kohm
+* Match the main scaler's leg, so the flash sees the channels' time constant.
+* Use the string's unit (w=2.85 l=1.485, 312.5 ohm) so corners track it.
 xrp1  vinp  np1   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
 xrp2  np1   np2   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
 xrp3  np2   np3   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
@@ -20,7 +17,6 @@ xrp9  np8   np9   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
 xrp10 np9   np10  vss sky130_fd_pr__res_high_po w=2.85 l=1.485
 * Lengthen the last unit by 0.3 um (+36 ohm), which centres the lag over the corners.
 xrp11 np10  outp  vss sky130_fd_pr__res_high_po w=2.85 l=1.8
-* Use the string's unit (w=2.85 l=1.485, 312.5 ohm) so corners track it.
 
 * Negative leg, the same
 xrn1  vinn  nn1   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
@@ -36,7 +32,8 @@ xrn10 nn9   nn10  vss sky130_fd_pr__res_high_po w=2.85 l=1.485
 xrn11 nn10  outn  vss sky130_fd_pr__res_high_po w=2.85 l=1.8
 
 * Hold capacitors, top plate on the signal
-* Size 20.3 um square for 0.85 pF at about 2.05 fF/um2.
+* Size 20.3 um square for 0.85 pF at about 2.05 fF/um2, which with the comparator's
+* input matches a sampler's Cs + Cf with its switches and junctions (set on the lag bench).
 xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
 xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3
 

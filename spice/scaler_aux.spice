@@ -1,36 +1,4 @@
 * Auxiliary channel scaler with gain trim
-* Divides the input by 3 for the auxiliary sampler, with a 5-bit trim of the
-* gain in steps of 0.1%. Higher code gives higher auxiliary gain; code 16 is
-* the untrimmed middle (1/3 exactly, apart from mismatch).
-*
-* Nodal solution (differential half-circuit, input v, the string's and the
-* trim divider's midpoints are virtual grounds)
-*   The string tap outp is 32 units from vinp and 16 units from the
-*   midpoint: Vth = v/6, Rth = 10k || 5k = 3.333 kohm.
-*   The selected trim tap sits at t*v/2 (t = 1 at vinp, 0 at the midpoint)
-*   and reaches outp through Rpath = Rtap + Rselector + Rinjector.
-*   With g = Rth/Rpath, outp = (v/6)(1 + 3gt)/(1 + g), so the gain error
-*   against 1/3 is e(t) = g(3t - 1)/(1 + g), zero at t = 1/3.
-*   The trim divider has 99 equal units (the centre one split in two),
-*   so adjacent taps differ by dt = 2/99 and a step is 3g*dt/(1 + g).
-*   A step of 0.1% needs g = 0.01678, so Rpath = 198.7 kohm.
-*   Code c takes the tap 49 - c units from vinp: t = 1 - 2(49 - c)/99, which
-*   gives t = 1/3 at code 16, 0.010 at code 0 (-1.6%) and 0.636 at
-*   code 31 (+1.5%).
-*   The tap resistance is Rtap = (Rdiv/2) t (1 - t) = 0.12 to 2.9 kohm
-*   (Rdiv = 25 kohm), which bends the steps by at most 2%.
-*   Rinjector = 198.7k - Rtap(1/3) 2.8k - Rselector 0.5k = 195.4 kohm.
-*   The injection loads outp by g, so the Thevenin resistance is
-*   Rth || Rpath = 3.28 kohm and moves with code by under 0.1%.
-*
-* Selector common mode
-* An nfet_01v8_lvt and a pfet_01v8_lvt both sit near threshold at 0.9 V at
-* ss_cold, so the trim divider's midpoint is pulled to about 0.2 V. The
-* pull-down carries common-mode current only (the midpoint is a virtual
-* ground for the differential signal). The taps then sit at 0.2 to 0.65 V
-* where the nfets conduct well, and the 3 uA of common-mode injector
-* current lowers the outputs' common mode by about 10 mV on both sides.
-* The input pins supply 90 uA of common-mode current to the divider.
 
 .subckt scaler_aux vdd vss vinp vinn outp outn trim4 trim3 trim2 trim1 trim0
 
@@ -136,6 +104,7 @@ xrs96 s95 vinn vss sky130_fd_pr__res_high_po w=2.85 l=1.485
 * Trim divider, 99 units of 252.5 ohm, 25 kohm
 * Keep it low so the tap resistance charges the selector tree quickly.
 * Place tap d<j> j units from vinp; outp uses d18..d49, outn d50..d81.
+* Code c selects the tap 49 - c units from vinp, so code 16 gives exactly 1/3.
 * Make the centre unit of two pairs in parallel, with the midpoint between them.
 xrd1 vinp d1 vss sky130_fd_pr__res_high_po w=2.85 l=0.96
 xrd2 d1 d2 vss sky130_fd_pr__res_high_po w=2.85 l=0.96
@@ -241,7 +210,8 @@ xrd98 d97 d98 vss sky130_fd_pr__res_high_po w=2.85 l=0.96
 xrd99 d98 vinn vss sky130_fd_pr__res_high_po w=2.85 l=0.96
 
 * Midpoint pull-down, 7 units, 1.77 kohm
-* Set the taps' common mode to 0.2 V at the centre (see Selector common mode).
+* Pull the taps' common mode to 0.2 V at the centre, where the selector nfets
+* have full drive at ss_cold. It carries common-mode current only.
 xrdp1 dmid dp1 vss sky130_fd_pr__res_high_po w=2.85 l=0.96
 xrdp2 dp1 dp2 vss sky130_fd_pr__res_high_po w=2.85 l=0.96
 xrdp3 dp2 dp3 vss sky130_fd_pr__res_high_po w=2.85 l=0.96
@@ -394,6 +364,7 @@ xmp4_1n p4_1 trim4 psel vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3 ad=2.32
 xmp4_1p p4_1 trim4_b psel vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Injector, positive side, 8 x 24.4 kohm = 195.4 kohm
+* Make the whole path, with tap and selector, 198.7 kohm for steps of 0.1%.
 * Keep it narrow (0.35 um) for a small distributed capacitance, whose
 * delay reaches the output weighted by the 3% trim range.
 xrip1 psel pinj1 vss sky130_fd_pr__res_high_po w=0.35 l=23.6
