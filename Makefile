@@ -3,13 +3,17 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
+# Python environment for the plots, built from requirements.txt
+VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python
+
 # Trim defaults
 CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
 SEED ?= 1
 
-.PHONY: all rtl test unit signoff sim trim pending clean
+.PHONY: all rtl venv test unit signoff sim trim pending clean
 
 all: rtl
 
@@ -23,6 +27,17 @@ build/decoder/decoder.so: rtl/decoder.sv
 	ln -sf ../../rtl/decoder.sv build/decoder/decoder.v
 	cd build/decoder && ngspice vlnggen -- --top-module decoder decoder.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { echo "make: error: $@ was not built"; exit 1; }
+
+venv: $(VENV)/installed
+
+# Mark the environment complete only after pip has finished, so a failed install is retried.
+$(VENV)/installed: requirements.txt
+	@echo "make: building the Python environment in $(VENV) from requirements.txt"
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+	@echo "make: Python environment ready"
 
 # Tests of the project's own scripts
 unit:
@@ -47,9 +62,9 @@ pending:
 test: rtl unit signoff pending
 
 # Whole stage at tt on the full-scale sine
-sim: rtl
+sim: rtl venv
 	signoff sim signoff/hoksam.toml stage_sine --corner tt
-	$(PYTHON) benches/stage_plot.py build/signoff/hoksam.sim.stage_sine/spec/stage_sine/tt/stage_sine.dat doc/stage_sine.png
+	$(VENV_PYTHON) benches/stage_plot.py build/signoff/hoksam.sim.stage_sine/spec/stage_sine/tt/stage_sine.dat doc/stage_sine.png
 
 # Production trim of the gain ratio
 trim: rtl

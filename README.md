@@ -61,6 +61,8 @@ which builds the decoder for ngspice, runs the scripts' tests, runs `signoff run
 
     make sim
 
+The first `make sim` also builds a Python environment in `build/venv` from `requirements.txt` for the plot, so it needs Python's `venv` module and access to PyPI.
+
 The production trim of the gain ratio runs with
 
     make trim
@@ -112,4 +114,4 @@ The stage code, channel and reference follow this table. The backend rebuilds th
 | Verilator | the decoder for ngspice's d_cosim (`ngspice vlnggen`) |
 | SKY130 under `$PDK_ROOT` | sky130_fd_pr devices and sky130_fd_sc_hd cells |
 | Python 3 | the trim procedure, the record check and the tests |
-| matplotlib | the plot of `make sim` only |
+| matplotlib | the plot of `make sim` only, installed by make into `build/venv` from `requirements.txt` |
