@@ -72,7 +72,7 @@ Trim network
    The trim divider has 99 equal units, the centre one split in two, so adjacent taps differ by 2/99 in t and a step is 3g·(2/99)/(1 + g). A step of 0.1% needs g = 0.01678, so R\ :sub:`path` is 198.7 kΩ. Code c selects the tap 49 − c units from ``vinp``, t = 1 − 2(49 − c)/99, which gives t = 1/3 at code 16, 0.010 at code 0 (−1.6%) and 0.636 at code 31 (+1.5%). The tap resistance (R\ :sub:`div`/2)·t(1 − t) is 0.12 kΩ to 2.9 kΩ for R\ :sub:`div` = 25 kΩ, which bends the steps by at most 2%. The injector is therefore 198.7 kΩ less 2.8 kΩ of tap at code 16 and 0.5 kΩ of selector, 195.4 kΩ. The injection loads ``outp`` by g, so the Thevenin resistance becomes R\ :sub:`th` ∥ R\ :sub:`path` = 3.28 kΩ and moves by under 0.1% with the code.
 
 Selector common mode
-   At ss_cold an nfet_01v8_lvt and a pfet_01v8_lvt are both near threshold at 0.9 V, so a 1.77 kΩ pull-down holds the trim divider's midpoint at about 0.2 V. It carries common-mode current only, because the midpoint is a virtual ground for the differential signal. The taps then sit at 0.2 V to 0.65 V, where the selector nfets conduct well, and the 3 µA of common-mode injector current lowers the outputs' common mode by about 10 mV on both sides. The input pins supply this common-mode current (see the ``input`` bench in the datasheet's port table).
+   At ss_cold an nfet_01v8_lvt and a pfet_01v8_lvt are both near threshold at 0.9 V, so a 1.77 kΩ pull-down holds the trim divider's midpoint at about 0.2 V. It carries common-mode current only, because the midpoint is a virtual ground for the differential signal. The taps then sit at 0.2 V to 0.65 V, where the selector nfets conduct well, and the 3 µA of common-mode injector current lowers the outputs' common mode by about 10 mV on both sides. The input pins supply this common-mode current, 114 µA for both pins together at tt (schematic, ``signoff sim signoff/hoksam.toml input --corner tt``).
 
 Selector resistance 1.4% of the injector path at ss_cold
    The low-Vt NMOS is near threshold at 0.9 V. The trim divider's midpoint is now pulled to about 0.2 V, where the selector NMOS has full drive, and the selectors use 12 µm NMOS, for 0.89%. The divider draws about 90 µA of common-mode current from the input pins.
@@ -130,3 +130,6 @@ Shared fixture refused by signoff and by ngspice
 
 Noise deck with ideal clocks
    The noise deck drove its switches from ideal sources, unlike every other bench. It now takes its clocks through the fixture's 100 Ω, with hold-phase dc values for ``.op`` and ``.noise``. The transient's summing-node level moved from 0.8959 V to 0.9040 V and the main-channel noise at tt from 169.787 µV to 169.821 µV (auxiliary 509.003 µV to 509.103 µV).
+
+Input readings lost between operating points
+   The ``input`` bench first kept each reading as a vector, and the next ``op`` started a new plot without it. The readings are now kept in variables.

@@ -74,7 +74,7 @@ which defaults to tt, 27 C, 1.8 V and mismatch seed 1 (set `CORNER`, `TEMP`, `VD
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V, −40 C to 85 C |
-| vinp, vinn | in | ±1.25 V differential full scale at 0.9 V common mode, from 50 Ω per leg |
+| vinp, vinn | in | ±1.25 V differential full scale at 0.9 V common mode, from 50 Ω per leg. Differential input resistance 13.6 kΩ at tt (15.1 kΩ at ss_cold, 12.0 kΩ at ff_hot), so the pins carry 0.73% less than a 100 Ω source (0.66% to 0.82%). The two pins together draw 114 µA of common-mode current at tt (103 µA to 129 µA) |
 | vrefp, vrefn | in | 1.15 V and 0.65 V from 10 Ω each. Their midpoint is the stage's common mode |
 | phi1, phi2 | in | non-overlapping clocks, 0 to vdd, track (phi1) and hold (phi2) of 90 ns each in a 200 ns period |
 | trim4 to trim0 | in | static trim code, 16 is the untrimmed middle |
@@ -83,6 +83,8 @@ which defaults to tt, 27 C, 1.8 V and mismatch seed 1 (set `CORNER`, `TEMP`, `VD
 | voutp, voutn | out | residue, at most ±0.5 V differential at 0.9 V, for a next stage of 1 pF per side |
 | code2 to code0 | out | stage code 0 to 4, registered at the rising edge of phi1 after its hold phase |
 | aux_flag | out | high when the code came from the auxiliary channel, registered with the code |
+
+The input figures of vinp and vinn come from the schematic, from the design bench `input` run at each corner with `signoff sim signoff/hoksam.toml input --corner tt` (and `ss_cold`, `ff_hot`) on this build. It holds the scalers at the middle trim code and the four flash input networks as in the stage, with the DC source of 0.9 V common mode and ±1.25 V differential behind the 50 Ω legs.
 
 The stage code, channel and reference follow this table. The backend rebuilds the input as (residue + D·Vref)/G.
 
