@@ -13,7 +13,7 @@ TEMP ?= 27
 VDD ?= 1.8
 SEED ?= 1
 
-.PHONY: all rtl venv test unit signoff sim trim pending clean
+.PHONY: all rtl venv test unit signoff sim trim crossings pending clean
 
 all: rtl
 
@@ -69,6 +69,10 @@ sim: rtl venv
 # Production trim of the gain ratio
 trim: rtl
 	$(PYTHON) benches/trim.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --seed $(SEED) --mismatch
+
+# Each block's shortest bench at the crossings, outside CI
+crossings: rtl
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build
