@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 
 # Crossings, as corners of benches/crossings.toml
-CORNERS = ["ss_hot", "ff_cold", "ff_hot_low_supply", "ss_trim", "ff_trim",
-           "ss_cold_low_passives", "ff_hot_high_passives"]
+CORNERS = ["ss_hot", "ff_cold", "ff_hot_low_supply", "ss_trim", "ff_trim", "ss_low_passives",
+           "ff_high_passives", "ss_cold_low_passives", "ff_hot_high_passives"]
 
 # Each block's shortest bench at tt, with signoff sim's extra options
 # Run the flash once without mismatch, as signoff takes no single sample.
