@@ -89,6 +89,9 @@ Lag readings moving with switch size
 Sampler switch spread at ss_cold
    The input switches measure 77 Ω to 317 Ω over 0.69 V to 1.11 V at ss_cold, against the plan's 100 Ω flatness, after their width was doubled. Both low-Vt devices are near threshold at mid-rail there. The channel lag still meets 50 ps at every corner, and the flatness is listed in ``signoff/pending``.
 
+Lag and selector share with low passives on the slow process
+   ``make crossings`` found that with low resistors and capacitors on the ss process the auxiliary channel delays the input less than the main channel at code 0 by 52.1 ps at 27 C and 1.8 V, and by 63.1 ps at −40 C and 1.62 V, against the plan's 50 ps. At −40 C and 1.62 V the trim selector also takes 1.18% of the injector path, against 1%. The cause has not been traced, and no circuit has been changed for it. The Crossings guide gives every crossing's figures.
+
 Trim
 ----
 

@@ -1,0 +1,423 @@
+Crossings
+=========
+
+The sign-off holds every row at tt, ss_cold and ff_hot. Those two extremes pair the slow process with high resistors and capacitors, the low supply and the cold end, and the fast process with the opposite of each. The crossings below mix those directions as the specification's ranges allow, and each block's shortest bench runs once at each of them, outside CI. You run them with
+
+    make crossings
+
+which takes about 30 minutes with two simulations at a time and writes its table to ``build/crossings/crossings.md``, with one log for each run. Options of ``benches/crossings.py`` select crossings (``--corner``) and benches (``--bench``). Every figure below comes from the schematic.
+
+Conditions
+----------
+
+The crossings are corners of their own configuration, which includes the sign-off configuration and so judges every row against the same locked limit. It stays outside ``signoff/``, so ``make test`` does not run it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Resistors and capacitors
+     - Supply (V)
+     - Temperature (C)
+   * - ss_hot
+     - ss
+     - high
+     - 1.62
+     - 85
+   * - ff_cold
+     - ff
+     - low
+     - 1.98
+     - −40
+   * - ff_hot_low_supply
+     - ff
+     - low
+     - 1.62
+     - 85
+   * - ss_trim
+     - ss
+     - high
+     - 1.8
+     - 27
+   * - ff_trim
+     - ff
+     - low
+     - 1.8
+     - 27
+   * - ss_low_passives
+     - ss
+     - low
+     - 1.8
+     - 27
+   * - ff_high_passives
+     - ff
+     - high
+     - 1.8
+     - 27
+   * - ss_cold_low_passives
+     - ss
+     - low
+     - 1.62
+     - −40
+   * - ff_hot_high_passives
+     - ff
+     - high
+     - 1.98
+     - 85
+
+The passives are set against the transistors twice. At the trim conditions (27 C, 1.8 V) the crossing is mild. At the slow and fast corners' own supply and temperature it is the strongest that the ranges allow, because the sampler and selector switches are furthest from their resistors there: at ss_cold the low-Vt switches are near threshold at mid-rail, and low resistors make the switches' share of each channel's time constant largest.
+
+Benches
+-------
+
+Each block's benches were timed once at tt with ``signoff sim signoff/hoksam.toml BENCH --corner tt -j 1``, and the shortest one runs at the crossings. The flash bench runs without mismatch (``--samples 0``), once at nominal, because its rows take 30 samples. The decoder interface's bench has no row and is not in the sign-off configuration, so the crossings configuration adds it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench at the crossings
+     - Time at tt (s)
+     - Other benches timed (s)
+   * - Scaler
+     - ``scaler``
+     - 9
+     -
+   * - Channels and flash timing
+     - ``lag``
+     - 102
+     -
+   * - Flash
+     - ``flash``, no mismatch
+     - 10
+     -
+   * - OTA
+     - ``ota_loop``
+     - 7
+     - ``ota_dc`` 10, ``ota_start`` 18
+   * - Whole stage
+     - ``stage_dc``
+     - 155
+     - ``settle`` 172
+   * - Decoder interface
+     - ``decoder_io``
+     - 4
+     -
+
+Results
+-------
+
+These results come from ``make crossings`` on commit 09a9be7 (seven crossings, 42 runs in 22.6 minutes), and from ``python3 benches/crossings.py --corner ss_low_passives --corner ff_high_passives`` on commit ddb4d9b, which adds those two crossings and changes no circuit. Rows are judged by signoff against the specification's limits. The design benches have no row, so their figures are set against the budgets of the architecture's Blocks, Timing and Budgets sections. A figure that misses its row or budget is in bold.
+
+Every row holds at every crossing. The channels' lag misses its budget at ss_low_passives and ss_cold_low_passives, and the trim selector's share of the injector path misses its budget at ss_cold_low_passives.
+
+Scaler
+~~~~~~
+
+The budgets are steps of 0.1% ± 0.01%, a range that covers the untrimmed spread (3 sigma of 0.7%), monotonic codes, a selector under 1% of the injector path and a Thevenin resistance that moves with the code by under 1%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code 0 (%)
+     - Code 31 (%)
+     - Smallest step (%)
+     - Largest step (%)
+     - Monotonic
+     - Selector share (%)
+     - Thevenin change (%)
+   * - ss_hot
+     - −1.642
+     - +1.531
+     - 0.1015
+     - 0.1048
+     - yes
+     - 0.82
+     - 0.040
+   * - ff_cold
+     - −1.604
+     - +1.484
+     - 0.0987
+     - 0.1021
+     - yes
+     - 0.20
+     - 0.036
+   * - ff_hot_low_supply
+     - −1.569
+     - +1.457
+     - 0.0968
+     - 0.1000
+     - yes
+     - 0.58
+     - 0.037
+   * - ss_trim
+     - −1.661
+     - +1.539
+     - 0.1023
+     - 0.1059
+     - yes
+     - 0.38
+     - 0.036
+   * - ff_trim
+     - −1.587
+     - +1.470
+     - 0.0978
+     - 0.1011
+     - yes
+     - 0.32
+     - 0.036
+   * - ss_low_passives
+     - −1.681
+     - +1.558
+     - 0.1036
+     - 0.1073
+     - yes
+     - 0.50
+     - 0.041
+   * - ff_high_passives
+     - −1.568
+     - +1.452
+     - 0.0966
+     - 0.0998
+     - yes
+     - 0.24
+     - 0.032
+   * - ss_cold_low_passives
+     - −1.698
+     - +1.597
+     - 0.1051
+     - 0.1093
+     - yes
+     - **1.18**
+     - 0.049
+   * - ff_hot_high_passives
+     - −1.551
+     - +1.436
+     - 0.0955
+     - 0.0987
+     - yes
+     - 0.21
+     - 0.031
+
+Channels and flash timing
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The budgets are 50 ps between the channels at codes 0, 16 and 31, and 0.5 ns between the flash and the main channel. A positive lag means that the auxiliary channel (or the flash) delays the input more than the main channel does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code 0 (ps)
+     - Code 16 (ps)
+     - Code 31 (ps)
+     - Flash against main (ps)
+   * - ss_hot
+     - +20.7
+     - +37.0
+     - +12.8
+     - −17.8
+   * - ff_cold
+     - −20.7
+     - −3.6
+     - −13.5
+     - −80.8
+   * - ff_hot_low_supply
+     - −35.8
+     - −18.4
+     - −30.5
+     - −91.8
+   * - ss_trim
+     - −13.4
+     - +15.3
+     - +1.5
+     - +105.4
+   * - ff_trim
+     - −24.9
+     - −9.9
+     - −21.8
+     - −88.6
+   * - ss_low_passives
+     - **−52.1**
+     - −16.3
+     - −14.4
+     - −102.9
+   * - ff_high_passives
+     - +6.0
+     - +8.3
+     - −23.0
+     - +89.8
+   * - ss_cold_low_passives
+     - **−63.1**
+     - −13.8
+     - −0.8
+     - −115.7
+   * - ff_hot_high_passives
+     - +7.5
+     - +10.3
+     - −22.8
+     - +99.3
+
+Flash
+~~~~~
+
+Without mismatch each threshold lies within the search's resolution of its nominal value (0.375 mV, and 1.125 mV at −3Vref/4 at ss_cold_low_passives), against the row's 60 mV for mean plus three sigma. The budgets are a decision within 3 ns and clock edges under 0.3 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Decision (ns)
+     - Clock edge (ns)
+     - Gap between the phases (ns)
+   * - ss_hot
+     - 1.54
+     - 0.246
+     - 8.01
+   * - ff_cold
+     - 0.61
+     - 0.187
+     - 8.96
+   * - ff_hot_low_supply
+     - 1.27
+     - 0.209
+     - 8.75
+   * - ss_trim
+     - 1.04
+     - 0.221
+     - 8.27
+   * - ff_trim
+     - 0.87
+     - 0.184
+     - 8.88
+   * - ss_low_passives
+     - 0.97
+     - 0.223
+     - 8.75
+   * - ff_high_passives
+     - 0.89
+     - 0.194
+     - 8.41
+   * - ss_cold_low_passives
+     - 1.14
+     - 0.276
+     - 8.49
+   * - ff_hot_high_passives
+     - 0.72
+     - 0.185
+     - 8.41
+
+OTA
+~~~
+
+The rows are the loop's phase margin (at least 60 degrees), the common-mode loop's and the worse booster's (at least 45 degrees). The budget for the loop's product of feedback factor and unity-gain frequency is at least 22 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Loop margin (deg)
+     - Common-mode margin (deg)
+     - Booster margin (deg)
+     - β·GBW (MHz)
+   * - ss_hot
+     - 86.9
+     - 65.9
+     - 63.6
+     - 29.1
+   * - ff_cold
+     - 82.4
+     - 68.2
+     - 60.0
+     - 47.9
+   * - ff_hot_low_supply
+     - 82.2
+     - 70.3
+     - 59.1
+     - 45.1
+   * - ss_trim
+     - 85.1
+     - 64.9
+     - 63.7
+     - 30.1
+   * - ff_trim
+     - 81.7
+     - 69.2
+     - 59.9
+     - 46.9
+   * - ss_low_passives
+     - 83.6
+     - 69.6
+     - 59.2
+     - 51.0
+   * - ff_high_passives
+     - 83.4
+     - 64.3
+     - 64.9
+     - 28.1
+   * - ss_cold_low_passives
+     - 80.6
+     - 70.0
+     - 58.0
+     - 60.4
+   * - ff_hot_high_passives
+     - 83.2
+     - 64.2
+     - 64.0
+     - 28.0
+
+Whole stage and decoder interface
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows are no code error over the 33-step staircase and a residue margin of at least 100 mV. The decoder interface's bench checks its truth table and reset through the bridges, and must report no error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code errors
+     - Residue margin (mV)
+     - Decoder errors
+   * - ss_hot
+     - 0
+     - 171.4
+     - 0
+   * - ff_cold
+     - 0
+     - 169.3
+     - 0
+   * - ff_hot_low_supply
+     - 0
+     - 172.5
+     - 0
+   * - ss_trim
+     - 0
+     - 168.5
+     - 0
+   * - ff_trim
+     - 0
+     - 172.3
+     - 0
+   * - ss_low_passives
+     - 0
+     - 169.6
+     - 0
+   * - ff_high_passives
+     - 0
+     - 170.8
+     - 0
+   * - ss_cold_low_passives
+     - 0
+     - 169.3
+     - 0
+   * - ff_hot_high_passives
+     - 0
+     - 171.2
+     - 0
+
+Misses
+------
+
+With low resistors and capacitors on the slow process, the auxiliary channel delays the input less than the main channel at code 0 by 52.1 ps at 27 C and 1.8 V, and by 63.1 ps at −40 C and 1.62 V, against the 50 ps budget. At −40 C and 1.62 V the trim selector also takes 1.18% of the injector path, against 1%. Both grow where the low-Vt switches are slow while the resistors around them are low, and the cause has not been traced further. The stage still converts the staircase without a code error there. Neither is a row yet, and neither circuit has been changed for it.

@@ -69,6 +69,12 @@ The production trim of the gain ratio runs with
 
 which defaults to tt, 27 C, 1.8 V and mismatch seed 1 (set `CORNER`, `TEMP`, `VDD` and `SEED` to change them).
 
+Each block's shortest bench runs once at the crossings of the supply, temperature and process ranges with
+
+    make crossings
+
+which takes about 30 minutes with two simulations at a time and writes its table to `build/crossings/crossings.md`. The crossings, the benches and the last results are described in the Crossings guide in `doc/`.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -102,10 +108,10 @@ The stage code, channel and reference follow this table. The backend rebuilds th
 |---|---|
 | spice/ | one subcircuit a file, and `hoksam.spice` for the whole stage |
 | rtl/ | the stage decoder in SystemVerilog |
-| benches/ | ngspice decks, the trim procedure and the stage record check |
+| benches/ | ngspice decks with their shared fixture, the trim procedure, the stage record check and the crossings run with its configuration |
 | signoff/ | the sign-off configuration, the copied limits and `pending` |
 | tests/ | tests of the project's scripts, with their cases |
-| doc/ | design review table, design notes and plots |
+| doc/ | design review table, design notes, crossings guide and plots |
 
 ## Tools
 
