@@ -108,7 +108,7 @@ Each block's benches were timed once at tt with ``signoff sim signoff/hoksam.tom
 Results
 -------
 
-These results come from ``make crossings`` on commit 09a9be7 (seven crossings, 42 runs in 22.6 minutes), and from ``python3 benches/crossings.py --corner ss_low_passives --corner ff_high_passives`` on commit ddb4d9b, which adds those two crossings and changes no circuit. Rows are judged by signoff against the specification's limits. The design benches have no row, so their figures are set against the budgets of the architecture's Blocks, Timing and Budgets sections. A figure that misses its row or budget is in bold.
+These results come from ``make crossings`` on commit 09a9be7 (seven crossings, 42 runs in 22.6 minutes), and from ``python3 benches/crossings.py --corner ss_low_passives --corner ff_high_passives`` on commit ddb4d9b (12 runs in 6.8 minutes), which adds those two crossings and changes no circuit. Rows are judged by signoff against the specification's limits. The design benches have no row, so their figures are set against the budgets of the architecture's Blocks, Timing and Budgets sections. A figure that misses its row or budget is in bold.
 
 Every row holds at every crossing. The channels' lag misses its budget at ss_low_passives and ss_cold_low_passives, and the trim selector's share of the injector path misses its budget at ss_cold_low_passives.
 
