@@ -1,6 +1,4 @@
 * Hoksam OTA
-* Gain-boosted folded cascode with switched-capacitor common-mode feedback
-* and a self-biased constant-gm reference. Unit bias current 10 uA.
 
 * Transmission gate
 .subckt ota_switch a b on on_b vdd vss
@@ -131,23 +129,4 @@ xsw_n4 cm_top_n cmfb phi2 phi2_b vdd vss ota_switch
 xout_cap_p outp outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 0.1 pF, beta*GBW has room above 22 MHz
 xout_cap_n outn outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ matches xout_cap_p
 
-* Wire loads (estimated)
-c_wire_outp outp vss 20f
-c_wire_outn outn vss 20f
-c_wire_fold_p fold_p vss 15f
-c_wire_fold_n fold_n vss 15f
-c_wire_sink_p sink_p vss 8f
-c_wire_sink_n sink_n vss 8f
-c_wire_tail tail vss 10f
-c_wire_cmfb cmfb vss 10f
-c_wire_gate_pp gate_pp vss 5f
-c_wire_gate_pn gate_pn vss 5f
-c_wire_gate_np gate_np vss 5f
-c_wire_gate_nn gate_nn vss 5f
-c_wire_inp inp vss 10f
-c_wire_inn inn vss 10f
-c_bottom_outp outp vss 12.5f   $ sense and noise capacitor plates
-c_bottom_outn outn vss 12.5f
-c_bottom_cm_bot_p cm_bot_p vss 7.5f
-c_bottom_cm_bot_n cm_bot_n vss 7.5f
 .ends
