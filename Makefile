@@ -2,6 +2,8 @@
 
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
+# Python with the klayout module
+PYTHON_EXE ?= /opt/eda/bin/python
 
 # Trim defaults
 CORNER ?= tt
@@ -9,7 +11,7 @@ TEMP ?= 27
 VDD ?= 1.8
 SEED ?= 1
 
-.PHONY: all rtl test unit signoff sim trim pending clean
+.PHONY: all rtl layout layout_png test unit signoff sim trim pending clean
 
 all: rtl
 
@@ -24,13 +26,23 @@ build/decoder/decoder.so: rtl/decoder.sv
 	cd build/decoder && ngspice vlnggen -- --top-module decoder decoder.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { echo "make: error: $@ was not built"; exit 1; }
 
+# OTA layout, drawn again every time as it takes a second
+layout:
+	@echo "make: drawing the OTA layout"
+	$(PYTHON_EXE) layout/ota.py
+
+# Picture of the OTA layout for the design notes
+layout_png:
+	@echo "make: drawing the OTA layout and its picture"
+	$(PYTHON_EXE) layout/ota.py --png doc/ota_layout.png
+
 # Tests of the project's own scripts
 unit:
 	@echo "make: running the scripts' tests"
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 # Sign-off on every configuration
-signoff: rtl
+signoff: rtl layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "make: signoff run $$config"; \

@@ -101,39 +101,45 @@ echo "Levels read, differential output and input:"
 print od id
 
 * Gain between neighbouring levels
+* A flat or inverted segment counts as a gain of 1e-6 (-120 dB), so a broken OTA
+* prints a failing figure instead of none.
+let gfloor = 1e-6
 let gmin = 1e30
-let ok = 1
 let k = 0
 while k < nlev - 1
   let dod = od[k+1] - od[k]
   let did = id[k+1] - id[k]
-  if did = 0
-    let ok = 0
-  else
+  let g = gfloor
+  if abs(did) > 0
     let g = dod/did
-    echo "segment $&k gain $&g"
-    if g <= 0
-      let ok = 0
-    end
-    if g < gmin
-      let gmin = g
-    end
+  end
+  echo "segment $&k gain $&g"
+  if g < gfloor
+    let g = gfloor
+  end
+  if g < gmin
+    let gmin = g
   end
   let k = k + 1
 end
 meas tran ocm find voc at=2788e-9
 meas tran isupply avg i(vsupply) from=2600e-9 to=2800e-9
-if ok = 1
-  let gain_min_db = 20*log10(gmin)
-  let amid = (od[3]-od[1])/(id[3]-id[1])
+let gain_min_db = 20*log10(gmin)
+let supply_ma = -1000*isupply
+echo "gain_min_db = $&gain_min_db"
+echo "output_cm_v = $&ocm"
+echo "supply_ma = $&supply_ma"
+* Offset from the middle segments' gain, where that gain is positive
+let amid_in = id[3]-id[1]
+let amid = gfloor
+if abs(amid_in) > 0
+  let amid = (od[3]-od[1])/amid_in
+end
+if amid > gfloor
   let offset_mv = 1000*(id[2] - od[2]/amid)
-  let supply_ma = -1000*isupply
-  echo "gain_min_db = $&gain_min_db"
   echo "offset_mv = $&offset_mv"
-  echo "output_cm_v = $&ocm"
-  echo "supply_ma = $&supply_ma"
 else
-  echo "ERROR: a gain segment is zero or negative, no figure printed"
+  echo "No offset: the middle segments have no positive gain"
 end
 .endc
 .end
