@@ -45,6 +45,27 @@ Main-channel noise of 224 µV at tt
 Output common mode 40 mV low after the sink change
    The fixed sink took 40 µA of the 72 µA cascode current, so the controlled sink ran at 31 µA against a 40 µA replica. The fixed sink is now 32 µA.
 
+OTA layout
+----------
+
+``layout/ota.py`` draws the OTA with klayout.db, and ``make layout`` writes ``build/layout/ota.gds`` (top cell ``ota``). ``make layout_png`` also writes the picture below. The device sizes are named constants at the top of the script, so a size change is one line.
+
+.. image:: ota_layout.png
+   :width: 60%
+
+Floorplan
+   The devices stand in seven rows with the MIM capacitors in an eighth, 169 µm by 247 µm in all. From the bottom up they are the CMFB switches' PMOS and NMOS, the capacitors, the core NMOS (tail, input pair, NMOS cascodes, sinks), the core PMOS (fold sources and PMOS cascodes), the bias and booster PMOS, the bias and booster NMOS, and the three poly resistors. Rows that share nets stand next to each other, so the outputs, the fold nodes and the cascode gates stay in the lower half. Each row is a set of strips, runs of equal fingers on one diffusion. The source and drain columns of a strip gather on met2 bars below it and its gates on met2 bars above it, with a shared source's bar between the two drain bars. A met4 riser lifts each bar to a met3 track in the channel above the row, and met2 spines at the left join each net's tracks across channels and carry the port labels. The spines stand 1.2 µm apart, and those of signals alternate with those of quiet nets (supplies and bias lines). Every NMOS row sits in a p-tap ring on ``vss``, every PMOS row in an n-well with an n-tap ring on ``vdd``, and the resistor row in a p-tap ring as well.
+
+Matching
+   The input pair is one strip of 32 fingers of 9 µm in two-finger units, ``xin_p`` and ``xin_n`` in the order ABBA ABBA ABBA ABBA on a shared tail source, so both centroids fall at the strip's middle, with a dummy finger at each end. The fold sources are one strip in the same order with a dummy at each end. The fixed sinks and the controlled sinks are each a strip of four fingers in the order ABBA, ``xsink_p`` and ``xsink_n`` on one and ``xctl_p`` and ``xctl_n`` on the other. The tail diode is a finger at the end of the tail strip, the four copies of the NMOS and PMOS bias units share strips in pairs, and each booster's pair is an ABBA strip of two fingers a side.
+
+Dummies counted as an extra input device
+   The first extraction failed LVS with 20 low-Vt NMOS against 19. The input pair's end dummies had their gates on ``vss`` and both sides on ``tail``, so they were not shorted devices, and LVS merged the two into one more device on the tail net. The dummies now have every terminal on ``tail``, so LVS drops them, and they stay off with no gate-source voltage.
+
+Via2 enclosure at the supply risers and the spines
+   The first DRC run found met2 enclosing via2 by 0.06 µm on every side at the rings' supply risers (KLayout's via2.5 wants 0.085 µm on two adjacent sides) and by 0.04 µm across the spines (Magic's via2.4a wants 0.085 µm in one direction). The riser pads are now 0.37 µm tall and the spines 0.37 µm wide.
+
+
 Decision path
 -------------
 

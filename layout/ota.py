@@ -53,6 +53,9 @@ REFN_R_L, REFN_R_SEGMENTS = 140.0, 8
 REFP_R_L, REFP_R_SEGMENTS = 90.0, 6
 RES_W = 1.0
 
+# Quiet nets, whose spines stand between those of signals
+QUIET = ["vss", "vdd", "pbias", "nbias", "ncas", "pcas", "vref_n", "vref_p", "nsink", "ncm", "ntail", "pfold", "vcm"]
+
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "phi1", "phi1_b", "phi2", "phi2_b"]
 
 # Layers
@@ -65,10 +68,10 @@ LAYERS = {
 }
 
 # Pitches and clearances, in nm
-BAR_PITCH = 500        # met2 bars, 320 wide
+BAR_PITCH = 600        # met2 bars, 320 wide
 RISER_PITCH = 700      # met4 risers, 330 wide, on 380 by 660 met3 pads
-TRACK_PITCH = 700      # met3 tracks, 380 wide
-SPINE_PITCH = 600      # met2 spines, 370 wide
+TRACK_PITCH = 900      # met3 tracks, 380 wide
+SPINE_PITCH = 1200     # met2 spines, 370 wide, far apart as they run the full height
 STRIP_GAP = 1000
 RING_MARGIN = 600
 RING_W = 410
@@ -109,6 +112,11 @@ class Strip:
         self.kind, self.w, self.l, self.lvt = kind, nm(w), nm(l), lvt
         self.cols, self.gates = cols, gates
         self.col_nets = sorted(set(cols), key=cols.index)
+        # Put the shared source's bar between the two drain bars, as a shield
+        if len(self.col_nets) == 3:
+            source = max(self.col_nets, key=cols.count)
+            drains = [n for n in self.col_nets if n != source]
+            self.col_nets = [drains[0], source, drains[1]]
         self.gate_nets = sorted(set(gates), key=gates.index)
         end, mid = 290, 310
         self.diff_width = 2 * end + mid * (len(cols) - 2) + self.l * len(gates)
@@ -400,15 +408,16 @@ def circuit():
         Capacitor("outn", "outp", OUT_CAP_SIDE),
         bnp[3], bnn[3], bpp[3], bpn[3],
     ]
+    # Rows that share nets stand next to each other, to keep the spines short.
     return [
-        ("n", core_n),
-        ("n", bias_n + boost_n),
-        ("n", [s[0] for s in switches]),
-        ("n", resistors),
         ("p", [s[1] for s in switches]),
-        ("p", bias_p + boost_p),
-        ("p", core_p),
+        ("n", [s[0] for s in switches]),
         ("c", capacitors),
+        ("n", core_n),
+        ("p", core_p),
+        ("p", bias_p + boost_p),
+        ("n", bias_n + boost_n),
+        ("n", resistors),
     ]
 
 
@@ -487,6 +496,13 @@ def draw_tracks(d, channels):
         for net in tracks:
             spread.setdefault(net, []).append(i)
     spined = [n for n in sorted(spread, key=lambda n: (-len(spread[n]), n)) if len(spread[n]) > 1 or n in PORTS]
+    # Alternate signals with quiet nets, which shield them
+    quiet = [n for n in spined if n in QUIET]
+    signals = [n for n in spined if n not in QUIET]
+    spined = []
+    while quiet or signals:
+        spined += signals[:1] + quiet[:1]
+        signals, quiet = signals[1:], quiet[1:]
     spine_x = {n: -1500 - SPINE_PITCH * i for i, n in enumerate(spined)}
     for tracks, risers in channels:
         for net, ty in tracks.items():
