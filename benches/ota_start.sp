@@ -2,9 +2,10 @@ OTA start-up from a supply ramp and from a held bias
 * Two copies of the OTA in the clocked flip-around network with zero input.
 * Copy r sees the supply ramp from 0 to vdd in 1 us. Copy h has its supply from
 * the start while bench switches hold its reference at zero current (nbias at
-* vss, pbias at vdd) until 1 us. A copy has started once its tail current stays
+* vss, pbias at vdd) until 1 us. A copy has started once its supply current stays
 * within 1% and its output common mode within 10 mV of their final values, read
-* at the end of every hold phase.
+* at the end of every hold phase. The supply current stands for the bias, because
+* the extracted OTA's devices have no names to probe.
 
 * Supplies
 vsupply_r vdd_r 0 pwl(0 0 1u {vdd})
@@ -127,20 +128,20 @@ xhold_p xdut_h.pbias hold_b vdd_h vdd_h sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.
 
 .control
 set num_threads=1
-save outp_r outn_r outp_h outn_h @m.xdut_r.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdut_h.xtail.msky130_fd_pr__nfet_01v8[id]
+save outp_r outn_r outp_h outn_h vsupply_r#branch vsupply_h#branch
 * Cap the step at 2 ns, as TSTEP alone would force 70000 steps.
 tran 0.2n 14u 0 2n
 let ocm_r = (v(outp_r)+v(outn_r))/2
 let ocm_h = (v(outp_h)+v(outn_h))/2
-let itail_r = @m.xdut_r.xtail.msky130_fd_pr__nfet_01v8[id]
-let itail_h = @m.xdut_h.xtail.msky130_fd_pr__nfet_01v8[id]
+let isupply_r = -i(vsupply_r)
+let isupply_h = -i(vsupply_h)
 
 * Final values from the last hold
-meas tran fin_ir find itail_r at=13.988u
-meas tran fin_ih find itail_h at=13.988u
+meas tran fin_ir find isupply_r at=13.988u
+meas tran fin_ih find isupply_h at=13.988u
 meas tran fin_cr find ocm_r at=13.988u
 meas tran fin_ch find ocm_h at=13.988u
-echo "final tail currents $&fin_ir $&fin_ih, output common modes $&fin_cr $&fin_ch"
+echo "final supply currents $&fin_ir $&fin_ih, output common modes $&fin_cr $&fin_ch"
 
 * Last hold that misses either bound
 let last_r = 0
@@ -148,8 +149,8 @@ let last_h = 0
 let k = 0
 while k < 70
   let tm = 188e-9 + 200e-9*k
-  meas tran ir find itail_r at=$&tm
-  meas tran ih find itail_h at=$&tm
+  meas tran ir find isupply_r at=$&tm
+  meas tran ih find isupply_h at=$&tm
   meas tran cr find ocm_r at=$&tm
   meas tran ch find ocm_h at=$&tm
   if (abs(ir - fin_ir) > 0.01*abs(fin_ir)) | (abs(cr - fin_cr) > 0.01)

@@ -65,6 +65,39 @@ Dummies counted as an extra input device
 Via2 enclosure at the supply risers and the spines
    The first DRC run found met2 enclosing via2 by 0.06 µm on every side at the rings' supply risers (KLayout's via2.5 wants 0.085 µm on two adjacent sides) and by 0.04 µm across the spines (Magic's via2.4a wants 0.085 µm in one direction). The riser pads are now 0.37 µm tall and the spines 0.37 µm wide.
 
+Whole-stage settling run stopping on a small time step
+   With the first drawing, ``signoff sim signoff/hoksam.toml settle --corner tt`` stopped at 2.19 µs with "Timestep too small" (trouble named at ``vtrim0#branch``), near a clock edge. The same deck and netlist run by hand with ngspice from a copy of its folder went through and gave 54.6 µV, and 53.7 µV with the 635 coupling capacitors under 0.1 fF removed, so the stop is numerical and marginal rather than a fault of the circuit. The first drawing's met2 spines stood 0.6 µm apart, with ``fold_p`` beside ``fold_n``, and its drain bars ran side by side (43 fF from ``fold_p`` to ``fold_n``). After the spines were spaced to 1.2 µm and interleaved with quiet nets, the rows reordered and the drain bars shielded, the coupling fell below 10 fF and the signoff run of the deck passes (47.3 µV at tt). The cause of the stop is not pinned down, so a whole-stage deck that stops this way again should be looked at first for the OTA's parasitics.
+
+Wiring capacitance
+   The extraction (``signoff extract signoff/ota.toml ota``, capacitance only) gives these totals per net, coupling included. They are much larger than the estimates that the schematic carried, because every net reaches its devices through a riser, a track and a spine.
+
+   ========================  ===============  ===================
+   Net                       Extracted (fF)   Estimate (fF)
+   ========================  ===============  ===================
+   ``outp``, ``outn``        107, 113         32.5 each
+   ``fold_p``, ``fold_n``    152, 155         15 each
+   ``gate_pp``, ``gate_np``  124, 94          5 each
+   ``cmfb``                  75               10
+   ``tail``                  86               10
+   ``inp``, ``inn``          34, 34           10 each
+   ========================  ===============  ===================
+
+Results
+   The table comes from ``signoff run -j 2 signoff/ota.toml`` on the drawing described above (2026-12-20, 154 s with two cores, SIGNOFF PASS). The gain is simulated on the extracted layout.
+
+   ============================================  ==============================
+   Check                                         Result
+   ============================================  ==============================
+   DRC, KLayout deck and Magic's full rules      no violation
+   LVS, Magic and netgen                         100 devices and 11 ports match
+   Area                                          41809 µm²
+   ``ota_dc_gain`` at tt                         85.38 dB (schematic 86.3 dB)
+   ``ota_dc_gain`` at ss_cold                    82.31 dB (schematic 84.36 dB)
+   ``ota_dc_gain`` at ff_hot                     85.84 dB
+   Fault ``reversed_booster``                    caught by the gain, −20.6 dB to −8.6 dB
+   Fault ``centroid_pair``                       caught by LVS
+   ============================================  ==============================
+
 
 Decision path
 -------------

@@ -55,6 +55,9 @@ RES_W = 1.0
 
 # Quiet nets, whose spines stand between those of signals
 QUIET = ["vss", "vdd", "pbias", "nbias", "ncas", "pcas", "vref_n", "vref_p", "nsink", "ncm", "ntail", "pfold", "vcm"]
+# Signals whose spines stand nearest the rows, for the shortest tracks
+CRITICAL = ["fold_p", "fold_n", "sink_p", "sink_n", "gate_pp", "gate_pn", "gate_np", "gate_nn",
+            "outp", "outn", "cmfb", "inp", "inn", "tail"]
 
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "phi1", "phi1_b", "phi2", "phi2_b"]
 
@@ -69,7 +72,7 @@ LAYERS = {
 
 # Pitches and clearances, in nm
 BAR_PITCH = 600        # met2 bars, 320 wide
-RISER_PITCH = 700      # met4 risers, 330 wide, on 380 by 660 met3 pads
+RISER_PITCH = 700      # met4 risers, 330 wide, on 380 by 660 met3 pads; facing rows alternate
 TRACK_PITCH = 900      # met3 tracks, 380 wide
 SPINE_PITCH = 1200     # met2 spines, 370 wide, far apart as they run the full height
 STRIP_GAP = 1000
@@ -89,8 +92,11 @@ class Drawing:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("ota")
         self.index = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
+        self.flip = None    # mirror about this height, for rows that face down
 
     def box(self, layer, x1, y1, x2, y2):
+        if self.flip is not None:
+            y1, y2 = 2 * self.flip - y1, 2 * self.flip - y2
         self.top.shapes(self.index[layer]).insert(
             db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
@@ -120,7 +126,7 @@ class Strip:
         self.gate_nets = sorted(set(gates), key=gates.index)
         end, mid = 290, 310
         self.diff_width = 2 * end + mid * (len(cols) - 2) + self.l * len(gates)
-        self.width = max(self.diff_width, RISER_PITCH * (len(self.col_nets) + len(self.gate_nets)))
+        self.width = max(self.diff_width, 2 * RISER_PITCH * (len(self.col_nets) + len(self.gate_nets)) - RISER_PITCH)
         self.below = 600 + BAR_PITCH * (len(self.col_nets) - 1) + 160
         self.above = self.w + 900 + BAR_PITCH * (len(self.gate_nets) - 1) + 160
 
@@ -158,7 +164,7 @@ class Strip:
         bars = [(n, col_bar[n], vias[n]) for n in self.col_nets]
         bars += [(n, gate_bar[n], vias[("g", n)]) for n in self.gate_nets]
         for k, (net, y, xs) in enumerate(bars):
-            rx = x0 + 350 + RISER_PITCH * k
+            rx = x0 + 350 + 2 * RISER_PITCH * k
             d.box("met2", min(xs + [rx]) - 200, y - 160, max(xs + [rx]) + 200, y + 160)
             stack_to_met4(d, rx, y, from_met1=False)
             risers.append((net, rx, y))
@@ -215,7 +221,7 @@ class Resistor:
         self.a, self.b, self.segments = a, b, segments
         self.body = nm(length / segments) - 160     # Magic adds the 80 nm marker overlap at each end
         self.seg_len = self.body + 2 * 2160
-        self.width = max(2000 * segments, 2 * RISER_PITCH)
+        self.width = max(2000 * segments, 3 * RISER_PITCH)
         self.col_nets = [a, b]
         self.gate_nets = []
         self.below = 600 + BAR_PITCH + 160
@@ -252,7 +258,7 @@ class Resistor:
             d.box("met1", xc - 115, y, xc + 115, yd + 190)
             d.square("met1", xc, y, 320)
             d.square("via1", xc, y, 150)
-            rx = x0 + 350 + RISER_PITCH * k
+            rx = x0 + 350 + 2 * RISER_PITCH * k
             d.box("met2", min(xc, rx) - 200, y - 160, max(xc, rx) + 200, y + 160)
             stack_to_met4(d, rx, y, from_met1=False)
             risers.append((net, rx, y))
@@ -408,16 +414,14 @@ def circuit():
         Capacitor("outn", "outp", OUT_CAP_SIDE),
         bnp[3], bnn[3], bpp[3], bpn[3],
     ]
-    # Rows that share nets stand next to each other, to keep the spines short.
+    # Rows that share nets stand next to each other, to keep the spines short, and
+    # each pair of rows faces one channel.
     return [
-        ("p", [s[1] for s in switches]),
-        ("n", [s[0] for s in switches]),
-        ("c", capacitors),
-        ("n", core_n),
-        ("p", core_p),
-        ("p", bias_p + boost_p),
-        ("n", bias_n + boost_n),
-        ("n", resistors),
+        [("p", [s[1] for s in switches]), ("n", [s[0] for s in switches])],
+        [("c", capacitors)],
+        [("n", core_n + boost_n), ("p", core_p + boost_p)],
+        [("p", bias_p), ("n", bias_n)],
+        [("n", resistors)],
     ]
 
 
@@ -451,41 +455,80 @@ def draw_ring(d, kind, ix0, iy0, ix1, iy1):
     return ("vss" if kind == "n" else "vdd", x, y)
 
 
-def draw_rows(d, rows):
-    """Place rows bottom to top; returns the channels as lists of risers and track heights."""
+def row_nets(kind, blocks):
+    """Nets that a row lifts into its channel, its ring's supply included."""
+    nets = {"vss" if kind == "n" else "vdd"}
+    for block in blocks:
+        nets.update(block.col_nets + block.gate_nets)
+    return nets
+
+
+def draw_row(d, kind, blocks, y, phase, ring_x0):
+    """One row of strips in its ring, ring bottom at y; returns its risers and its top."""
+    below = max(b.below for b in blocks)
+    above = max(b.above for b in blocks)
+    iy0 = y + RING_W
+    yd = iy0 + RING_MARGIN + below
+    # Start each block on the riser grid, so the risers of facing rows never meet
+    x = ring_x0 + RING_MARGIN + 1000
+    risers = []
+    for block in blocks:
+        x = -(-(x - phase) // (2 * RISER_PITCH)) * 2 * RISER_PITCH + phase
+        risers += block.draw(d, x, yd)
+        x += block.width + STRIP_GAP
+    iy1 = yd + above + RING_MARGIN
+    risers.append(draw_ring(d, kind, ring_x0, iy0, x - STRIP_GAP + RING_MARGIN, iy1))
+    return risers, iy1 + RING_W
+
+
+def row_height(blocks):
+    return 2 * RING_W + 2 * RING_MARGIN + max(b.below for b in blocks) + max(b.above for b in blocks)
+
+
+def draw_rows(d, groups):
+    """Place groups of rows bottom to top; returns the channels as tracks and risers.
+
+    A group is one row facing up into the channel above it, and optionally a
+    second row above that channel, drawn mirrored so that it faces down into it.
+    """
     channels = []
     y = 0
-    for kind, blocks in rows:
-        risers = []
+    for group in groups:
+        kind, blocks = group[0]
         if kind == "c":
             # Keep other met3 clear of the bottom plates
             y += 1500
             x = 0
+            risers = []
             for block in blocks:
                 risers += block.draw(d, x, y)
                 x += block.width + 2600
             top = y + max(b.side for b in blocks) + 2000
         else:
-            below = max(b.below for b in blocks)
-            above = max(b.above for b in blocks)
-            iy0 = y + RING_W
-            yd = iy0 + RING_MARGIN + below
-            x = RING_W + RING_MARGIN + 1000
-            for block in blocks:
-                risers += block.draw(d, x, yd)
-                x += block.width + STRIP_GAP
-            iy1 = yd + above + RING_MARGIN
-            risers.append(draw_ring(d, kind, RING_W, iy0, x - STRIP_GAP + RING_MARGIN, iy1))
-            top = iy1 + RING_W + CHANNEL_GAP
-        # Tracks, one per net, in order of first riser
-        nets = sorted(set(n for n, _, _ in risers), key=lambda n: min(x for m, x, _ in risers if m == n))
+            risers, ring_top = draw_row(d, kind, blocks, y, 0, RING_W)
+            top = ring_top + CHANNEL_GAP
+        # Tracks, one per net: the lower row's own nets first, shared ones next, the upper row's last
+        lower = set(n for n, _, _ in risers)
+        upper = row_nets(*group[1]) if len(group) > 1 else set()
+        nets = sorted(lower - upper) + sorted(lower & upper) + sorted(upper - lower)
         tracks = {n: top + 190 + TRACK_PITCH * i for i, n in enumerate(nets)}
         for net, rx, ry in risers:
-            ty = tracks[net]
-            d.box("met4", rx - 165, ry - 165, rx + 165, ty + 165)
-            d.square("via3", rx, ty, 200)
-        channels.append((tracks, risers))
+            d.box("met4", rx - 165, ry - 165, rx + 165, tracks[net] + 165)
+            d.square("via3", rx, tracks[net], 200)
         y = top + TRACK_PITCH * len(nets) + CHANNEL_GAP
+        if len(group) > 1:
+            # Mirror the upper row about its middle; its risers come down to the tracks
+            kind, blocks = group[1]
+            d.flip = y + row_height(blocks) // 10 * 5
+            down, _ = draw_row(d, kind, blocks, y, RISER_PITCH, RING_W + 2 * RISER_PITCH)
+            down = [(n, x, 2 * d.flip - ry) for n, x, ry in down]
+            d.flip = None
+            for net, rx, ry in down:
+                d.box("met4", rx - 165, tracks[net] - 165, rx + 165, ry + 165)
+                d.square("via3", rx, tracks[net], 200)
+            risers += down
+            y += row_height(blocks) // 10 * 10 + 2000
+        channels.append((tracks, risers))
     return channels
 
 
@@ -498,7 +541,7 @@ def draw_tracks(d, channels):
     spined = [n for n in sorted(spread, key=lambda n: (-len(spread[n]), n)) if len(spread[n]) > 1 or n in PORTS]
     # Alternate signals with quiet nets, which shield them
     quiet = [n for n in spined if n in QUIET]
-    signals = [n for n in spined if n not in QUIET]
+    signals = [n for n in CRITICAL if n in spined] + [n for n in spined if n not in QUIET + CRITICAL]
     spined = []
     while quiet or signals:
         spined += signals[:1] + quiet[:1]
@@ -538,11 +581,11 @@ def main():
     os.makedirs(os.path.dirname(out), exist_ok=True)
     print("layout: drawing the OTA")
     d = Drawing()
-    rows = circuit()
-    channels = draw_rows(d, rows)
+    groups = circuit()
+    channels = draw_rows(d, groups)
     draw_tracks(d, channels)
     box = d.top.dbbox()
-    print(f"layout: {len(rows)} rows, {box.width():.1f} um by {box.height():.1f} um")
+    print(f"layout: {sum(len(g) for g in groups)} rows, {box.width():.1f} um by {box.height():.1f} um")
     d.layout.write(out)
     print(f"layout: wrote {out}")
     if "--png" in sys.argv:
