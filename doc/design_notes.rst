@@ -54,10 +54,27 @@ OTA layout
    :width: 60%
 
 Floorplan
-   The devices stand in seven rows with the MIM capacitors in an eighth, 169 µm by 247 µm in all. From the bottom up they are the CMFB switches' PMOS and NMOS, the capacitors, the core NMOS (tail, input pair, NMOS cascodes, sinks), the core PMOS (fold sources and PMOS cascodes), the bias and booster PMOS, the bias and booster NMOS, and the three poly resistors. Rows that share nets stand next to each other, so the outputs, the fold nodes and the cascode gates stay in the lower half. Each row is a set of strips, runs of equal fingers on one diffusion. The source and drain columns of a strip gather on met2 bars below it and its gates on met2 bars above it, with a shared source's bar between the two drain bars. A met4 riser lifts each bar to a met3 track in the channel above the row, and met2 spines at the left join each net's tracks across channels and carry the port labels. The spines stand 1.2 µm apart, and those of signals alternate with those of quiet nets (supplies and bias lines). Every NMOS row sits in a p-tap ring on ``vss``, every PMOS row in an n-well with an n-tap ring on ``vdd``, and the resistor row in a p-tap ring as well.
+   The OTA is 197 µm by 205 µm. Its devices stand in eight rows, and the rows stand in pairs that face one routing channel between them, the upper row drawn mirrored. From the bottom up the pairs are the CMFB switches' PMOS and NMOS, then the MIM capacitors alone, then the core NMOS (tail, input pair, NMOS cascodes, sinks, and the boosters' NMOS) with the core PMOS (fold sources, PMOS cascodes, and the boosters' PMOS), then the bias PMOS with the bias NMOS, and last the three poly resistors alone. The fold nodes, the sinks and the boosters' inputs thus stay inside one channel.
+
+   Each row is a set of strips, runs of equal fingers on one diffusion. The source and drain columns of a strip gather on met2 bars on one side of it and its gates on met2 bars on the other, with a shared source's bar between the two drain bars. A met4 riser takes each bar to a met3 track in the row's channel. The risers of the two rows of a pair stand on alternate 0.7 µm places, so they never meet. Met2 spines at the left join a net's tracks across channels and carry the port labels. The spines stand 1.2 µm apart, those of the output, fold, sink and cascode-gate nets nearest the rows, and those of signals alternate with those of quiet nets (supplies and bias lines). Every NMOS row sits in a p-tap ring on ``vss``, every PMOS row in an n-well with an n-tap ring on ``vdd``, and the resistor row in a p-tap ring as well.
 
 Matching
-   The input pair is one strip of 32 fingers of 9 µm in two-finger units, ``xin_p`` and ``xin_n`` in the order ABBA ABBA ABBA ABBA on a shared tail source, so both centroids fall at the strip's middle, with a dummy finger at each end. The fold sources are one strip in the same order with a dummy at each end. The fixed sinks and the controlled sinks are each a strip of four fingers in the order ABBA, ``xsink_p`` and ``xsink_n`` on one and ``xctl_p`` and ``xctl_n`` on the other. The tail diode is a finger at the end of the tail strip, the four copies of the NMOS and PMOS bias units share strips in pairs, and each booster's pair is an ABBA strip of two fingers a side.
+   The input pair is one strip of 32 fingers of 9 µm in two-finger units, ``xin_p`` and ``xin_n`` in the order ABBA ABBA ABBA ABBA on a shared tail source, so both centroids fall at the strip's middle, with a dummy finger at each end. The fold sources are one strip in the same order with a dummy at each end. The fixed sinks and the controlled sinks are each a strip of four fingers in the order ABBA, ``xsink_p`` and ``xsink_n`` on one and ``xctl_p`` and ``xctl_n`` on the other. The tail diode is a finger at the end of the tail strip, the copies of the NMOS and PMOS bias units share strips in pairs, and each booster's pair is an ABBA strip of two fingers a side.
+
+Wiring capacitance
+   The extraction (``signoff extract signoff/ota.toml ota``, capacitance only) gives these totals per net, coupling included. They are well above the estimates that the schematic carried. About 70 fF of each fold node lies inside the fold and input strips, between the drain columns and their neighbours.
+
+   ========================  ===============  ===============
+   Net                       Extracted (fF)   Estimate (fF)
+   ========================  ===============  ===============
+   ``outp``, ``outn``        100, 106         32.5 each
+   ``fold_p``, ``fold_n``    116, 112         15 each
+   ``sink_p``, ``sink_n``    42, 39           8 each
+   ``gate_pp``, ``gate_np``  77, 63           5 each
+   ``cmfb``                  74               10
+   ``tail``                  86               10
+   ``inp``, ``inn``          30, 29           10 each
+   ========================  ===============  ===============
 
 Dummies counted as an extra input device
    The first extraction failed LVS with 20 low-Vt NMOS against 19. The input pair's end dummies had their gates on ``vss`` and both sides on ``tail``, so they were not shorted devices, and LVS merged the two into one more device on the tail net. The dummies now have every terminal on ``tail``, so LVS drops them, and they stay off with no gate-source voltage.
@@ -65,38 +82,52 @@ Dummies counted as an extra input device
 Via2 enclosure at the supply risers and the spines
    The first DRC run found met2 enclosing via2 by 0.06 µm on every side at the rings' supply risers (KLayout's via2.5 wants 0.085 µm on two adjacent sides) and by 0.04 µm across the spines (Magic's via2.4a wants 0.085 µm in one direction). The riser pads are now 0.37 µm tall and the spines 0.37 µm wide.
 
+N-wells of two rows 0.9 µm apart
+   Mirroring the core PMOS row left its n-well 0.9 µm from the bias PMOS row's (nwell.2a wants 1.27 µm). The pairs of rows now stand 2 µm apart.
+
 Whole-stage settling run stopping on a small time step
-   With the first drawing, ``signoff sim signoff/hoksam.toml settle --corner tt`` stopped at 2.19 µs with "Timestep too small" (trouble named at ``vtrim0#branch``), near a clock edge. The same deck and netlist run by hand with ngspice from a copy of its folder went through and gave 54.6 µV, and 53.7 µV with the 635 coupling capacitors under 0.1 fF removed, so the stop is numerical and marginal rather than a fault of the circuit. The first drawing's met2 spines stood 0.6 µm apart, with ``fold_p`` beside ``fold_n``, and its drain bars ran side by side (43 fF from ``fold_p`` to ``fold_n``). After the spines were spaced to 1.2 µm and interleaved with quiet nets, the rows reordered and the drain bars shielded, the coupling fell below 10 fF and the signoff run of the deck passes (47.3 µV at tt). The cause of the stop is not pinned down, so a whole-stage deck that stops this way again should be looked at first for the OTA's parasitics.
+   With the first drawing, ``signoff sim signoff/hoksam.toml settle --corner tt`` stopped at 2.19 µs with "Timestep too small" (trouble named at ``vtrim0#branch``), near a clock edge, twice. The same deck and netlist run by hand with ngspice from a copy of its folder went through and gave 54.6 µV, and 53.7 µV with the 635 coupling capacitors under 0.1 fF removed, so the stop is numerical and marginal rather than a fault of the circuit. In that drawing every row had its own channel, the met2 spines stood 0.6 µm apart with ``fold_p`` beside ``fold_n``, and the drain bars ran side by side (43 fF from ``fold_p`` to ``fold_n``, 152 fF on each fold node). After the spines were spaced and interleaved and the drain bars shielded, the deck ran (47.3 µV at tt). Its cause is not pinned down, so a whole-stage deck that stops this way again should be looked at first for the OTA's parasitics.
 
-Wiring capacitance
-   The extraction (``signoff extract signoff/ota.toml ota``, capacitance only) gives these totals per net, coupling included. They are much larger than the estimates that the schematic carried, because every net reaches its devices through a riser, a track and a spine.
+Booster loop margin of 42.6 degrees at ff_hot
+   With every row facing its own channel, the fold nodes reached their boosters through two tracks and a spine, and ``ota_boost_pm`` fell from 57.9 degrees on the schematic to 46.3 degrees at ff_hot, and to 42.6 degrees once the boosters moved into the core rows and their outputs lost some wiring capacitance. Facing the core rows onto one channel took the fold nodes from 128 fF to 116 fF and the cascode gates from about 105 fF to 70 fF, and the margin rose to 60.3 degrees at ff_hot (63.6 at tt, 64.0 at ss_cold).
 
-   ========================  ===============  ===================
-   Net                       Extracted (fF)   Estimate (fF)
-   ========================  ===============  ===================
-   ``outp``, ``outn``        107, 113         32.5 each
-   ``fold_p``, ``fold_n``    152, 155         15 each
-   ``gate_pp``, ``gate_np``  124, 94          5 each
-   ``cmfb``                  75               10
-   ``tail``                  86               10
-   ``inp``, ``inn``          34, 34           10 each
-   ========================  ===============  ===================
+Start-up bench reading a device by name
+   ``ota_start`` read the tail current as ``@m.xdut_r.xtail...[id]``, which the extracted netlist, with its devices renumbered, does not have. It now reads each copy's supply current at the end of every hold phase, which covers every bias branch.
 
 Results
-   The table comes from ``signoff run -j 2 signoff/ota.toml`` on the drawing described above (2026-12-20, 154 s with two cores, SIGNOFF PASS). The gain is simulated on the extracted layout.
+   The table comes from ``signoff run -j 2 signoff/ota.toml`` on the drawing described above (2026-12-20, 114 s with two cores, SIGNOFF PASS). The gain is simulated on the extracted layout.
 
    ============================================  ==============================
    Check                                         Result
    ============================================  ==============================
    DRC, KLayout deck and Magic's full rules      no violation
    LVS, Magic and netgen                         100 devices and 11 ports match
-   Area                                          41809 µm²
-   ``ota_dc_gain`` at tt                         85.38 dB (schematic 86.3 dB)
-   ``ota_dc_gain`` at ss_cold                    82.31 dB (schematic 84.36 dB)
-   ``ota_dc_gain`` at ff_hot                     85.84 dB
-   Fault ``reversed_booster``                    caught by the gain, −20.6 dB to −8.6 dB
+   Area                                          40499 µm²
+   ``ota_dc_gain`` at tt                         85.43 dB (schematic 86.3 dB)
+   ``ota_dc_gain`` at ss_cold                    82.49 dB (schematic 84.36 dB)
+   ``ota_dc_gain`` at ff_hot                     85.89 dB
+   Fault ``reversed_booster``                    caught by the gain, −20.9 dB to −10.5 dB
    Fault ``centroid_pair``                       caught by LVS
    ============================================  ==============================
+
+   The whole-stage configuration now simulates the extracted OTA in every deck. These runs of ``signoff sim signoff/hoksam.toml BENCH --corner CORNER`` used the same drawing.
+
+   ====================  ========  ==================  ==================
+   Row                   Corner    Extracted layout    Schematic
+   ====================  ========  ==================  ==================
+   ``ota_dc_gain``       tt        85.43 dB            86.3 dB
+   ``residue_settling``  tt        49.9 µV             44 µV
+   ``ota_loop_pm``       tt        82.1 degrees
+   ``ota_loop_pm``       ff_hot    80.3 degrees        81.4 degrees
+   ``ota_cm_pm``         tt        69.6 degrees
+   ``ota_cm_pm``         ss_cold   68.0 degrees        64.8 degrees
+   ``ota_boost_pm``      tt        63.6 degrees
+   ``ota_boost_pm``      ss_cold   64.0 degrees
+   ``ota_boost_pm``      ff_hot    60.3 degrees        57.9 degrees
+   ``ota_startup``       tt        2.388 µs
+   ====================  ========  ==================  ==================
+
+   The schematic column gives the schematic's figure at that corner from the sign-off run of 2026-12-20, where it is known. The start-up figure now follows the supply current rather than the tail current, so it has no schematic figure to compare with.
 
 
 Decision path
