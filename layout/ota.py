@@ -2,10 +2,11 @@
 
 Draws the Hoksam OTA with klayout.db and writes build/layout/ota.gds (top cell ota).
 Devices stand in rows of strips. Each strip is a run of gate fingers on one
-diffusion, whose source, drain and gate nets gather on local met2 bars. A met4
-riser lifts each bar to a met3 track in the channel above the row, and met2
-spines on the left join the tracks of a net across channels. NMOS rows sit in
-a p-tap ring on vss, PMOS rows in an n-well with an n-tap ring on vdd.
+diffusion, whose source, drain and gate nets gather on local met2 bars. Rows
+stand in pairs around a channel, the upper one mirrored, and a met4 riser takes
+each bar to a met3 track in that channel. Met2 spines on the left join the
+tracks of a net across channels. NMOS rows sit in a p-tap ring on vss, PMOS
+rows in an n-well with an n-tap ring on vdd.
 
 Run with --png FILE to write a picture of the layout as well.
 """
