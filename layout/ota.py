@@ -32,7 +32,8 @@ SWITCHED_SIDE = 8.66                                   # xswitched_p, xswitched_
 OUT_CAP_SIDE = 7.0                                     # xout_cap_p, xout_cap_n
 SINK_DIODE_W, SINK_DIODE_L = 2.25, 2.0                 # xsink_diode
 CM_DIODE_W, CM_DIODE_L = 2.25, 2.0                     # xcm_diode
-NUNIT_W, NUNIT_L = 4.0, 2.0                            # NMOS bias unit, xref_n2 is four
+NUNIT_W, NUNIT_L = 4.0, 2.0                            # NMOS bias unit
+REF_N2_W, REF_N2_L = 16.0, 2.0                         # xref_n2, one finger as the schematic has it
 PUNIT_W, PUNIT_L = 8.0, 2.0                            # PMOS bias unit on pbias
 NCAS_W, NCAS_L = 5.0, 0.5                              # xrefn_diode, xsink_series, xcm_series
 PCAS_W, PCAS_L = 10.0, 0.5                             # xrefp_diode, xfold_series
@@ -49,9 +50,9 @@ BOOST_SMALL_P_W, BOOST_SMALL_P_L = 2.0, 0.35
 BOOST_N_COMP_SIDE = 5.0
 BOOST_P_COMP_SIDE = 10.0
 # Resistor lengths as Magic extracts them, split into equal straight segments
-REF_R_L, REF_R_SEGMENTS = 30.0, 2
-REFN_R_L, REFN_R_SEGMENTS = 140.0, 8
-REFP_R_L, REFP_R_SEGMENTS = 90.0, 6
+REF_R_L, REF_R_SEGMENTS = 30.0, 1
+REFN_R_L, REFN_R_SEGMENTS = 140.0, 4
+REFP_R_L, REFP_R_SEGMENTS = 90.0, 3
 RES_W = 1.0
 
 # Quiet nets, whose spines stand between those of signals
@@ -215,14 +216,17 @@ def stack_to_met4(d, x, y, from_met1):
 
 # Resistors
 class Resistor:
-    """High-resistance poly chain of vertical segments joined by met1, both ends at the bottom."""
+    """High-resistance poly chain of vertical segments joined by met1, its ends taken down to bars.
+
+    Each segment adds a pair of heads (about 300 ohm at w = 1 um in the kit's
+    model), so a chain has few and long segments.
+    """
 
     def __init__(self, a, b, length, segments):
-        assert segments % 2 == 0
         self.a, self.b, self.segments = a, b, segments
         self.body = nm(length / segments) - 160     # Magic adds the 80 nm marker overlap at each end
         self.seg_len = self.body + 2 * 2160
-        self.width = max(2000 * segments, 3 * RISER_PITCH)
+        self.width = 2000 * segments + 1000
         self.col_nets = [a, b]
         self.gate_nets = []
         self.below = 600 + BAR_PITCH + 160
@@ -252,11 +256,16 @@ class Resistor:
         d.box("rpm", x0 + 300, yd - 200, x_end + 200, yd + self.seg_len + 200)
         d.box("psdm", x0 + 300, yd - 200, x_end + 200, yd + self.seg_len + 200)
         d.box("npc", x0 + 400, yd - 100, x_end + 100, yd + self.seg_len + 100)
-        # Ends down to their bars
+        # Ends down to their bars; a free top end comes down beside its segment
+        ends = [(self.a, heads[0], yd + 190), (self.b, heads[-1], yd + 190)]
+        if self.segments % 2 == 1:
+            xs = heads[-1] + 1100
+            d.box("met1", heads[-1], top_y, xs + 115, top_y + 500)
+            ends[1] = (self.b, xs, top_y + 500)
         risers = []
-        for k, (net, xc) in enumerate(((self.a, heads[0]), (self.b, heads[-1]))):
+        for k, (net, xc, top) in enumerate(ends):
             y = yd - 600 - BAR_PITCH * k
-            d.box("met1", xc - 115, y, xc + 115, yd + 190)
+            d.box("met1", xc - 115, y, xc + 115, top)
             d.square("met1", xc, y, 320)
             d.square("via1", xc, y, 150)
             rx = x0 + 350 + 2 * RISER_PITCH * k
@@ -357,7 +366,7 @@ def circuit():
         Strip("n", NUNIT_W, NUNIT_L, ["nbias", "vss", "pcas"], ["nbias", "nbias"]),
         Strip("n", NUNIT_W, NUNIT_L, ["pfold", "vss", bpp[2]], ["nbias", "nbias"]),
         Strip("n", NUNIT_W, NUNIT_L, ["vss", bpn[2]], ["nbias"]),
-        Strip("n", NUNIT_W, NUNIT_L, ["ref_src", "pbias", "ref_src", "pbias", "ref_src"], ["nbias"] * 4),
+        Strip("n", REF_N2_W, REF_N2_L, ["ref_src", "pbias"], ["nbias"]),
         Strip("n", START_SENSE_W, START_SENSE_L, ["start", "vss"], ["nbias"]),
         Strip("n", START_KICK_W, START_KICK_L, ["pbias", "vss"], ["start"]),
         Strip("n", NCAS_W, NCAS_L, ["ncas", "vref_n"], ["ncas"], lvt=True),
