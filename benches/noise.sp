@@ -129,8 +129,10 @@ set level_outn = "$&level_outn"
 option gmin=1e-18
 let shift = $level_cmfb - ($level_outp + $level_outn)/2
 alter vhold_cmfb dc = shift
-alter vhold_sump dc = $level_sump
-alter vhold_sumn dc = $level_sumn
+* Hold the summing nodes at the measured vectors, not at their six-digit strings:
+* the open-loop gain turns half a microvolt of rounding into 10 mV at the outputs.
+alter vhold_sump dc = level_sump
+alter vhold_sumn dc = level_sumn
 op
 echo "transient: cmfb $level_cmfb sump $level_sump sumn $level_sumn outp $level_outp outn $level_outn"
 print v(xamp.cmfb) v(main_sump) v(main_sumn) v(voutp) v(voutn)

@@ -164,8 +164,10 @@ set cm_step_mv = "$&cm_step_mv"
 option gmin=1e-18
 let shift2 = $t_cmfb2 - ($t_outp + $t_outn)/2
 alter vhold_cmfb dc = shift2
-alter vhold_sum_a dc = $t_sum_a
-alter vhold_sum_b dc = $t_sum_b
+* Hold the summing nodes at the measured vectors, not at their six-digit strings:
+* the open-loop gain turns half a microvolt of rounding into 10 mV at the outputs.
+alter vhold_sum_a dc = t_sum_a
+alter vhold_sum_b dc = t_sum_b
 alter vhold_load_a dc = $t_load_a
 alter vhold_load_b dc = $t_load_b
 op

@@ -25,8 +25,8 @@ CAS_N_W, CAS_N_L, CAS_N_FINGERS = 10.0, 0.5, 4         # xcas_np, xcas_nn 40/0.5
 CAS_P_W, CAS_P_L, CAS_P_FINGERS = 10.0, 0.5, 8         # xcas_pp, xcas_pn 80/0.5
 FOLD_W, FOLD_L = 12.5, 2.0                             # xfold_p, xfold_n 200/2, 16 fingers each
 FOLD_PATTERN = "ABBAABBAABBAABBA"                      # two-finger units, common centroid
-SINK_W, SINK_L = 3.5, 2.0                              # xsink_p, xsink_n 7/2, two fingers each
-CTL_W, CTL_L = 4.5, 2.0                                # xctl_p, xctl_n 9/2, two fingers each
+SINK_W, SINK_L = 3.5, 2.0                              # xsink_p, xsink_n 7/2, two fingers each, one a strip
+CTL_W, CTL_L = 4.5, 2.0                                # xctl_p, xctl_n 9/2, two fingers each, one a strip
 SENSE_SIDE = 8.66                                      # xsense_p, xsense_n
 SWITCHED_SIDE = 8.66                                   # xswitched_p, xswitched_n
 OUT_CAP_SIDE = 7.0                                     # xout_cap_p, xout_cap_n
@@ -353,8 +353,11 @@ def circuit():
         Strip("n", PAIR_W, PAIR_L, pair_cols, pair_gates, lvt=True),
         Strip("n", CAS_N_W, CAS_N_L, alternate("sink_p", "outp", CAS_N_FINGERS), ["gate_np"] * CAS_N_FINGERS, lvt=True),
         Strip("n", CAS_N_W, CAS_N_L, alternate("sink_n", "outn", CAS_N_FINGERS), ["gate_nn"] * CAS_N_FINGERS, lvt=True),
-        Strip("n", SINK_W, SINK_L, ["sink_p", "vss", "sink_n", "vss", "sink_p"], ["nsink"] * 4),
-        Strip("n", CTL_W, CTL_L, ["sink_p", "vss", "sink_n", "vss", "sink_p"], ["cmfb"] * 4),
+        # Sinks in the order AB BA over two strips, each drain on two end columns
+        Strip("n", SINK_W, SINK_L, ["sink_p", "vss", "sink_n"], ["nsink"] * 2),
+        Strip("n", SINK_W, SINK_L, ["sink_n", "vss", "sink_p"], ["nsink"] * 2),
+        Strip("n", CTL_W, CTL_L, ["sink_p", "vss", "sink_n"], ["cmfb"] * 2),
+        Strip("n", CTL_W, CTL_L, ["sink_n", "vss", "sink_p"], ["cmfb"] * 2),
     ]
     # Boosters
     bnp = booster_n("boost_np", "sink_p", "vref_n", "gate_np")
