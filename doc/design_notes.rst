@@ -54,12 +54,12 @@ OTA layout
    :width: 60%
 
 Floorplan
-   The OTA is 197 µm by 205 µm. Its devices stand in eight rows, and the rows stand in pairs that face one routing channel between them, the upper row drawn mirrored. From the bottom up the pairs are the CMFB switches' PMOS and NMOS, then the MIM capacitors alone, then the core NMOS (tail, input pair, NMOS cascodes, sinks, and the boosters' NMOS) with the core PMOS (fold sources, PMOS cascodes, and the boosters' PMOS), then the bias PMOS with the bias NMOS, and last the three poly resistors alone. The fold nodes, the sinks and the boosters' inputs thus stay inside one channel.
+   The OTA is 201 µm by 234 µm. Its devices stand in eight rows, and the rows stand in pairs that face one routing channel between them, the upper row drawn mirrored. From the bottom up the pairs are the CMFB switches' PMOS and NMOS, then the MIM capacitors alone, then the core NMOS (tail, input pair, NMOS cascodes, sinks, and the boosters' NMOS) with the core PMOS (fold sources, PMOS cascodes, and the boosters' PMOS), then the bias PMOS with the bias NMOS, and last the three poly resistors alone. The fold nodes, the sinks and the boosters' inputs thus stay inside one channel.
 
    Each row is a set of strips, runs of equal fingers on one diffusion. The source and drain columns of a strip gather on met2 bars on one side of it and its gates on met2 bars on the other, with a shared source's bar between the two drain bars. A met4 riser takes each bar to a met3 track in the row's channel. The risers of the two rows of a pair stand on alternate 0.7 µm places, so they never meet. Met2 spines at the left join a net's tracks across channels and carry the port labels. The spines stand 1.2 µm apart, those of the output, fold, sink and cascode-gate nets nearest the rows, and those of signals alternate with those of quiet nets (supplies and bias lines). Every NMOS row sits in a p-tap ring on ``vss``, every PMOS row in an n-well with an n-tap ring on ``vdd``, and the resistor row in a p-tap ring as well.
 
 Matching
-   The input pair is one strip of 32 fingers of 9 µm in two-finger units, ``xin_p`` and ``xin_n`` in the order ABBA ABBA ABBA ABBA on a shared tail source, so both centroids fall at the strip's middle, with a dummy finger at each end. The fold sources are one strip in the same order with a dummy at each end. The fixed sinks and the controlled sinks are each a strip of four fingers in the order ABBA, ``xsink_p`` and ``xsink_n`` on one and ``xctl_p`` and ``xctl_n`` on the other. The tail diode is a finger at the end of the tail strip, the copies of the NMOS and PMOS bias units share strips in pairs, and each booster's pair is an ABBA strip of two fingers a side.
+   The input pair is one strip of 32 fingers of 9 µm in two-finger units, ``xin_p`` and ``xin_n`` in the order ABBA ABBA ABBA ABBA on a shared tail source, so both centroids fall at the strip's middle, with a dummy finger at each end. The fold sources are one strip in the same order with a dummy at each end. The fixed sinks stand on two strips of two fingers, ``xsink_p`` then ``xsink_n`` on the first and the reverse on the second, and the controlled sinks ``xctl_p`` and ``xctl_n`` likewise, so each pair has a common centroid and each drain sits on two end columns. The tail diode is a finger at the end of the tail strip, the copies of the NMOS and PMOS bias units share strips in pairs, and each booster's pair is an ABBA strip of two fingers a side.
 
 Wiring capacitance
    The extraction (``signoff extract signoff/ota.toml ota``, capacitance only) gives these totals per net, coupling included. They are well above the estimates that the schematic carried. About 70 fF of each fold node lies inside the fold and input strips, between the drain columns and their neighbours.
@@ -67,11 +67,11 @@ Wiring capacitance
    ========================  ===============  ===============
    Net                       Extracted (fF)   Estimate (fF)
    ========================  ===============  ===============
-   ``outp``, ``outn``        100, 106         32.5 each
-   ``fold_p``, ``fold_n``    116, 112         15 each
-   ``sink_p``, ``sink_n``    42, 39           8 each
-   ``gate_pp``, ``gate_np``  77, 63           5 each
-   ``cmfb``                  74               10
+   ``outp``, ``outn``        100, 107         32.5 each
+   ``fold_p``, ``fold_n``    118, 114         15 each
+   ``sink_p``, ``sink_n``    52, 51           8 each
+   ``gate_pp``, ``gate_np``  78, 64           5 each
+   ``cmfb``                  77               10
    ``tail``                  86               10
    ``inp``, ``inn``          30, 29           10 each
    ========================  ===============  ===============
@@ -89,24 +89,32 @@ Whole-stage settling run stopping on a small time step
    With the first drawing, ``signoff sim signoff/hoksam.toml settle --corner tt`` stopped at 2.19 µs with "Timestep too small" (trouble named at ``vtrim0#branch``), near a clock edge, twice. The same deck and netlist run by hand with ngspice from a copy of its folder went through and gave 54.6 µV, and 53.7 µV with the 635 coupling capacitors under 0.1 fF removed, so the stop is numerical and marginal rather than a fault of the circuit. In that drawing every row had its own channel, the met2 spines stood 0.6 µm apart with ``fold_p`` beside ``fold_n``, and the drain bars ran side by side (43 fF from ``fold_p`` to ``fold_n``, 152 fF on each fold node). After the spines were spaced and interleaved and the drain bars shielded, the deck ran (47.3 µV at tt). Its cause is not pinned down, so a whole-stage deck that stops this way again should be looked at first for the OTA's parasitics.
 
 Booster loop margin of 42.6 degrees at ff_hot
-   With every row facing its own channel, the fold nodes reached their boosters through two tracks and a spine, and ``ota_boost_pm`` fell from 57.9 degrees on the schematic to 46.3 degrees at ff_hot, and to 42.6 degrees once the boosters moved into the core rows and their outputs lost some wiring capacitance. Facing the core rows onto one channel took the fold nodes from 128 fF to 116 fF and the cascode gates from about 105 fF to 70 fF, and the margin rose to 60.3 degrees at ff_hot (63.6 at tt, 64.0 at ss_cold).
+   With every row facing its own channel, the fold nodes reached their boosters through two tracks and a spine, and ``ota_boost_pm`` fell from 57.9 degrees on the schematic to 46.3 degrees at ff_hot, and to 42.6 degrees once the boosters moved into the core rows and their outputs lost some wiring capacitance. Facing the core rows onto one channel took the fold nodes from 128 fF to 116 fF and the cascode gates from about 105 fF to 70 fF, and the margin rose to 60.3 degrees at ff_hot.
+
+Supply current 14% below the schematic's
+   The extracted OTA drew 0.382 mA in ``ota_dc`` at tt against 0.444 mA on the schematic, and its reference sat at 81.4 mV on ``ref_src`` against 91.8 mV. Two causes shared it. Each straight segment of a poly resistor adds a pair of heads (about 300 Ω at 1 µm wide in the kit's model), so the 30 µm reference resistor in two segments was 3.8% high and the current fell by twice that. And ``xref_n2`` was drawn as four fingers of 4 µm, which fall in another model bin than the schematic's one 16 µm device. The reference resistor is now one segment, the 140 µm and 90 µm resistors are four and three segments (about 2% high, so ``vref_n`` is 425 mV against 415 mV at tt), and ``xref_n2`` is one finger. The supply current is now 0.4444 mA on both, and the reference voltages agree to 0.1 mV. Drawing the resistor segments shorter is no way out, as LVS compares their summed length within 1%.
+
+   The schematic also writes the input pair (144 µm), the cascodes (80 µm and 40 µm) and the boosters' pairs (20 µm and 10 µm) as one wide device each, which the layout draws as fingers of 9 µm, 10 µm and 5 µm in other model bins. If fingers of the unit width are meant, as for the ratioed bias devices, the schematic should say so with ``nf``.
+
+Hold operating points off by up to 14 mV in the loop and noise decks
+   ``ota_loop`` at ff_hot stopped with its hold operating point 14.3 mV from the transient, and ``noise`` at tt came within 0.4 mV of its 10 mV bound. Both decks held the summing nodes at the transient's values through ``$`` strings, which keep six digits, and the OTA's open-loop gain turns that half microvolt of rounding into 10 mV to 20 mV at the outputs. The decks now hold the summing nodes at the measured vectors. The hold error is now 8.5 mV at ff_hot and 1.3 mV at tt in ``ota_loop``, and 0.3 mV in ``noise`` at tt. The one at ff_hot is still close to its bound.
 
 Start-up bench reading a device by name
    ``ota_start`` read the tail current as ``@m.xdut_r.xtail...[id]``, which the extracted netlist, with its devices renumbered, does not have. It now reads each copy's supply current at the end of every hold phase, which covers every bias branch.
 
 Results
-   The table comes from ``signoff run -j 2 signoff/ota.toml`` on the drawing described above (2026-12-20, 114 s with two cores, SIGNOFF PASS). The gain is simulated on the extracted layout.
+   The table comes from ``signoff run -j 2 signoff/ota.toml`` on the drawing described above (2026-12-20, 123 s with two cores, SIGNOFF PASS). The gain is simulated on the extracted layout.
 
    ============================================  ==============================
    Check                                         Result
    ============================================  ==============================
    DRC, KLayout deck and Magic's full rules      no violation
    LVS, Magic and netgen                         100 devices and 11 ports match
-   Area                                          40499 µm²
-   ``ota_dc_gain`` at tt                         85.43 dB (schematic 86.3 dB)
-   ``ota_dc_gain`` at ss_cold                    82.49 dB (schematic 84.36 dB)
-   ``ota_dc_gain`` at ff_hot                     85.89 dB
-   Fault ``reversed_booster``                    caught by the gain, −20.9 dB to −10.5 dB
+   Area                                          46899 µm²
+   ``ota_dc_gain`` at tt                         86.54 dB (schematic 86.3 dB)
+   ``ota_dc_gain`` at ss_cold                    84.83 dB (schematic 84.36 dB)
+   ``ota_dc_gain`` at ff_hot                     85.37 dB
+   Fault ``reversed_booster``                    caught by the gain, −10.1 dB to 58.9 dB
    Fault ``centroid_pair``                       caught by LVS
    ============================================  ==============================
 
@@ -115,20 +123,23 @@ Results
    ====================  ========  ==================  ==================
    Row                   Corner    Extracted layout    Schematic
    ====================  ========  ==================  ==================
-   ``ota_dc_gain``       tt        85.43 dB            86.3 dB
-   ``residue_settling``  tt        49.9 µV             44 µV
-   ``ota_loop_pm``       tt        82.1 degrees
-   ``ota_loop_pm``       ff_hot    80.3 degrees        81.4 degrees
-   ``ota_cm_pm``         tt        69.6 degrees
-   ``ota_cm_pm``         ss_cold   68.0 degrees        64.8 degrees
-   ``ota_boost_pm``      tt        63.6 degrees
-   ``ota_boost_pm``      ss_cold   64.0 degrees
-   ``ota_boost_pm``      ff_hot    60.3 degrees        57.9 degrees
+   ``ota_dc_gain``       tt        86.54 dB            86.3 dB
+   ``residue_settling``  tt        44.1 µV             44 µV
+   ``noise_main``        tt        168.0 µV            169.8 µV
+   ``power``             tt        0.878 mW            0.877 mW
+   ``ota_loop_pm``       tt        82.3 degrees
+   ``ota_loop_pm``       ss_cold   86.7 degrees
+   ``ota_loop_pm``       ff_hot    80.0 degrees        81.4 degrees
+   ``ota_cm_pm``         tt        69.2 degrees
+   ``ota_cm_pm``         ss_cold   67.4 degrees        64.8 degrees
+   ``ota_cm_pm``         ff_hot    70.9 degrees
+   ``ota_boost_pm``      tt        63.2 degrees
+   ``ota_boost_pm``      ss_cold   63.3 degrees
+   ``ota_boost_pm``      ff_hot    59.9 degrees        57.9 degrees
    ``ota_startup``       tt        2.388 µs
    ====================  ========  ==================  ==================
 
    The schematic column gives the schematic's figure at that corner from the sign-off run of 2026-12-20, where it is known. The start-up figure now follows the supply current rather than the tail current, so it has no schematic figure to compare with.
-
 
 Decision path
 -------------
