@@ -8,13 +8,16 @@ SHELL := /bin/bash
 VENV := build/venv
 VENV_PYTHON := $(VENV)/bin/python
 
+# Python with the klayout module
+PYTHON_EXE ?= /opt/eda/bin/python
+
 # Trim defaults
 CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
 SEED ?= 1
 
-.PHONY: all rtl venv test unit signoff sim trim crossings pending clean
+.PHONY: all rtl venv layout layout_png test unit signoff sim trim crossings pending clean
 
 all: rtl
 
@@ -40,6 +43,16 @@ $(VENV)/installed: requirements.txt
 	@touch $@
 	@echo "make: Python environment ready"
 
+# OTA layout, drawn again every time as it takes a second
+layout:
+	@echo "make: drawing the OTA layout"
+	$(PYTHON_EXE) layout/ota.py
+
+# Picture of the OTA layout for the design notes
+layout_png:
+	@echo "make: drawing the OTA layout and its picture"
+	$(PYTHON_EXE) layout/ota.py --png doc/ota_layout.png
+
 # Tests of the project's own scripts
 unit:
 	@echo "make: running the scripts' tests"
@@ -48,7 +61,7 @@ unit:
 # Sign-off on every configuration
 # Run the configurations side by side, so that one's planted faults overlap the other's runs.
 # Each line carries its configuration's name, and every verdict is printed again at the end.
-signoff: rtl
+signoff: rtl layout
 	@mkdir -p build
 	@set -o pipefail; status=0; pids=""; \
 	for config in $(SIGNOFF_CONFIGS); do \
@@ -76,7 +89,7 @@ pending:
 test: rtl unit signoff pending
 
 # Whole stage at tt on the full-scale sine
-sim: rtl venv
+sim: rtl venv layout
 	signoff sim signoff/hoksam.toml stage_sine --corner tt
 	$(VENV_PYTHON) benches/stage_plot.py build/signoff/hoksam.sim.stage_sine/spec/stage_sine/tt/stage_sine.dat doc/stage_sine.png
 
@@ -85,7 +98,7 @@ trim: rtl
 	$(PYTHON) benches/trim.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --seed $(SEED) --mismatch
 
 # Each block's shortest bench at the crossings, outside CI
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) benches/crossings.py
 
 clean:
