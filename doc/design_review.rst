@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan, and again in a second reading of the plan. Each finding below is a failing case worked by hand, with the fix that the design carries and the bench or test that covers it. Where that bench is not built yet, the table says so, and the part stands in ``signoff/pending``. Every figure quoted here comes from schematic runs, as no block is drawn yet.
+The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan, and again in a second reading of the plan. Each finding below is a failing case worked by hand, with the fix that the design carries and the bench or test that covers it. Where that bench is not built yet, the table says so, and the part stands in ``signoff/pending``. Figures quoted for the first two reviews come from schematic runs. The third review names the netlist of each figure.
 
 First review
 ------------
@@ -127,11 +127,11 @@ The first landing's netlists, benches and runs were read and probed, and the pla
      - The input draws about 100 µA of common-mode current and loads the 100 Ω source with about 13.6 kΩ differential, so a full-scale input is rebuilt up to 9 mV off at ff_hot.
      - hides a datasheet figure
      - The input resistance and common-mode current are in the README's port table. The model carries the loading when it is built.
-     - INPUT_FIX
+     - The ``input`` bench prints the differential input resistance, the pins' common-mode current and the loss from the source (13.6 kΩ, 114 µA and 0.73% at tt, down to 12.0 kΩ with 129 µA and 0.82% at ff_hot, schematic runs of ``signoff sim``).
    * - L5
      - The next-stage network and the bench sources were written out in four decks.
      - costs upkeep
-     - FIXTURE_FIX
+     - One fixture, ``benches/stage_fixture.inc``, holds the sources, the next-stage network and the register loads, and the stage, trim and noise decks include it. The settle, power and trim figures at tt did not move, and noise_main moved by 0.03 µV because the noise deck now takes its clocks through the fixture's 100 Ω.
      - every stage deck.
    * - L6
      - Four netlists and the trim script opened with long derivations or step summaries.
@@ -141,7 +141,7 @@ The first landing's netlists, benches and runs were read and probed, and the pla
    * - L7
      - ``make sim``, the README's first command, stopped on a fresh machine because its plot script imports matplotlib, which nothing installed.
      - breaks the main job on a fresh machine
-     - SIM_FIX
+     - ``make sim`` builds a virtual environment from ``requirements.txt`` for its plot, and ``.ci/run`` installs python3-venv and runs ``make sim`` before ``make test``.
      - ``.ci/run`` runs ``make sim``.
    * - P1
      - Cs/Cf mismatch (σ 0.042% a plate pair) scales each channel's reference, so the steps at ±3Vref/4 differ with σ 0.33 mV, and readings at code 2 cannot see it.
@@ -152,7 +152,7 @@ The first landing's netlists, benches and runs were read and probed, and the pla
      - Once the OTA has a layout key, a reversed booster planted in its schematic reaches no simulation, and a bench that prints no figure is a crash, not a catch.
      - blocks the faults check
      - The booster fault goes into the schematic and the layout script alike, both layout faults draw the layout again, and ``ota_dc`` prints a very low gain for a flat or inverted segment.
-     - FAULTS_COVER
+     - The two ``[[fault]]`` entries of ``signoff/ota.toml``. In its sign-off run the reversed booster brought the extracted gain to between −10.1 dB and 58.9 dB, and the rewired finger failed LVS.
    * - P3
      - Sizing the OTA alone leaves the input pair's 1.17 mV of offset sigma, and reaching the step budget by area needs about 380 times today's pair, which already failed noise_main.
      - blocks the step budget if chosen
