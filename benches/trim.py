@@ -28,6 +28,9 @@ VIN_MAIN_OUTER = VREF / 2     # codes 1 and 3, residue near zero
 VIN_AUX_OUTER = 3 * VREF / 2  # codes 0 and 4 with force_aux, residue near zero
 MIDDLE_CODE = 16
 
+# Decoder walk at the start of each transient: input and code
+WALK = ((-2 * VREF, 0), (0.6 * VREF, 3), (2 * VREF, 4))
+
 # Stage codes: channel (1 for the auxiliary), reference D and nominal gain G
 STAGE_CODES = {0: (1, -1, 2 / 3), 1: (0, -1, 2.0), 2: (0, 0, 2.0), 3: (0, 1, 2.0), 4: (1, 1, 2 / 3)}
 
@@ -115,7 +118,8 @@ def parse_arguments(argv):
                              "a production test on a real die takes the mean of 1024)")
     parser.add_argument("--warmup", type=int, default=3,
                         help="clock periods from the start of a transient before the first "
-                             "reading, for the OTA and its common-mode feedback (default 3)")
+                             "reading, for the OTA and its common-mode feedback; the first "
+                             "three walk the decoder through codes 0, 3 and 4 (default 3)")
     parser.add_argument("--stage", nargs="+", type=Path,
                         help="netlists that define the hoksam subcircuit in place of the "
                              "project's spice/ files (test fixtures)")
@@ -124,8 +128,8 @@ def parse_arguments(argv):
                              "3 uV of main residue on the stage at tt)")
     parser.add_argument("--dir", type=Path, help="working folder (default build/trim)")
     arguments = parser.parse_args(argv)
-    if arguments.average < 1 or arguments.warmup < 0:
-        parser.error("--average takes at least 1 and --warmup at least 0")
+    if arguments.average < 1 or arguments.warmup < len(WALK):
+        parser.error(f"--average takes at least 1 and --warmup at least {len(WALK)}")
     return arguments
 
 
@@ -395,18 +399,13 @@ class Trim:
         command(f"alter vinp_source dc = {0.9 + vin / 2!r}")
         command(f"alter vinn_source dc = {0.9 - vin / 2!r}")
 
-    def advance(self, periods, what):
-        """Simulate whole periods, starting the transient if needed."""
+    def step(self, target, what):
+        """Simulate up to a time, starting the transient if needed."""
         session = self.session
-        first = self.now is None
-        if first:
-            periods += self.warmup
-            self.now = CODE_READ
-        target = self.now + periods * PERIOD
         try:
             session.command("delete all")
             session.command(f"stop when time > {target!r}")
-            if first:
+            if self.limit is None:
                 # Leave room for every reading that can follow at these conditions.
                 self.limit = target + 200 * PERIOD
                 session.command(f"tran 0.1n {self.limit!r} 0 2n")
@@ -422,6 +421,27 @@ class Trim:
             raise TrimError(f"missing {what}: the transient reached {end} of {target * 1e9:.1f} ns")
         self.now = target
         return times
+
+    def start(self, code, what):
+        """Start a transient with the decoder walked through codes 0, 3 and 4.
+
+        The decoder's compiled model keeps its state from the last transient and
+        sends an event only when an output changes, so an output that ended that
+        transient high would stay low behind its bridge. Every output changes in
+        the walk, which also serves as the warm-up of the OTA's common mode.
+        """
+        self.now = CODE_READ
+        self.limit = None
+        for vin, expected in WALK:
+            walk = f"{what} (decoder walk)"
+            self.set_sources(vin, 0, code)
+            times = self.step(self.now + PERIOD, walk)
+            self.conversions(times, 1, walk, 0, expected)
+        say(f"decoder walked through codes {', '.join(str(stage_code) for _, stage_code in WALK)}")
+
+    def advance(self, periods, what):
+        """Simulate whole periods after the sources have changed."""
+        return self.step(self.now + periods * PERIOD, what)
 
     def conversions(self, times, count, what, force_aux, expected):
         """Residues and codes of the last count periods before self.now."""
@@ -439,13 +459,7 @@ class Trim:
         for period in range(count):
             begin = window + period * PERIOD - CODE_READ
             at = begin + HOLD_READ
-            residue = (interpolate(times, waves["voutp"], at)
-                       - interpolate(times, waves["voutn"], at))
-            if not math.isfinite(residue):
-                raise TrimError(f"garbled {what}: residue {residue!r} V")
-            if abs(residue) > VREF:
-                raise TrimError(f"garbled {what}: residue {residue * 1e3:+.1f} mV at "
-                                f"{at * 1e9:.1f} ns is beyond the stage's range")
+            # Check the code first, as a wrong code also puts the residue out of range.
             bits = []
             for name in ("code2", "code1", "code0", "aux_flag"):
                 level = interpolate(times, waves[name], begin + PERIOD + CODE_READ)
@@ -455,8 +469,16 @@ class Trim:
             stage_code = 4 * bits[0] + 2 * bits[1] + bits[2]
             if stage_code != expected:
                 raise TrimError(f"{what} came with code {stage_code}, not {expected}")
-            if bits[3] != force_aux:
+            flag = 1 if force_aux or expected in (0, 4) else 0
+            if bits[3] != flag:
                 raise TrimError(f"{what} came with aux_flag {bits[3]}")
+            residue = (interpolate(times, waves["voutp"], at)
+                       - interpolate(times, waves["voutn"], at))
+            if not math.isfinite(residue):
+                raise TrimError(f"garbled {what}: residue {residue!r} V")
+            if abs(residue) > VREF:
+                raise TrimError(f"garbled {what}: residue {residue * 1e3:+.1f} mV at "
+                                f"{at * 1e9:.1f} ns is beyond the stage's range")
             residues.append(residue)
         return residues
 
@@ -465,8 +487,12 @@ class Trim:
         channel = "aux" if force_aux else "main"
         what = f"{channel} reading at {vin * 1e3:+.2f} mV"
         started = time.monotonic()
+        periods = self.average
+        if self.now is None:
+            self.start(code, what)
+            periods += self.warmup - len(WALK)
         self.set_sources(vin, force_aux, code)
-        times = self.advance(self.average, what)
+        times = self.advance(periods, what)
         residues = self.conversions(times, self.average, what, force_aux, expected)
         mean = sum(residues) / len(residues)
         say(f"{channel} at {vin * 1e3:+.2f} mV, code {code}: residue {mean * 1e3:+.4f} mV, "

@@ -144,6 +144,17 @@ class ChannelSteps(unittest.TestCase):
             self.assertAlmostEqual(figures[f"step_corrected_{name}_mv"], 0.0, delta=0.005, msg=name)
         self.assertAlmostEqual(figures["step_error_mv"], -1.005, delta=0.005)
 
+    def test_walk_with_wrong_code_stops(self):
+        status, figures, output, _ = run_trim("trim_walk_code.sp")
+        self.assertNotEqual(status, 0, output)
+        self.assertNotIn("code", figures, output)
+        self.assertIn("(decoder walk) came with code 2, not 3", output)
+
+    def test_walk_reaches_every_code_but_2(self):
+        status, figures, output, _ = run_trim("trim_known_low.sp")
+        self.assertEqual(status, 0, output)
+        self.assertIn("trim: decoder walked through codes 0, 3, 4", output)
+
     def test_outer_reading_with_wrong_code_stops(self):
         status, figures, output, _ = run_trim("trim_outer_code.sp")
         self.assertNotEqual(status, 0, output)

@@ -5,7 +5,7 @@
 *
 * Transfer
 *   main (force_aux low): residue = 2 vd - D Vref + fx_off_main + fx_off_main_neg or _pos at D = -1 or +1
-*   aux (force_aux high): residue = 2 va (1 + fx_step (code - 16)) - D Vref + fx_off_aux
+*   aux (force_aux high, or codes 0 and 4): residue = 2 va (1 + fx_step (code - 16)) - D Vref + fx_off_aux
 *                         + fx_off_aux_neg at D = -1, fx_off_aux_pos + fx_drift_aux_pos (T - 27) at D = +1
 *   va = vd rb/(ra + rb), from the divider below
 * so the ratio's error against 1/3 is 3 rb/(ra + rb) (1 + fx_step (code - 16)) - 1.
@@ -38,7 +38,9 @@ baux decision_aux vss v = v(vd) < -0.75*v(vr) ? 0 : (v(vd) > 0.75*v(vr) ? 4 : 2)
 bdecision decision vss v = v(force) > 0.5 ? v(decision_aux) : v(decision_main)
 
 * Residue in hold, zero with the outputs shorted in track
-bresidue residue vss v = v(force) > 0.5
+* Codes 0 and 4 take the auxiliary channel in either mode, as in the stage.
+bchannel channel vss v = v(force) > 0.5 || v(decision) < 0.5 || v(decision) > 3.5 ? 1 : 0
+bresidue residue vss v = v(channel) > 0.5
 + ? 2*v(va)*(1 + fx_step*(v(code) - 16)) - (v(decision) - 2)/2*v(vr) + fx_off_aux
 +   + (v(decision) < 1 ? fx_off_aux_neg : 0)
 +   + (v(decision) > 3 ? fx_off_aux_pos + fx_drift_aux_pos*(temper - 27) : 0)
