@@ -67,7 +67,9 @@ The production trim of the gain ratio runs with
 
     make trim
 
-which defaults to tt, 27 C, 1.8 V and mismatch seed 1 (set `CORNER`, `TEMP`, `VDD` and `SEED` to change them).
+which defaults to tt, 27 C, 1.8 V and mismatch seed 1 (set `CORNER`, `TEMP`, `VDD` and `SEED` to change them). It trims at 27 C and 1.8 V on the corner's process, as a production test trims each die, and then measures at the conditions you set. Besides the code and the ratio error (`ratio_error_pct`, and `drift_pct` from the trim conditions), it prints the step of the rebuilt input at each of the four thresholds and the five constants (`correction_0_mv` to `correction_4_mv`) that your backend adds to the rebuilt input by stage code. With them the rebuilt transfer is continuous at the trim conditions, and `step_corrected_*_mv` gives what is left at the measuring conditions. On a real die each reading is the mean of 1024 conversions (`--average 1024`).
+
+The OTA is drawn by `layout/ota.py`. `make layout` writes `build/layout/ota.gds`, which every simulation of the stage uses through its extracted netlist, and `make layout_png` redraws the picture in `doc/`.
 
 Each block's shortest bench runs once at the crossings of the supply, temperature and process ranges with
 
@@ -108,10 +110,11 @@ The stage code, channel and reference follow this table. The backend rebuilds th
 |---|---|
 | spice/ | one subcircuit a file, and `hoksam.spice` for the whole stage |
 | rtl/ | the stage decoder in SystemVerilog |
+| layout/ | the OTA's layout script |
 | benches/ | ngspice decks with their shared fixture, the trim procedure, the stage record check and the crossings run with its configuration |
-| signoff/ | the sign-off configuration, the copied limits and `pending` |
+| signoff/ | the stage's and the drawn OTA's sign-off configurations, the copied limits and `pending` |
 | tests/ | tests of the project's scripts, with their cases |
-| doc/ | design review table, design notes, crossings guide and plots |
+| doc/ | design review table, design notes, crossings guide, plots and the OTA's layout picture |
 
 ## Tools
 
@@ -122,4 +125,6 @@ The stage code, channel and reference follow this table. The backend rebuilds th
 | Verilator | the decoder for ngspice's d_cosim (`ngspice vlnggen`) |
 | SKY130 under `$PDK_ROOT` | sky130_fd_pr devices and sky130_fd_sc_hd cells |
 | Python 3 | the trim procedure, the record check and the tests |
+| KLayout's Python module (`$PYTHON_EXE`) | the OTA's layout script |
+| Magic, Netgen and KLayout | DRC, LVS and extraction of the OTA, run by signoff |
 | matplotlib | the plot of `make sim` only, installed by make into `build/venv` from `requirements.txt` |
