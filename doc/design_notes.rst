@@ -240,3 +240,17 @@ Noise deck with ideal clocks
 
 Input readings lost between operating points
    The ``input`` bench first kept each reading as a vector, and the next ``op`` started a new plot without it. The readings are now kept in variables.
+
+Channel step
+------------
+
+The plan gives each of the four boundaries a budget of ±0.25 mV of rebuilt input after the trim's per-code correction, drift from the trim conditions included. The project's ``channel_step`` row holds the trim's ``step_error_mv`` to it for every sample at every corner. Three attempts are recorded here, each with 8 mismatch samples. At tt the corner's conditions are the trim conditions, so the corrected steps there are zero by construction.
+
+Attempt 1, the per-code correction on the landed circuit
+   The trim's own sessions (``benches/trim.py --mismatch``, seeds 1 to 8, schematic OTA with its estimated wire loads) gave corrected steps from −2.27 mV to +0.51 mV at ss_cold and from −0.42 mV to +0.29 mV at ff_hot. At ss_cold the two inner steps moved alike, by −0.31 mV to −0.45 mV in every sample. That is the reference term of the main channel growing with the gain above its capacitor ratio (see Channels), as the inner steps depend on nothing else.
+
+Attempt 2, the drawn OTA and a fresh decoder state in each transient
+   ``signoff sim signoff/hoksam.toml trim --corner ff_hot`` on the extracted OTA gave −0.78 mV to −0.08 mV, with 4 samples outside. The inner steps stayed within −0.17 mV to +0.01 mV, and the outer ones carried the rest.
+
+Attempt 3, the summing switches' complement sized to open with phi1e
+   With the sampler change of Channels (the same command at ss_cold, extracted OTA) the ratio's drift fell to ±0.046% and the inner steps to +0.02 mV to +0.19 mV, but the outer steps stayed between −1.13 mV and +1.36 mV, all 8 samples outside. In each sample the steps at −3Vref/4 and +3Vref/4 have opposite signs and nearly equal size, so what drifts is an offset between the two channels. The OTA's own offset reaches both channels alike and moves only −0.51 mV to +0.02 mV between 27 C and −40 C at ss (``ota_dc`` on the extracted OTA, 8 samples), which accounts for sample 2 but not for sample 1, whose channel offset moved 1.1 mV with no OTA drift. The rest is each sampler's own charge injection, whose mismatch differs between the two channels and changes with temperature. Shrinking it needs smaller summing switches or a slower sampling edge, both of which the sampling bandwidth and the lag budget rule out at ss_cold, so it is not cheap here, and the row stays in ``signoff/pending`` with its best figure.
