@@ -253,4 +253,4 @@ Attempt 2, the drawn OTA and a fresh decoder state in each transient
    ``signoff sim signoff/hoksam.toml trim --corner ff_hot`` on the extracted OTA gave −0.78 mV to −0.08 mV, with 4 samples outside. The inner steps stayed within −0.17 mV to +0.01 mV, and the outer ones carried the rest.
 
 Attempt 3, the summing switches' complement sized to open with phi1e
-   With the sampler change of Channels (the same command at ss_cold, extracted OTA) the ratio's drift fell to ±0.046% and the inner steps to +0.02 mV to +0.19 mV, but the outer steps stayed between −1.13 mV and +1.36 mV, all 8 samples outside. In each sample the steps at −3Vref/4 and +3Vref/4 have opposite signs and nearly equal size, so what drifts is an offset between the two channels. The OTA's own offset reaches both channels alike and moves only −0.51 mV to +0.02 mV between 27 C and −40 C at ss (``ota_dc`` on the extracted OTA, 8 samples), which accounts for sample 2 but not for sample 1, whose channel offset moved 1.1 mV with no OTA drift. The rest is each sampler's own charge injection, whose mismatch differs between the two channels and changes with temperature. Shrinking it needs smaller summing switches or a slower sampling edge, both of which the sampling bandwidth and the lag budget rule out at ss_cold, so it is not cheap here, and the row stays in ``signoff/pending`` with its best figure.
+   With the sampler change of Channels (the same command at ss_cold, extracted OTA) the ratio's drift fell to ±0.046% and the inner steps to +0.02 mV to +0.19 mV, but the outer steps stayed between −1.13 mV and +1.36 mV, all 8 samples outside. In each sample the steps at −3Vref/4 and +3Vref/4 have opposite signs and nearly equal size, so what drifts is an offset between the two channels. The OTA's own offset reaches both channels alike and moves only −0.51 mV to +0.02 mV between 27 C and −40 C at ss (``ota_dc`` on the extracted OTA, 8 samples), which accounts for sample 2 but not for sample 1, whose channel offset moved 1.1 mV with no OTA drift. The rest most likely comes from each sampler's own charge injection, whose mismatch differs between the two channels and changes with temperature, but no run has separated it yet. Shrinking it would take smaller summing switches, which at ss_cold already carry the node through their PMOS halves (320 Ω), and that was not tried in this build. The row stays in ``signoff/pending`` with its best figure.
