@@ -28,10 +28,16 @@ xg2p2 gate2 phi1d_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 * Drive phi1e
 xe_n phi1e gate1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
 xe_p phi1e gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xeb1n e_mid gate1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xeb1p e_mid gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xeb_n phi1e_b e_mid vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
-xeb_p phi1e_b e_mid vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+
+* Drive phi1e_b
+* Size this chain for its load (about 1.6 pF of PMOS switch gates against 0.35 pF on phi1e), so that
+* its edge crosses with phi1e's at every corner. A late complement keeps the summing nodes at vcm while
+* the NMOS halves' charge kicks the bottom plates, and the input gates at ss_cold turn that kick into a
+* gain error of +0.6%.
+xeb1n e_mid gate1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ a third of the driver width
+xeb1p e_mid gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xeb_n phi1e_b e_mid vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xeb_p phi1e_b e_mid vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ four times the phi1e driver for four times its load
 
 * Delay phase 1 for phi1d
 * An RC of poly and MIM sets the 1 ns, because it spreads over corners less than a gate chain
