@@ -162,6 +162,10 @@ Clock edges of 0.34 ns at tt and 0.52 ns at ss_cold
 Channels
 --------
 
+Each channel samples on one ``sampler``: per side Cs = Cf = 0.25 pF, both bottom plates tracking the input through a transmission gate on ``phi1d``, and the top plates (summing nodes) held at vcm on ``phi1e`` by a switch to vcm on each side and a bridge between the sides. ``phi1e`` opens about 1.5 ns before ``phi1d``, so the summing-node switches set the sampling instant (bottom-plate sampling). In hold the reference multiplexer connects the bottom plates to the references and the OTA.
+
+At ss_cold (1.62 V, −40 C) a low-Vt NMOS with its source at 0.9 V and its body at vss sits near threshold, and so does the low-Vt PMOS, so mid-rail sets the switch sizes. Each side's two input gates give 77 Ω to 317 Ω over 0.69 V to 1.11 V at ss_cold, 35 Ω to 98 Ω at tt and 26 Ω to 44 Ω at ff_hot. The plan's 100 Ω flatness at ss_cold would need about 2.5 times this width, and half the width gave 150 Ω to 640 Ω. At 0.9 V the summing-node switches' NMOS halves (40 µm) measure 80 Ω at tt and 3.6 kΩ at ss_cold, where the PMOS halves (80 µm, 320 Ω) carry the node.
+
 Trim network
    For a differential input v, the midpoints of the divide-by-3 string and of the trim divider are virtual grounds. The string tap ``outp`` is 32 units from ``vinp`` and 16 units from the midpoint, so it has a Thevenin voltage of v/6 and a Thevenin resistance R\ :sub:`th` of 10 kΩ ∥ 5 kΩ = 3.33 kΩ. The selected trim tap sits at t·v/2 (t = 1 at ``vinp``, t = 0 at the midpoint) and reaches ``outp`` through R\ :sub:`path` = R\ :sub:`tap` + R\ :sub:`selector` + R\ :sub:`injector`. With g = R\ :sub:`th`/R\ :sub:`path`, the tap carries (v/6)(1 + 3gt)/(1 + g), so the gain error against 1/3 is g(3t − 1)/(1 + g), which is zero at t = 1/3.
 
@@ -187,6 +191,15 @@ Sampler switch spread at ss_cold
 
 Lag and selector share with low passives on the slow process
    ``make crossings`` found that with low resistors and capacitors on the ss process the auxiliary channel delays the input less than the main channel at code 0 by 52.1 ps at 27 C and 1.8 V, and by 63.1 ps at −40 C and 1.62 V, against the plan's 50 ps. At −40 C and 1.62 V the trim selector also takes 1.18% of the injector path, against 1%. The cause has not been traced, and no circuit has been changed for it. The Crossings guide gives every crossing's figures.
+
+Channel gain 0.6% above its capacitor ratio at ss_cold
+   The main channel's residue was 2.0117 times the input that its sampler held just before ``phi1e`` fell at ss_cold, against 2.0012 at tt and 1.9985 at ff_hot, and the trimmed ratio of sample 1 drifted to −0.192% at ss_cold. ``phi1e_b`` comes one inverter after ``phi1e``, and its driver, sized like the one for the 0.35 pF of NMOS gates on ``phi1e``, carried 1.6 pF of PMOS gates, so it rose in 0.58 ns against 0.22 ns. The NMOS halves of the summing-node switches and the bridge therefore opened about 0.2 ns before the PMOS halves. Their channel charge kicked both top plates, and while the PMOS halves still held the top plates at vcm the kick passed through Cs and Cf to the bottom plates. There the input gates, whose channel capacitance changes steeply with the input at ss_cold, moved the two sides by different amounts (1.5 mV differential at 100 mV), and the PMOS halves opened on that displaced charge before the bottom plates could recover through the scaler (about 2 ns). With ideal switches in place of the input gates the same deck gave 1.9994 at ss_cold, 1.9989 at tt and 1.9982 at ff_hot, the floor that the OTA's finite gain sets.
+
+   The ``phi1e_b`` chain is now four times wider (predriver 8 µm and 16 µm, driver 24 µm and 48 µm), so both edges cross within 10 ps at every corner (``phi1e_b`` 0.12 ns to 0.16 ns, ``phi1e`` 0.20 ns to 0.24 ns). The main gain is 2.0037 at ss_cold, 2.0023 at tt and 1.9999 at ff_hot. From the ss_cold process at 27 C and 1.8 V to ss_cold the main gain moves by +0.13% and the auxiliary gain by +0.10%, against +0.38% and +0.26% before, and +0.03% and +0.02% with ideal input gates.
+
+   Routes that did not serve, on the same deck at ss_cold: NMOS-only summing switches and bridge gave 2.0002, but at 3.6 kΩ a switch they delayed the main channel by 0.78 ns more and moved the flash lag to −671 ps (lag bench, ss_cold). PMOS-only switches gave 1.9835, as their own charge leaves while they still conduct, and 1.988 with the faster driver. Eight times the driver width opened the PMOS halves about 10 ps first and reversed the drift (main −0.08%, ratio +0.05%). NMOS input halves of 48 µm, which balance the input gates' capacitance at ss_cold, gave 2.0062 but moved the auxiliary channel less, for a ratio drift of −0.18%.
+
+   Figures come from schematic runs of a stage deck without the flash and decoder, with the main channel at ±50 mV and ±100 mV (auxiliary at three times that), no mismatch, and from ``benches/trim.py`` with ``--mismatch``.
 
 Trim
 ----
