@@ -193,9 +193,28 @@ Lag and selector share with low passives on the slow process
    ``make crossings`` found that with low resistors and capacitors on the ss process the auxiliary channel delays the input less than the main channel at code 0 by 52.1 ps at 27 C and 1.8 V, and by 63.1 ps at −40 C and 1.62 V, against the plan's 50 ps. At −40 C and 1.62 V the trim selector also takes 1.18% of the injector path, against 1%. The cause has not been traced, and no circuit has been changed for it. The Crossings guide gives every crossing's figures.
 
 Channel gain 0.6% above its capacitor ratio at ss_cold
-   The main channel's residue was 2.0117 times the input that its sampler held just before ``phi1e`` fell at ss_cold, against 2.0012 at tt and 1.9985 at ff_hot, and the trimmed ratio of sample 1 drifted to −0.192% at ss_cold. ``phi1e_b`` comes one inverter after ``phi1e``, and its driver, sized like the one for the 0.35 pF of NMOS gates on ``phi1e``, carried 1.6 pF of PMOS gates, so it rose in 0.58 ns against 0.22 ns. The NMOS halves of the summing-node switches and the bridge therefore opened about 0.2 ns before the PMOS halves. Their channel charge kicked both top plates, and while the PMOS halves still held the top plates at vcm the kick passed through Cs and Cf to the bottom plates. There the input gates, whose channel capacitance changes steeply with the input at ss_cold, moved the two sides by different amounts (1.5 mV differential at 100 mV), and the PMOS halves opened on that displaced charge before the bottom plates could recover through the scaler (about 2 ns). With ideal switches in place of the input gates the same deck gave 1.9994 at ss_cold, 1.9989 at tt and 1.9982 at ff_hot, the floor that the OTA's finite gain sets.
+   The main channel's residue was 2.0117 to 2.0124 times the input that its sampler held just before ``phi1e`` fell at ss_cold, against 2.0012 at tt and 1.9985 at ff_hot, and the trimmed ratio of sample 1 drifted to −0.192% at ss_cold. ``phi1e_b`` comes one inverter after ``phi1e``, and its driver, sized like the one for the 0.35 pF of NMOS gates on ``phi1e``, carried 1.6 pF of PMOS gates, so it rose in 0.58 ns against 0.22 ns. The NMOS halves of the summing-node switches and the bridge therefore opened about 0.2 ns before the PMOS halves. Their channel charge kicked both top plates, and while the PMOS halves still held the top plates at vcm the kick passed through Cs and Cf to the bottom plates. There the input gates, whose channel capacitance changes steeply with the input at ss_cold, moved the two sides by different amounts (1.5 mV differential at 100 mV), and the PMOS halves opened on that displaced charge before the bottom plates could recover through the scaler (about 2 ns). With ideal switches in place of the input gates the same deck gave 1.9994 at ss_cold, 1.9989 at tt and 1.9982 at ff_hot, the floor that the OTA's finite gain sets.
 
-   The ``phi1e_b`` chain is now four times wider (predriver 8 µm and 16 µm, driver 24 µm and 48 µm), so both edges cross within 10 ps at every corner (``phi1e_b`` 0.12 ns to 0.16 ns, ``phi1e`` 0.20 ns to 0.24 ns). The main gain is 2.0037 at ss_cold, 2.0023 at tt and 1.9999 at ff_hot. From the ss_cold process at 27 C and 1.8 V to ss_cold the main gain moves by +0.13% and the auxiliary gain by +0.10%, against +0.38% and +0.26% before, and +0.03% and +0.02% with ideal input gates.
+   The ``phi1e_b`` chain is now four times wider (predriver 8 µm and 16 µm, driver 24 µm and 48 µm), so both edges cross within 10 ps at every corner (``phi1e_b`` 0.12 ns to 0.16 ns, ``phi1e`` 0.20 ns to 0.24 ns). The main gain is 2.0040 at ss_cold, 2.0023 at tt and 1.9999 at ff_hot. From the ss_cold process at 27 C and 1.8 V to ss_cold the main gain moves by +0.13% and the auxiliary gain by +0.10%, against +0.38% and +0.26% before, and +0.03% and +0.02% with ideal input gates.
+
+   Attempt 1 of the trim with these drivers meets ±0.15% in every sample. The table gives the trimmed ratio error and code (``benches/trim.py --mismatch``, seed N as sample N).
+
+   ======  ==================  ==================  ==================
+   Sample  ss_cold             tt                  ff_hot
+   ======  ==================  ==================  ==================
+   1       −0.007% (code 13)   +0.023% (code 13)   −0.061% (code 12)
+   2       +0.026% (code 17)   −0.047% (code 16)   +0.062% (code 17)
+   3       +0.034% (code 17)   −0.007% (code 17)   −0.003% (code 17)
+   4       −0.010% (code 17)   +0.039% (code 17)   +0.048% (code 17)
+   5       −0.075% (code 15)   −0.037% (code 15)   −0.017% (code 15)
+   6       −0.001% (code 19)   −0.002% (code 19)   −0.005% (code 19)
+   7       +0.014% (code 15)   −0.002% (code 15)   +0.032% (code 15)
+   8       −0.025% (code 17)   +0.049% (code 18)   −0.041% (code 17)
+   ======  ==================  ==================  ==================
+
+   Before the change sample 1 read −0.192% at ss_cold. Each session took 70 s to 215 s on a shared machine. The clock change leaves the lag bench (ideal clocks) and the noise bench untouched, with a worst channel lag of 32.8 ps, 11.4 ps and 22.9 ps and a flash lag of +115 ps, −49 ps and −83 ps at ss_cold, tt and ff_hot. On the stage it gives stage_dc margins of 169.5 mV at ss_cold and 171.9 mV at ff_hot with no code error, settle errors of 3.1 µV at ss_cold and 41.2 µV at ff_hot, 0.879 mW at tt and flash thresholds within ±27 mV (3 sigma) at ss_cold, all from ``signoff sim`` on the schematic.
+
+   The gain still sits up to 0.2% above the floor where the two halves do not open exactly together: 2.0040 at ss_cold, 2.0014 for the ss_cold process at 27 C and 1.8 V, 2.0023 at tt, 2.0039 for the ff_hot process at 27 C and 1.8 V and 1.9999 at ff_hot. Both channels move alike (auxiliary 2.0045 and 2.0004 for the ff_hot process at 27 C and at 85 C), so the ratio holds. Six times the driver width gave 2.0027, 2.0007, 2.0020, 2.0037 and 2.0003 at the same points.
 
    Routes that did not serve, on the same deck at ss_cold: NMOS-only summing switches and bridge gave 2.0002, but at 3.6 kΩ a switch they delayed the main channel by 0.78 ns more and moved the flash lag to −671 ps (lag bench, ss_cold). PMOS-only switches gave 1.9835, as their own charge leaves while they still conduct, and 1.988 with the faster driver. Eight times the driver width opened the PMOS halves about 10 ps first and reversed the drift (main −0.08%, ratio +0.05%). NMOS input halves of 48 µm, which balance the input gates' capacitance at ss_cold, gave 2.0062 but moved the auxiliary channel less, for a ratio drift of −0.18%.
 
@@ -222,7 +241,26 @@ Trim session time
    In the sign-off run of 2026-12-20, with all eight cores busy, one trim session took 447 s at ss_cold (sample 1: 14 readings at 27 C and 1.8 V, then 6 at −40 C and 1.62 V), 409 s at ff_hot and 292 s at tt, where the trim conditions are the corner's own and no second transient is needed. The 24 sessions took about 21 of the run's 38 minutes.
 
 Trimmed ratio off at ss_cold and ff_hot
-   The trimmed ratio meets ±0.15% in every tt sample (within ±0.05%) but drifts by −0.13% to −0.20% from the trim conditions to ss_cold, and in two ff_hot samples the residue falls to about a third of its value because the OTA's output common mode leaves the CMFB's range (1.1 V in track in sample 6). Neither is fixed yet, and the row stands in ``signoff/pending``.
+   The trimmed ratio met ±0.15% in every tt sample (within ±0.05%) but drifted by −0.13% to −0.20% from the trim conditions to ss_cold, and in two ff_hot samples the residue fell to about a third of its value. The ss_cold drift came from the channels' gain (see Channels, gain above the capacitor ratio). The ff_hot readings are the next note.
+
+Residue at a third in ff_hot samples 6 and 7
+   The common-mode loop does not limit the residue. The trim's second transient, at the measuring conditions, starts from a new operating point, but the decoder's Verilator model keeps its outputs from the first transient and sends an event only when one of them changes. An output that ends the first transient high and stays high therefore starts the second one at 0 V behind its bridge and stays there. Every trim reading is code 2, so that output is ``ref_zero``. In sample 6 at ff_hot it stayed at 0 V for the whole 85 C transient while ``sel_main`` was high, Cs floated in hold, and the main channel read +19.29 mV for +31.25 mV, as in the trim. The same deck read +59.57 mV in a fresh session, and ``reset`` between the transients did not help. A sample fails only where the flash's first decisions in the new transient never toggle ``ref_zero``. The trim procedure must give the decoder a fresh state for each transient, and that is still open.
+
+   The output common mode of 1.1 V in track is the start of each transient. The trim deck starts the CMFB node at 0.7 V, and at ff_hot it settles near 0.85 V, so the outputs start at 1.85 V and the excess halves each period (1.23 V, 1.07 V and 1.00 V at the ends of holds 2 to 4, 0.94 V at hold 6). After 3 warm-up periods a main reading is still 0.05% low (59.54 mV against 59.57 mV at hold 6). Over samples 1 to 8 the CMFB node settles between 22 mV below and 59 mV above its reference level (``ncm``), which puts the output common mode between 0.88 V and 0.96 V, so the loop has range. The table gives the spread at each condition.
+
+   ==============================  ====================  ======================
+   Condition                       CMFB node less ncm    Controlled sink drain
+   ==============================  ====================  ======================
+   tt, 27 C, 1.8 V                 −1 mV to +36 mV       0.39 V to 0.46 V
+   ss_cold, −40 C, 1.62 V          −22 mV to +16 mV      0.27 V to 0.34 V
+   ff_hot, 85 C, 1.98 V            +21 mV to +59 mV      0.53 V to 0.60 V
+   ss_cold process, 27 C, 1.8 V    −7 mV to +31 mV       0.37 V to 0.44 V
+   ff_hot process, 27 C, 1.8 V     +5 mV to +42 mV       0.42 V to 0.49 V
+   ==============================  ====================  ======================
+
+   ``ota_dc`` prints the output common mode (``output_cm_v``) at the three corners. No OTA bench visits the trim conditions.
+
+   Figures come from schematic runs of the trim's own session deck (main channel at +31.25 mV, code 16) through libngspice, with one or two transients as the trim runs them, read at the end of the sixth hold. With the ``phi1e_b`` drivers sized for their load (see Channels), samples 6 and 7 pass (``ref_zero`` happens to toggle at the first strobe), but the cause remains.
 
 Test stand-in stopping on a small time step
    Hard steps in the stand-in's behavioural sources. They are smooth now.
