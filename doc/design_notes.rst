@@ -212,7 +212,7 @@ Channel gain 0.6% above its capacitor ratio at ss_cold
    8       −0.025% (code 17)   +0.049% (code 18)   −0.041% (code 17)
    ======  ==================  ==================  ==================
 
-   Before the change sample 1 read −0.192% at ss_cold. Each session took 70 s to 215 s on a shared machine. The clock change leaves the lag bench (ideal clocks) and the noise bench untouched, with a worst channel lag of 32.8 ps, 11.4 ps and 22.9 ps and a flash lag of +115 ps, −49 ps and −83 ps at ss_cold, tt and ff_hot. On the stage it gives stage_dc margins of 169.5 mV at ss_cold and 171.9 mV at ff_hot with no code error, settle errors of 3.1 µV at ss_cold and 41.2 µV at ff_hot, 0.879 mW at tt and flash thresholds within ±27 mV (3 sigma) at ss_cold, all from ``signoff sim`` on the schematic.
+   Before the change sample 1 read −0.192% at ss_cold. Each trim took 70 s to 215 s on a shared machine. The clock change leaves the lag bench (ideal clocks) and the noise bench untouched, with a worst channel lag of 32.8 ps, 11.4 ps and 22.9 ps and a flash lag of +115 ps, −49 ps and −83 ps at ss_cold, tt and ff_hot. On the stage it gives stage_dc margins of 169.5 mV at ss_cold and 171.9 mV at ff_hot with no code error, settle errors of 3.1 µV at ss_cold and 41.2 µV at ff_hot, 0.879 mW at tt and flash thresholds within ±27 mV (3 sigma) at ss_cold, all from ``signoff sim`` on the schematic.
 
    The gain still sits up to 0.2% above the floor where the two halves do not open exactly together: 2.0040 at ss_cold, 2.0014 for the ss_cold process at 27 C and 1.8 V, 2.0023 at tt, 2.0039 for the ff_hot process at 27 C and 1.8 V and 1.9999 at ff_hot. Both channels move alike (auxiliary 2.0045 and 2.0004 for the ff_hot process at 27 C and at 85 C), so the ratio holds. Six times the driver width gave 2.0027, 2.0007, 2.0020, 2.0037 and 2.0003 at the same points.
 
@@ -244,7 +244,7 @@ Trimmed ratio off at ss_cold and ff_hot
    The trimmed ratio met ±0.15% in every tt sample (within ±0.05%) but drifted by −0.13% to −0.20% from the trim conditions to ss_cold, and in two ff_hot samples the residue fell to about a third of its value. The ss_cold drift came from the channels' gain (see Channels, gain above the capacitor ratio). The ff_hot readings are the next note.
 
 Residue at a third in ff_hot samples 6 and 7
-   The common-mode loop does not limit the residue. The trim's second transient, at the measuring conditions, starts from a new operating point, but the decoder's Verilator model keeps its outputs from the first transient and sends an event only when one of them changes. An output that ends the first transient high and stays high therefore starts the second one at 0 V behind its bridge and stays there. Every trim reading is code 2, so that output is ``ref_zero``. In sample 6 at ff_hot it stayed at 0 V for the whole 85 C transient while ``sel_main`` was high, Cs floated in hold, and the main channel read +19.29 mV for +31.25 mV, as in the trim. The same deck read +59.57 mV in a fresh session, and ``reset`` between the transients did not help. A sample fails only where the flash's first decisions in the new transient never toggle ``ref_zero``. The trim procedure must give the decoder a fresh state for each transient, and that is still open.
+   The common-mode loop does not limit the residue. The trim's second transient, at the measuring conditions, starts from a new operating point, but the decoder's Verilator model keeps its outputs from the first transient and sends an event only when one of them changes. An output that ends the first transient high and stays high therefore starts the second one at 0 V behind its bridge and stays there. Every trim reading is code 2, so that output is ``ref_zero``. In sample 6 at ff_hot it stayed at 0 V for the whole 85 C transient while ``sel_main`` was high, Cs floated in hold, and the main channel read +19.29 mV for +31.25 mV, as in the trim. The same deck read +59.57 mV in a fresh ngspice session, and ``reset`` between the transients did not help. A sample fails only where the flash's first decisions in the new transient never toggle ``ref_zero``. The trim procedure must give the decoder a fresh state for each transient, and that is still open.
 
    The output common mode of 1.1 V in track is the start of each transient. The trim deck starts the CMFB node at 0.7 V, and at ff_hot it settles near 0.85 V, so the outputs start at 1.85 V and the excess halves each period (1.23 V, 1.07 V and 1.00 V at the ends of holds 2 to 4, 0.94 V at hold 6). After 3 warm-up periods a main reading is still 0.05% low (59.54 mV against 59.57 mV at hold 6). Over samples 1 to 8 the CMFB node settles between 22 mV below and 59 mV above its reference level (``ncm``), which puts the output common mode between 0.88 V and 0.96 V, so the loop has range. The table gives the spread at each condition.
 
