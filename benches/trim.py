@@ -41,10 +41,10 @@ BOUNDARIES = (("m3", -3 * VREF / 4, 0, 1), ("m1", -VREF / 4, 1, 2),
 # Corners by name: process, resistors, capacitors, corner factor
 CORNERS = {
     "tt": ("tt", "nom", "nom", 0),
-    "ss": ("ss", "nom", "nom", 0),
-    "ff": ("ff", "nom", "nom", 0),
-    "sf": ("sf", "nom", "nom", 0),
-    "fs": ("fs", "nom", "nom", 0),
+    "ss": ("ss", "nom", "nom", 1),
+    "ff": ("ff", "nom", "nom", 1),
+    "sf": ("sf", "nom", "nom", 1),
+    "fs": ("fs", "nom", "nom", 1),
     "ss_cold": ("ss", "high", "high", 1),
     "ff_hot": ("ff", "low", "low", 1),
 }
@@ -116,10 +116,10 @@ def parse_arguments(argv):
     parser.add_argument("--average", type=int, default=1,
                         help="conversions averaged per reading (default 1 in simulation; "
                              "a production test on a real die takes the mean of 1024)")
-    parser.add_argument("--warmup", type=int, default=3,
+    parser.add_argument("--warmup", type=int, default=5,
                         help="clock periods from the start of a transient before the first "
                              "reading, for the OTA and its common-mode feedback; the first "
-                             "three walk the decoder through codes 0, 3 and 4 (default 3)")
+                             "three walk the decoder through codes 0, 3 and 4 (default 5)")
     parser.add_argument("--stage", nargs="+", type=Path,
                         help="netlists that define the hoksam subcircuit in place of the "
                              "project's spice/ files (test fixtures)")

@@ -244,9 +244,9 @@ Trimmed ratio off at ss_cold and ff_hot
    The trimmed ratio met ±0.15% in every tt sample (within ±0.05%) but drifted by −0.13% to −0.20% from the trim conditions to ss_cold, and in two ff_hot samples the residue fell to about a third of its value. The ss_cold drift came from the channels' gain (see Channels, gain above the capacitor ratio). The ff_hot readings are the next note.
 
 Residue at a third in ff_hot samples 6 and 7
-   The common-mode loop does not limit the residue. The trim's second transient, at the measuring conditions, starts from a new operating point, but the decoder's Verilator model keeps its outputs from the first transient and sends an event only when one of them changes. An output that ends the first transient high and stays high therefore starts the second one at 0 V behind its bridge and stays there. Every trim reading is code 2, so that output is ``ref_zero``. In sample 6 at ff_hot it stayed at 0 V for the whole 85 C transient while ``sel_main`` was high, Cs floated in hold, and the main channel read +19.29 mV for +31.25 mV, as in the trim. The same deck read +59.57 mV in a fresh ngspice session, and ``reset`` between the transients did not help. A sample fails only where the flash's first decisions in the new transient never toggle ``ref_zero``. The trim procedure must give the decoder a fresh state for each transient, and that is still open.
+   The common-mode loop does not limit the residue. The trim's second transient, at the measuring conditions, starts from a new operating point, but the decoder's Verilator model keeps its outputs from the first transient and sends an event only when one of them changes. An output that ends the first transient high and stays high therefore starts the second one at 0 V behind its bridge and stays there. Every trim reading is code 2, so that output is ``ref_zero``. In sample 6 at ff_hot it stayed at 0 V for the whole 85 C transient while ``sel_main`` was high, Cs floated in hold, and the main channel read +19.29 mV for +31.25 mV, as in the trim. The same deck read +59.57 mV in a fresh ngspice session, and ``reset`` between the transients did not help. A sample fails only where the flash's first decisions in the new transient never toggle ``ref_zero``. The trim now walks the decoder through codes 0, 3 and 4 in the first three periods of every transient, so every output changes and its bridge follows before the first reading, and the walk fails the session unless each of those codes comes out. With it, ``signoff sim signoff/hoksam.toml trim --corner ff_hot`` met the row in all 8 samples (−0.094% to +0.061%, extracted OTA, landed sampler).
 
-   The output common mode of 1.1 V in track is the start of each transient. The trim deck starts the CMFB node at 0.7 V, and at ff_hot it settles near 0.85 V, so the outputs start at 1.85 V and the excess halves each period (1.23 V, 1.07 V and 1.00 V at the ends of holds 2 to 4, 0.94 V at hold 6). After 3 warm-up periods a main reading is still 0.05% low (59.54 mV against 59.57 mV at hold 6). Over samples 1 to 8 the CMFB node settles between 22 mV below and 59 mV above its reference level (``ncm``), which puts the output common mode between 0.88 V and 0.96 V, so the loop has range. The table gives the spread at each condition.
+   The output common mode of 1.1 V in track is the start of each transient. The trim deck starts the CMFB node at 0.7 V, and at ff_hot it settles near 0.85 V, so the outputs start at 1.85 V and the excess halves each period (1.23 V, 1.07 V and 1.00 V at the ends of holds 2 to 4, 0.94 V at hold 6). After 3 warm-up periods a main reading is still 0.05% low (59.54 mV against 59.57 mV at hold 6), so the trim now warms up for 5 periods, the walk and two more at the first reading's input. Over samples 1 to 8 the CMFB node settles between 22 mV below and 59 mV above its reference level (``ncm``), which puts the output common mode between 0.88 V and 0.96 V, so the loop has range. The table gives the spread at each condition.
 
    ==============================  ====================  ======================
    Condition                       CMFB node less ncm    Controlled sink drain

@@ -355,6 +355,19 @@ class Search(unittest.TestCase):
         self.assertEqual(code, 0)
 
 
+class Header(unittest.TestCase):
+    """The own header applies the process corner it names."""
+
+    def test_process_corners_are_applied(self):
+        print("  own headers for tt, ss and ff_hot", flush=True)
+        self.assertIn(".param corner_factor=0", trim.own_header("tt", 27, 1.8, 1, False))
+        for corner, process in (("ss", "ss"), ("ff", "ff"), ("ff_hot", "ff")):
+            header = trim.own_header(corner, 27, 1.8, 1, True)
+            self.assertIn(".param corner_factor=1", header, corner)
+            self.assertIn(f"corners/{process}.spice", header, corner)
+            self.assertIn(".param MC_MM_SWITCH=1", header, corner)
+
+
 class Interpolation(unittest.TestCase):
     def test_between_points(self):
         self.assertAlmostEqual(trim.interpolate([0.0, 1.0, 3.0], [0.0, 2.0, 6.0], 2.0), 4.0)
