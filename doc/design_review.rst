@@ -111,7 +111,7 @@ The first landing's netlists, benches and runs were read and probed, and the pla
    * - L1
      - At ss_cold the main channel's residue is 2.0125 times the voltage its sampler holds, against 2.0013 at tt, so the ratio trimmed at 27 C drifts by −0.13% to −0.20% at −40 C. Without the PMOS halves of the summing-node switches and their bridge the gain is 1.999 at both corners.
      - blocks gain_ratio_trimmed
-     - GAIN_FIX
+     - The NMOS halves opened about 0.2 ns before the PMOS halves, because ``phi1e_b`` drove 4.5 times the gate load of ``phi1e`` from the same driver. Their charge passed through Cs and Cf to the bottom plates, where the input gates' capacitance, steep in the input at ss_cold, turned it into a gain error. The ``phi1e_b`` chain is now four times wider, so both edges cross within 10 ps at every corner, and the main gain is 2.0040 at ss_cold, 2.0023 at tt and 1.9999 at ff_hot (schematic). The trim's second transient also walks the decoder through codes 0, 3 and 4, as the compiled decoder kept its outputs from the first transient and left ``ref_zero`` low behind its bridge, which collapsed the residue in two ff_hot samples.
      - ``trim`` at every corner with ``drift_pct``, and the Channels section of the design notes.
    * - L2
      - The trim's intercepts give steps of the rebuilt input of up to ±11 mV at the channel boundaries over 24 samples, from the OTA's offset (σ 1.2 mV to 1.6 mV) reaching the channels with gains of 2 and 2/3.
