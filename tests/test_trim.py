@@ -11,6 +11,7 @@ import sys
 import tempfile
 import time
 import unittest
+from unittest import mock
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -210,41 +211,23 @@ class StepArithmetic(unittest.TestCase):
 class Paths(unittest.TestCase):
     """Tools and kit come from the environment, and their absence is named."""
 
-    def test_missing_kit_is_named(self):
-        saved = os.environ.pop("PDK_ROOT", None)
-        try:
+    def assert_names(self, find, environment, words, drop=()):
+        with mock.patch.dict(os.environ, environment):
+            for name in drop:
+                os.environ.pop(name, None)
             with self.assertRaises(trim.TrimError) as caught:
-                trim.kit_folder()
-            self.assertIn("PDK_ROOT is not set", str(caught.exception))
-        finally:
-            if saved is not None:
-                os.environ["PDK_ROOT"] = saved
+                find()
+        self.assertIn(words, str(caught.exception))
+
+    def test_missing_kit_is_named(self):
+        self.assert_names(trim.kit_folder, {}, "PDK_ROOT is not set", drop=("PDK_ROOT",))
 
     def test_wrong_kit_is_named(self):
-        saved = os.environ.get("PDK")
-        os.environ["PDK"] = "nokit"
-        try:
-            with self.assertRaises(trim.TrimError) as caught:
-                trim.kit_folder()
-            self.assertIn("nokit", str(caught.exception))
-        finally:
-            if saved is None:
-                os.environ.pop("PDK", None)
-            else:
-                os.environ["PDK"] = saved
+        self.assert_names(trim.kit_folder, {"PDK": "nokit"}, "nokit")
 
     def test_missing_library_is_named(self):
-        saved = os.environ.get("NGSPICE_LIBRARY")
-        os.environ["NGSPICE_LIBRARY"] = "/nonexistent/libngspice.so"
-        try:
-            with self.assertRaises(trim.TrimError) as caught:
-                trim.find_libngspice()
-            self.assertIn("/nonexistent/libngspice.so", str(caught.exception))
-        finally:
-            if saved is None:
-                os.environ.pop("NGSPICE_LIBRARY", None)
-            else:
-                os.environ["NGSPICE_LIBRARY"] = saved
+        missing = "/nonexistent/libngspice.so"
+        self.assert_names(trim.find_libngspice, {"NGSPICE_LIBRARY": missing}, missing)
 
 
 class EndsOfRange(unittest.TestCase):
