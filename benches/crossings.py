@@ -72,7 +72,7 @@ def commit():
 def write_table(results, out, revision, minutes):
     """Write every run's figures and rows as a Markdown table."""
     lines = [f"# Crossings of commit {revision}", "",
-             f"{len(results)} runs in {minutes:.1f} minutes, schematic.", "",
+             f"{len(results)} runs in {minutes:.1f} minutes, on the schematics and the OTA's extracted layout.", "",
              "| Crossing | Bench | Time (s) | Figures | Rows |", "|---|---|---|---|---|"]
     for result in results:
         figures = result["figures"] or f"no figures (exit {result['status']})"

@@ -5,7 +5,7 @@ The sign-off holds every row at tt, ss_cold and ff_hot. Those two extremes pair 
 
     make crossings
 
-which takes about 30 minutes with two simulations at a time and writes its table to ``build/crossings/crossings.md``, with one log for each run. Options of ``benches/crossings.py`` select crossings (``--corner``) and benches (``--bench``). Every figure below comes from the schematic.
+which takes about 30 minutes with two simulations at a time and writes its table to ``build/crossings/crossings.md``, with one log for each run. Options of ``benches/crossings.py`` select crossings (``--corner``) and benches (``--bench``). Every figure below comes from the schematic, except that the OTA and whole-stage benches simulate the drawn OTA's extracted netlist.
 
 Conditions
 ----------
@@ -108,7 +108,7 @@ Each block's benches were timed once at tt with ``signoff sim signoff/hoksam.tom
 Results
 -------
 
-These results come from ``make crossings`` on commit 09a9be7 (seven crossings, 42 runs in 22.6 minutes), and from ``python3 benches/crossings.py --corner ss_low_passives --corner ff_high_passives`` on commit ddb4d9b (12 runs in 6.8 minutes), which adds those two crossings and changes no circuit. Rows are judged by signoff against the specification's limits. The design benches have no row, so their figures are set against the budgets of the architecture's Blocks, Timing and Budgets sections. A figure that misses its row or budget is in bold.
+The scaler and lag figures come from ``make crossings`` on commit 09a9be7 (seven crossings, 42 runs in 22.6 minutes) and from ``python3 benches/crossings.py --corner ss_low_passives --corner ff_high_passives`` on commit ddb4d9b (12 runs in 6.8 minutes). The flash, OTA, whole-stage and decoder interface figures come from ``make crossings`` on commit f995449 (all nine crossings, 54 runs in 55.4 minutes beside a sign-off run), which simulates the drawn OTA's extracted netlist and the clock generator whose ``phi1e_b`` drivers open both halves of the summing switches together. That run repeated the scaler and lag benches too, and their figures are the same as the earlier runs' to the digits given here, as neither bench holds the OTA or the clock generator. Every other block is simulated from its schematic. Rows are judged by signoff against the specification's limits. The design benches have no row, so their figures are set against the budgets of the architecture's Blocks, Timing and Budgets sections. A figure that misses its row or budget is in bold.
 
 Every row holds at every crossing. The channels' lag misses its budget at ss_low_passives and ss_cold_low_passives, and the trim selector's share of the injector path misses its budget at ss_cold_low_passives.
 
@@ -273,41 +273,41 @@ Without mismatch each threshold lies within the search's resolution of its nomin
      - Clock edge (ns)
      - Gap between the phases (ns)
    * - ss_hot
-     - 1.54
-     - 0.246
-     - 8.01
+     - 1.55
+     - 0.250
+     - 7.95
    * - ff_cold
-     - 0.61
-     - 0.187
-     - 8.96
+     - 0.62
+     - 0.188
+     - 8.92
    * - ff_hot_low_supply
-     - 1.27
-     - 0.209
-     - 8.75
+     - 1.26
+     - 0.222
+     - 8.71
    * - ss_trim
      - 1.04
-     - 0.221
-     - 8.27
+     - 0.211
+     - 8.23
    * - ff_trim
-     - 0.87
+     - 0.88
      - 0.184
-     - 8.88
+     - 8.84
    * - ss_low_passives
      - 0.97
-     - 0.223
-     - 8.75
+     - 0.215
+     - 8.69
    * - ff_high_passives
-     - 0.89
-     - 0.194
-     - 8.41
+     - 0.90
+     - 0.187
+     - 8.39
    * - ss_cold_low_passives
-     - 1.14
-     - 0.276
-     - 8.49
+     - 1.19
+     - 0.269
+     - 8.44
    * - ff_hot_high_passives
-     - 0.72
-     - 0.185
-     - 8.41
+     - 0.71
+     - 0.196
+     - 8.37
 
 OTA
 ~~~
@@ -323,50 +323,50 @@ The rows are the loop's phase margin (at least 60 degrees), the common-mode loop
      - Booster margin (deg)
      - β·GBW (MHz)
    * - ss_hot
-     - 86.9
-     - 65.9
-     - 63.6
-     - 29.1
+     - 85.6
+     - 68.0
+     - 65.0
+     - 26.7
    * - ff_cold
-     - 82.4
-     - 68.2
+     - 81.0
+     - 70.6
      - 60.0
-     - 47.9
+     - 44.0
    * - ff_hot_low_supply
-     - 82.2
-     - 70.3
-     - 59.1
-     - 45.1
+     - 80.7
+     - 72.7
+     - 61.7
+     - 41.1
    * - ss_trim
-     - 85.1
-     - 64.9
-     - 63.7
-     - 30.1
-   * - ff_trim
-     - 81.7
-     - 69.2
-     - 59.9
-     - 46.9
-   * - ss_low_passives
-     - 83.6
-     - 69.6
-     - 59.2
-     - 51.0
-   * - ff_high_passives
-     - 83.4
-     - 64.3
-     - 64.9
-     - 28.1
-   * - ss_cold_low_passives
-     - 80.6
-     - 70.0
-     - 58.0
-     - 60.4
-   * - ff_hot_high_passives
-     - 83.2
+     - 84.1
+     - 67.0
      - 64.2
-     - 64.0
-     - 28.0
+     - 27.6
+   * - ff_trim
+     - 80.3
+     - 71.4
+     - 61.8
+     - 43.0
+   * - ss_low_passives
+     - 82.3
+     - 71.6
+     - 61.2
+     - 46.0
+   * - ff_high_passives
+     - 82.4
+     - 66.6
+     - 64.7
+     - 26.3
+   * - ss_cold_low_passives
+     - 80.1
+     - 72.6
+     - 59.7
+     - 51.4
+   * - ff_hot_high_passives
+     - 82.2
+     - 66.4
+     - 63.7
+     - 26.2
 
 Whole stage and decoder interface
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -382,39 +382,39 @@ The rows are no code error over the 33-step staircase and a residue margin of at
      - Decoder errors
    * - ss_hot
      - 0
-     - 171.4
+     - 170.8
      - 0
    * - ff_cold
      - 0
-     - 169.3
+     - 172.3
      - 0
    * - ff_hot_low_supply
      - 0
-     - 172.5
+     - 169.7
      - 0
    * - ss_trim
      - 0
-     - 168.5
+     - 170.1
      - 0
    * - ff_trim
      - 0
-     - 172.3
+     - 170.4
      - 0
    * - ss_low_passives
      - 0
-     - 169.6
+     - 171.4
      - 0
    * - ff_high_passives
      - 0
-     - 170.8
+     - 169.2
      - 0
    * - ss_cold_low_passives
      - 0
-     - 169.3
+     - 171.0
      - 0
    * - ff_hot_high_passives
      - 0
-     - 171.2
+     - 170.3
      - 0
 
 Misses
