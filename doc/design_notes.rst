@@ -305,3 +305,10 @@ Attempt 2, the drawn OTA and a fresh decoder state in each transient
 
 Attempt 3, the summing switches' complement sized to open with phi1e
    With the sampler change of Channels (the same command at ss_cold, extracted OTA) the ratio's drift fell to ±0.046% and the inner steps to +0.02 mV to +0.19 mV, but the outer steps stayed between −1.13 mV and +1.36 mV, all 8 samples outside. In each sample the steps at −3Vref/4 and +3Vref/4 have opposite signs and nearly equal size, so what drifts is an offset between the two channels. The OTA's own offset reaches both channels alike and moves only −0.51 mV to +0.02 mV between 27 C and −40 C at ss (``ota_dc`` on the extracted OTA, 8 samples), which accounts for sample 2 but not for sample 1, whose channel offset moved 1.1 mV with no OTA drift. The rest most likely comes from each sampler's own charge injection, whose mismatch differs between the two channels and changes with temperature, but no run has separated it yet. Shrinking it would take smaller summing switches, which at ss_cold already carry the node through their PMOS halves (320 Ω), and that was not tried in this build. The row stays in ``signoff/pending`` with its best figure.
+
+Sign-off time
+-------------
+
+``.ci/run`` on commit 3706aa8, in a fresh clone with an empty home on the 8-core machine, took 40 min 41 s of wall time and 225 CPU minutes. ``make sim`` took 5 min 39 s of it, and ``make test`` 34 min 57 s, in which the two configurations ran side by side: ``signoff/hoksam.toml`` for 34 min 41 s and ``signoff/ota.toml`` (DRC, LVS, extraction, the gain at three corners and both planted faults) for 2 min 21 s. A ``make crossings`` run with two simulations at a time shared the machine for the first 36 minutes, so on an idle machine the run is somewhat shorter. It is above the 30 minutes that CI aims at, and inside its 120-minute limit.
+
+The five longest runs were all trim sessions at ss_cold, samples 1, 3, 2, 7 and 5, of 640 s, 633 s, 583 s, 558 s and 554 s (from the run folders' file times). The 24 trim sessions took 178 of the 256 minutes that the runs of the stage's configuration spent in all, and the longest deck was ``settle`` at ff_hot, 388 s. Each trim session at ss_cold and ff_hot now reads 28 points (the search, the channels at D = −1 and +1 at both conditions, and the lines at the corner's) and warms up for 5 periods in each of its two transients, so it costs about a third more than in the first build. No deck's cost was cut in this build, so no figure moved for that reason.

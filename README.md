@@ -18,29 +18,29 @@ Hoksam is the first stage of a 5 MS/s pipeline ADC for the receive path of a DMT
 
 ## Results
 
-The table comes from the sign-off run `signoff run signoff/hoksam.toml` of this build (2026-12-20, 8 cores, 37.9 minutes), the same command that CI runs. Every figure is from the schematic, with estimated wire loads, because no block is drawn yet. Mismatch rows use fixed seeds (8 samples for the trim, 30 for the flash). Rows that are missed or not measured stand in `signoff/pending` with their reasons, so the run ends in SIGNOFF OPEN, not PASS.
+The table comes from the sign-off run `signoff run signoff/hoksam.toml` in `.ci/run` on commit 3706aa8 (2026-12-21, 8 cores, 34.7 minutes), the same command that CI runs. The OTA's rows simulate its extracted layout (`met`). The whole-stage rows simulate the extracted OTA with every other block from its schematic, with junction areas and estimated wire loads, which signoff reports as `on the schematic`. Mismatch rows use fixed seeds (8 samples for the trim, 30 for the flash). The last row is the project's own, the channel step after the trim's per-code correction, from the plan's budget. Rows that are missed or not measured stand in `signoff/pending` with their reasons, so the run ends in SIGNOFF OPEN, not PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| OTA DC gain, lowest over a 1 Vppd differential output, extracted | at least 80 | 84.361 | dB | ss_cold | 84.361 | 86.292 | met on the schematic |
-| OTA differential loop phase margin in the hold-phase network | at least 60 | 81.426 | deg | ff_hot | 81.426 | 88.312 | met on the schematic |
-| OTA common-mode feedback loop phase margin | at least 45 | 64.752 | deg | ss_cold | 64.752 | 68.814 | met on the schematic |
-| Phase margin of the worse gain-boost loop | at least 45 | 57.897 | deg | ff_hot | 57.897 | 62.845 | met on the schematic |
-| Start-up of the OTA bias and common mode after a 1 us supply ramp | at most 10 | 2.388 | us | ss_cold | 2.188 | 2.388 | met on the schematic |
-| Full-scale residue step, differential error at the end of the 90 ns hold phase, whole stage with the extracted OTA | at most 250 | 44 | uV | tt | 8 | 44 | met on the schematic |
-| Aux-to-main gain ratio against 1/3 after one trim at 27 C and 1.8 V, every mismatch sample | at least -0.15, at most 0.15 | 3.3178 | % | ff_hot sample 6 | -0.19226 | 3.3178 | missed on the schematic |
-| Aux-to-main gain ratio against 1/3 at the middle trim code, printed | no limit | 0.33849 | % | tt sample 1 | -0.38226 | 3.0829 | measured on the schematic (stretch) |
-| Flash threshold at -3Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic | at least -60, at most 60 | 23.248 | mV | tt, 3sigma of 30 samples | -22.398 | 23.248 | met on the schematic |
-| Flash threshold at -Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic | at least -60, at most 60 | 17.751 | mV | ff_hot, 3sigma of 30 samples | -15.901 | 17.751 | met on the schematic |
-| Flash threshold at +Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic | at least -60, at most 60 | -15.151 | mV | ff_hot, 3sigma of 30 samples | -15.151 | 13.901 | met on the schematic |
-| Flash threshold at +3Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic | at least -60, at most 60 | -26.388 | mV | ss_cold, 3sigma of 30 samples | -26.388 | 25.888 | met on the schematic |
-| Main-channel input-referred noise, rms differential, sampled kT/C plus ladder and OTA noise estimated with .noise | at most 200 | 169.79 | uV | tt | 169.79 | 169.79 | met on the schematic |
-| Auxiliary-channel input-referred noise, rms differential, estimated with .noise, printed | no limit | 509 | uV | tt | 509 | 509 | measured on the schematic (stretch) |
-| Supply power of the whole stage while converting, on transistors | at most 3 | 0.87682 | mW | tt | 0.87682 | 0.87682 | met on the schematic |
+| OTA DC gain, lowest over a 1 Vppd differential output, extracted | at least 80 | 84.835 | dB | ss_cold | 84.835 | 86.54 | met |
+| OTA differential loop phase margin in the hold-phase network | at least 60 | 80.038 | deg | ff_hot | 80.038 | 86.72 | met |
+| OTA common-mode feedback loop phase margin | at least 45 | 67.431 | deg | ss_cold | 67.431 | 70.898 | met |
+| Phase margin of the worse gain-boost loop | at least 45 | 59.924 | deg | ff_hot | 59.924 | 63.277 | met |
+| Start-up of the OTA bias and common mode after a 1 us supply ramp | at most 10 | 2.388 | us | tt | 2.188 | 2.388 | met |
+| Full-scale residue step, differential error at the end of the 90 ns hold phase, whole stage with the extracted OTA | at most 250 | 45.3 | uV | tt | 9.7 | 45.3 | met on the schematic |
+| Aux-to-main gain ratio against 1/3 after one trim at 27 C and 1.8 V, every mismatch sample | at least -0.15, at most 0.15 | -0.082243 | % | ss_cold sample 8 | -0.082243 | 0.048427 | met on the schematic |
+| Aux-to-main gain ratio against 1/3 at the middle trim code, printed | no limit | 0.32365 | % | tt sample 1 | -0.33406 | 0.33097 | measured on the schematic (stretch) |
+| Flash threshold at -3Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic | at least -60, at most 60 | 23.419 | mV | ss_cold, 3sigma of 30 samples | -22.669 | 23.419 | met on the schematic |
+| Flash threshold at -Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic | at least -60, at most 60 | 17.574 | mV | ff_hot, 3sigma of 30 samples | -15.724 | 17.574 | met on the schematic |
+| Flash threshold at +Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic | at least -60, at most 60 | -15.044 | mV | ff_hot, 3sigma of 30 samples | -15.044 | 13.944 | met on the schematic |
+| Flash threshold at +3Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic | at least -60, at most 60 | -26.83 | mV | ss_cold, 3sigma of 30 samples | -26.83 | 26.28 | met on the schematic |
+| Main-channel input-referred noise, rms differential, sampled kT/C plus ladder and OTA noise estimated with .noise | at most 200 | 168.06 | uV | tt | 168.06 | 168.06 | met on the schematic |
+| Auxiliary-channel input-referred noise, rms differential, estimated with .noise, printed | no limit | 503.83 | uV | tt | 503.83 | 503.83 | measured on the schematic (stretch) |
+| Supply power of the whole stage while converting, on transistors | at most 3 | 0.88042 | mW | tt | 0.88042 | 0.88042 | met on the schematic |
 | Samples of a full-scale sine whose rebuilt input misses the sampled input by more than Vref/16 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Residue margin inside plus and minus Vref over a full-scale sine | at least 100 | 172.84 | mV | tt | 172.84 | 172.84 | met on the schematic |
+| Residue margin inside plus and minus Vref over a full-scale sine | at least 100 | 172.7 | mV | tt | 172.7 | 172.7 | met on the schematic |
 | DC inputs of a 33-step full-range staircase whose rebuilt input misses the applied input by more than Vref/16 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Residue margin inside plus and minus Vref over a 33-step full-range staircase | at least 100 | 168.18 | mV | ss_cold | 168.18 | 172.7 | met on the schematic |
+| Residue margin inside plus and minus Vref over a 33-step full-range staircase | at least 100 | 169.66 | mV | ss_cold | 169.66 | 171.63 | met on the schematic |
 | Largest difference between the model's and the transistors' residue over 33 DC inputs | at most 1 |  | mV |  |  |  | not measured |
 | Model peak SNDR on the 120-tone QAM signal, with the auxiliary channel against without it | at least 4 |  | dB |  |  |  | not measured (stretch) |
 | Model peak SNDR on the 120-tone QAM signal, ideal 10-bit backend, printed | no limit |  | dB |  |  |  | not measured (stretch) |
@@ -50,6 +50,9 @@ The table comes from the sign-off run `signoff run signoff/hoksam.toml` of this 
 | Worst setup slack of the routed decoder at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed decoder at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed decoder | at most 0 |  |  |  |  |  | not measured |
+| Step of the rebuilt input at the worst channel or reference boundary after the trim's per-code correction, every mismatch sample | at least -0.25, at most 0.25 | 1.4041 | mV | ss_cold sample 4 | -1.0186 | 1.4041 | missed on the schematic |
+
+The drawn OTA has its own configuration, `signoff/ota.toml`, whose run in the same CI job ended in SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, and a DC gain of 86.54 dB at tt, 84.83 dB at ss_cold and 85.37 dB at ff_hot on the extracted layout, with both planted OTA faults caught.
 
 ## Using it
 
