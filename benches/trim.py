@@ -31,8 +31,8 @@ MIDDLE_CODE = 16
 # Decoder walk at the start of each transient: input and code
 WALK = ((-2 * VREF, 0), (0.6 * VREF, 3), (2 * VREF, 4))
 
-# Stage codes: channel (1 for the auxiliary), reference D and nominal gain G
-STAGE_CODES = {0: (1, -1, 2 / 3), 1: (0, -1, 2.0), 2: (0, 0, 2.0), 3: (0, 1, 2.0), 4: (1, 1, 2 / 3)}
+# Stage codes: reference D and nominal gain G
+STAGE_CODES = {0: (-1, 2 / 3), 1: (-1, 2.0), 2: (0, 2.0), 3: (1, 2.0), 4: (1, 2 / 3)}
 
 # Boundaries: name, threshold, code below, code above
 BOUNDARIES = (("m3", -3 * VREF / 4, 0, 1), ("m1", -VREF / 4, 1, 2),
@@ -563,7 +563,7 @@ class Trim:
 
 def rebuilt_error(lines, stage_code, vin):
     """Rebuilt input less the input, as the backend's (residue + D Vref)/G gives it."""
-    _, reference, gain = STAGE_CODES[stage_code]
+    reference, gain = STAGE_CODES[stage_code]
     slope, intercept = lines[stage_code]
     return (slope * vin + intercept + reference * VREF) / gain - vin
 
