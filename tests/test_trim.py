@@ -49,6 +49,15 @@ def run_trim(case, environment=None):
     return result.returncode, figures, result.stdout + result.stderr, seconds
 
 
+def run_trim_cold(case):
+    """Run one session as signoff would at -40 C and 1.8 V on the tt process."""
+    work = Path(tempfile.mkdtemp(prefix="trim_cold_"))
+    header = work / "header.sp"
+    header.write_text(trim.own_header("tt", -40, 1.8, 1, False))
+    return run_trim(case, {"SIGNOFF_HEADER": str(header), "SIGNOFF_DIR": str(work),
+                           "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "-40", "SIGNOFF_SEED": "1"})
+
+
 class KnownRatio(unittest.TestCase):
     """The trimmed code and errors follow from the stand-in's resistors."""
 
@@ -132,12 +141,7 @@ class ChannelSteps(unittest.TestCase):
         self.assertAlmostEqual(constants[4] - constants[3], -steps["p3"], delta=1e-3)
 
     def test_drift_from_trim_conditions(self):
-        work = Path(tempfile.mkdtemp(prefix="trim_steps_cold_"))
-        header = work / "header.sp"
-        header.write_text(trim.own_header("tt", -40, 1.8, 1, False))
-        status, figures, output, _ = run_trim("trim_steps.sp", {
-            "SIGNOFF_HEADER": str(header), "SIGNOFF_DIR": str(work), "SIGNOFF_VDD": "1.8",
-            "SIGNOFF_TEMP": "-40", "SIGNOFF_SEED": "1"})
+        status, figures, output, _ = run_trim_cold("trim_steps.sp")
         self.assertEqual(status, 0, output)
         # Code 4's offset falls 0.67 mV at -40 C, 1.005 mV of rebuilt input over G = 2/3.
         self.assertAlmostEqual(figures["step_corrected_p3_mv"], -1.005, delta=0.005)
@@ -278,12 +282,7 @@ class Conditions(unittest.TestCase):
     """Signoff's environment: trim at 27 C, measure at the corner's temperature."""
 
     def test_measures_at_environment_temperature(self):
-        work = Path(tempfile.mkdtemp(prefix="trim_env_"))
-        header = work / "header.sp"
-        header.write_text(trim.own_header("tt", -40, 1.8, 1, False))
-        status, figures, output, _ = run_trim("trim_cold.sp", {
-            "SIGNOFF_HEADER": str(header), "SIGNOFF_DIR": str(work), "SIGNOFF_VDD": "1.8",
-            "SIGNOFF_TEMP": "-40", "SIGNOFF_SEED": "1"})
+        status, figures, output, _ = run_trim_cold("trim_cold.sp")
         self.assertEqual(status, 0, output)
         self.assertIn("conditions -40 C", output)
         # Trimmed at 27 C, where the stand-in equals the known case
