@@ -18,7 +18,7 @@ Hoksam is the first stage of a 5 MS/s pipeline ADC for the receive path of a DMT
 
 ## Results
 
-The table comes from the sign-off run `signoff run signoff/hoksam.toml` in `.ci/run` on commit 3706aa8 (2026-12-21, 8 cores, 34.7 minutes), the same command that CI runs. The OTA's rows simulate its extracted layout (`met`). The whole-stage rows simulate the extracted OTA with every other block from its schematic, with junction areas and estimated wire loads, which signoff reports as `on the schematic`. Mismatch rows use fixed seeds (8 samples for the trim, 30 for the flash). The last row is the project's own, the channel step after the trim's per-code correction, from the plan's budget. Rows that are missed or not measured stand in `signoff/pending` with their reasons, so the run ends in SIGNOFF OPEN, not PASS.
+The table comes from the sign-off run `signoff run signoff/hoksam.toml` in `.ci/run` on commit 3706aa8 (2026-12-21, 8 cores, 34.7 minutes), the same command that CI runs. The OTA's rows simulate its extracted layout (`met`). Every other row simulates the extracted OTA wherever its bench holds the OTA (noise and the whole-stage rows), and every other block from its schematic with junction areas and estimated wire loads, which signoff reports as `on the schematic`. Mismatch rows use fixed seeds (8 samples for the trim, 30 for the flash). The last row is the project's own, the channel step after the trim's per-code correction, from the plan's budget. Rows that are missed or not measured stand in `signoff/pending` with their reasons, so the run ends in SIGNOFF OPEN, not PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
