@@ -262,6 +262,12 @@ Residue at a third in ff_hot samples 6 and 7
 
    Figures come from schematic runs of the trim's own session deck (main channel at +31.25 mV, code 16) through libngspice, with one or two transients as the trim runs them, read at the end of the sixth hold. With the ``phi1e_b`` drivers sized for their load (see Channels), samples 6 and 7 pass (``ref_zero`` happens to toggle at the first strobe), but the cause remains.
 
+Own header at ss and ff simulating tt
+   ``make trim CORNER=ss`` (and ``ff``, ``sf``, ``fs``) wrote its own header with ``corner_factor=0``, which leaves the kit at its typical models, so those runs gave tt's gains to six digits. The header now sets the factor to 1 for every named process, and a test checks it.
+
+Test stand-in reading codes 0 and 4 with the main gain
+   The stand-in for the stage gave codes 0 and 4 the main channel's gain and a reference of ±2 Vref when ``force_aux`` was low, so the decoder walk's first reading at −1 V came out at −988 mV. Codes 0 and 4 now take the auxiliary channel in either mode, as in the stage.
+
 Test stand-in stopping on a small time step
    Hard steps in the stand-in's behavioural sources. They are smooth now.
 
