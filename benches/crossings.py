@@ -124,10 +124,13 @@ def main(argv=None):
     say(f"table in {path}")
 
     missing = [f"{result['bench']} at {result['corner']}" for result in results if not result["figures"]]
+    failed = [f"{result['bench']} at {result['corner']} (exit {result['status']})"
+              for result in results if result["status"] != 0]
     if missing:
         say(f"error: no figures from {', '.join(missing)}")
-        return 1
-    return 0
+    if failed:
+        say(f"error: signoff sim failed on {', '.join(failed)}")
+    return 1 if missing or failed else 0
 
 
 if __name__ == "__main__":
