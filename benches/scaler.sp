@@ -42,6 +42,7 @@ set vdd_value = "$&vdd_now"
 set errors = ( )
 set thevenins = ( )
 set shares = ( )
+set loading = "missing"
 
 * Codes, by the selected positive tap d<j> (code = 49 - j)
 foreach j 49 48 47 46 45 44 43 42 41 40 39 38 37 36 35 34 33 32 31 30 29 28 27 26 25 24 23 22 21 20 19 18
@@ -69,6 +70,13 @@ foreach j 49 48 47 46 45 44 43 42 41 40 39 38 37 36 35 34 33 32 31 30 29 28 27 2
   set errors = ( $errors $&error )
   set thevenins = ( $thevenins $&thevenin )
   set shares = ( $shares $&share )
+  * Take the input loading at the middle code, pins against source.
+  if $j = 33
+    let pins = v(vinp) - v(vinn)
+    let source = v(srcp) - v(srcn)
+    let ratio = (pins[1] - pins[0])/(source[1] - source[0])
+    set loading = "$&ratio"
+  end
   let code_now = 49 - $j
   echo "progress: code $&code_now error $&error %"
 end
@@ -119,6 +127,7 @@ if k = 32
   echo "thevenin_change_pct = $&thevenin_change_pct"
   echo "thevenin_ohm = $&thevenin_ohm"
   echo "selector_share_pct = $&selector_share_pct"
+  echo "input_loading = $loading"
 else
   echo "error: read $&k codes of 32"
 end

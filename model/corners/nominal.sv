@@ -41,7 +41,41 @@ package hoksam_corner;
   // Trim table
   // Give the auxiliary ratio's error by code, in percent.
   function automatic real ratio_error_pct(input logic [4:0] code);
-    return 0.1 * (real'(code) - 16.0);
+    case (code)
+      5'd0: return -1.6;
+      5'd1: return -1.5;
+      5'd2: return -1.4;
+      5'd3: return -1.3;
+      5'd4: return -1.2;
+      5'd5: return -1.1;
+      5'd6: return -1.0;
+      5'd7: return -0.9;
+      5'd8: return -0.8;
+      5'd9: return -0.7;
+      5'd10: return -0.6;
+      5'd11: return -0.5;
+      5'd12: return -0.4;
+      5'd13: return -0.3;
+      5'd14: return -0.2;
+      5'd15: return -0.1;
+      5'd16: return 0.0;
+      5'd17: return 0.1;
+      5'd18: return 0.2;
+      5'd19: return 0.3;
+      5'd20: return 0.4;
+      5'd21: return 0.5;
+      5'd22: return 0.6;
+      5'd23: return 0.7;
+      5'd24: return 0.8;
+      5'd25: return 0.9;
+      5'd26: return 1.0;
+      5'd27: return 1.1;
+      5'd28: return 1.2;
+      5'd29: return 1.3;
+      5'd30: return 1.4;
+      5'd31: return 1.5;
+      default: return 0.0;
+    endcase
   endfunction
 
 endpackage
