@@ -11,13 +11,16 @@ VENV_PYTHON := $(VENV)/bin/python
 # Python with the klayout module
 PYTHON_EXE ?= /opt/eda/bin/python
 
+# Corner package of the real-number model
+MODEL_CORNER ?= model/corners/nominal.sv
+
 # Trim defaults
 CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
 SEED ?= 1
 
-.PHONY: all rtl venv layout layout_png test unit signoff sim trim crossings pending clean
+.PHONY: all rtl venv layout layout_png test unit signoff sim trim crossings logic pending clean
 
 all: rtl
 
@@ -100,6 +103,11 @@ trim: rtl
 # Each block's shortest bench at the crossings, outside CI
 crossings: rtl layout
 	$(PYTHON) benches/crossings.py
+
+# Decoder bench and reset test in Icarus, as the logic bench runs them
+logic:
+	@echo "make: running the decoder's logic benches on $(MODEL_CORNER)"
+	MODEL_CORNER=$(MODEL_CORNER) bash benches/logic.sh
 
 clean:
 	rm -rf build
