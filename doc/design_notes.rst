@@ -298,6 +298,32 @@ Noise deck with ideal clocks
 Input readings lost between operating points
    The ``input`` bench first kept each reading as a vector, and the next ``op`` started a new plot without it. The readings are now kept in variables.
 
+Decoder bench
+-------------
+
+The decoder's bench, ``tb/decoder_tb.sv``, runs in Icarus Verilog around the stage's real-number model, so the decoder sees the flash decisions that the model makes at the falling edge of ``phi1``. It drives six slow ramps, from −1.375 V to +1.375 V and back in 1100 conversions each (2.5 mV a conversion), with ``force_aux`` low, with ``force_aux`` high and with the auxiliary channel disabled (a plain 1.5-bit stage). Then come 4000 conversions of random inputs over ±1.4 V with a fixed seed, with ``force_aux`` high in about a third of them and a reset pulse in about one in 25, and 18 placed resets in both modes: inside ``phi1``, in the gaps, inside ``phi2``, and across one or three rising edges of ``phi1``.
+
+Five times a period (after ``phi1`` rises, in mid-``phi1``, after the sample, in mid-``phi2`` and before ``phi1`` rises again) and 1 ns after each reset edge, the bench checks every output against the Transfer table written out in the bench, never against the RTL.
+
+- The code and ``aux_flag`` must give the decision registered at the last rising edge of ``phi1``, one conversion after its sample, and 0 from the moment reset falls.
+- ``sel_main`` and ``sel_aux``, and ``ref_pos``, ``ref_zero`` and ``ref_neg``, must follow the flash outputs that the decoder sees, with exactly one high in each group.
+- Where the input lies more than 75 mV from each of the mode's thresholds, beyond the 60 mV that the specification allows a threshold's error, every output must also follow the table's row for the input itself.
+- Each ramp must give every code of its mode (0 to 4, then 0, 2 and 4, then 1 to 3).
+
+It then walks all 16 flash patterns, bubbles included, in both modes on a bare decoder. For each it checks the selects and that the code still holds the last one before ``phi1`` rises, and the code and flag after. The rule is that the code counts the flash outputs, and with ``force_aux`` it is twice the count of the outer comparators. The walk also checks that reset clears the code and flag with no clock.
+
+The reset test, ``tb/decoder_reset_tb.sv``, holds ``rst_n`` low from time zero for 8 periods while ``phi1`` runs and the flash inputs step through their 16 patterns, releases it in mid-``phi2``, and runs 40 more periods. It samples all 9 outputs 1 ps after each edge of ``phi1`` and in the middle of each of its phases, from the first edge on, and counts each output that reads X or Z. It sees only unknowns. A decoder whose reset did nothing would load a known code from the known flash inputs at the first edge and pass it, and the bench's checks of the reset values are what catch that.
+
+``make logic`` runs both through ``benches/logic.sh``, as the ``logic`` bench of the sign-off does. On this build, with the model's nominal corner, it made 552008 checks and printed ``failures = 0``, and the reset test took 192 samples and printed ``unknown_outputs = 0``, both in 2.7 s. ``signoff sim signoff/hoksam.toml logic --corner tt`` met both rows in 2.7 s. These are RTL runs, with no schematic or layout in them.
+
+The planted fault ``tests/faults/decoder_ignores_force_aux.patch`` drops the decoder's ``force_aux`` branch, so the decoder counts all four flash outputs in either mode. In a scratch copy of the project with the patch applied, ``bash benches/logic.sh`` printed ``failures = 29282`` (``unknown_outputs = 0``), and ``signoff sim signoff/hoksam.toml logic --corner tt`` there gave the ``logic_failures`` row as missed.
+
+Walk's first reset not taken
+   The bare decoder's ``rst_n`` started low, so it never fell, and the code and flag stayed unknown until ``phi1`` first rose (2 failures). The walk now raises reset and drops it again before the first pattern, and checks that the code and flag clear with no clock.
+
+Reset placements refused by Icarus 12
+   The Icarus Verilog 12 in ``/usr/bin`` refused the placements' table of offsets ("Assignment to an entire array ... is not yet supported"), while version 13 on the path took it. Each placement is now a call of one task, which both versions compile.
+
 Channel step
 ------------
 

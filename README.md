@@ -80,6 +80,12 @@ Each block's shortest bench runs once at the crossings of the supply, temperatur
 
 which takes about 30 minutes with two simulations at a time and writes its table to `build/crossings/crossings.md`. The crossings, the benches and the last results are described in the Crossings guide in `doc/`.
 
+The decoder's self-checking bench around the real-number model, and its reset test, run in Icarus Verilog with
+
+    make logic
+
+in a few seconds. They print `failures` and `unknown_outputs`, the figures of the sign-off's `logic` bench, and `MODEL_CORNER` picks the corner package of the model (`model/corners/nominal.sv` unless you set it). The design notes describe what they drive and check.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -114,7 +120,8 @@ The stage code, channel and reference follow this table. The backend rebuilds th
 | spice/ | one subcircuit a file, and `hoksam.spice` for the whole stage |
 | rtl/ | the stage decoder in SystemVerilog |
 | layout/ | the OTA's layout script |
-| benches/ | ngspice decks with their shared fixture, the trim procedure, the stage record check and the crossings run with its configuration |
+| benches/ | ngspice decks with their shared fixture, the trim procedure, the stage record check, the crossings run with its configuration and the decoder's logic bench |
+| tb/ | the decoder's self-checking bench and its reset test in SystemVerilog |
 | signoff/ | the stage's and the drawn OTA's sign-off configurations, the copied limits and `pending` |
 | tests/ | tests of the project's scripts, with their cases |
 | doc/ | design review table, design notes, crossings guide, plots and the OTA's layout picture |
@@ -126,6 +133,7 @@ The stage code, channel and reference follow this table. The backend rebuilds th
 | signoff | the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE and libngspice | every simulation, and the trim session |
 | Verilator | the decoder for ngspice's d_cosim (`ngspice vlnggen`) |
+| Icarus Verilog 12 or 13 (`iverilog -g2012`, `vvp`) | the decoder's bench and reset test |
 | SKY130 under `$PDK_ROOT` | sky130_fd_pr devices and sky130_fd_sc_hd cells |
 | Python 3 | the trim procedure, the record check and the tests |
 | KLayout's Python module (`$PYTHON_EXE`) | the OTA's layout script |
