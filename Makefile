@@ -20,7 +20,7 @@ TEMP ?= 27
 VDD ?= 1.8
 SEED ?= 1
 
-.PHONY: all rtl venv layout layout_png test unit signoff sim trim crossings logic pending clean
+.PHONY: all rtl venv layout layout_png test unit signoff sim trim crossings logic model model-sweep model-trim pending clean
 
 all: rtl
 
@@ -103,6 +103,20 @@ trim: rtl
 # Each block's shortest bench at the crossings, outside CI
 crossings: rtl layout
 	$(PYTHON) benches/crossings.py
+
+# Model against the transistors at one corner, on the schematics
+# Write the corner's parameter set into model/corners/ for the sweeps and the logic bench.
+model: rtl
+	$(PYTHON) benches/model.py --corner $(CORNER) --write-corner model/corners/$(CORNER).sv
+
+# Multi-carrier SNDR with each trim sample of the last sign-off run, outside CI
+RUN ?= build/signoff/hoksam
+model-sweep:
+	$(PYTHON) benches/model_sweep.py --run $(RUN)
+
+# Trim search on the model with its noise, over seeded dice, outside CI
+model-trim:
+	$(PYTHON) benches/model_trim.py
 
 # Decoder bench and reset test in Icarus, as the logic bench runs them
 logic:

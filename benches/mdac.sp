@@ -1,9 +1,10 @@
 Channels in hold with D forced
-* Both channels with their scalers, the multiplexer and the OTA, as in the stage, with the
-* selects driven from sources through buf_2 cells in place of the flash and the decoder.
+* Both channels with their scalers, the flash, the multiplexer and the OTA, as in the stage,
+* with the selects driven from sources through buf_2 cells in place of the decoder.
 * Each period holds one channel at one reference D, and the residue is read at the end of
 * hold against the channel's input. Each channel's gain comes from two inputs at D = 0,
 * and its reference gain on each side from one input at D = -1 and D = +1.
+.include $ROOT/spice/flash.spice
 .include $ROOT/benches/stage_fixture.inc
 
 * Channels
@@ -14,7 +15,9 @@ xsample_main vdd 0 main_inp main_inn phi1d phi1d_b phi1e phi1e_b vcm
 xscale_aux vdd 0 vinp vinn aux_inp aux_inn trim4 trim3 trim2 trim1 trim0 scaler_aux
 xsample_aux vdd 0 aux_inp aux_inn phi1d phi1d_b phi1e phi1e_b vcm
 + aux_sump aux_sumn aux_csp aux_csn aux_cfp aux_cfn sampler
-xflash_network 0 vinp vinn flashp flashn flash_input
+* Keep the flash on the references. Its ladder and its sampled reference networks take 0.15%
+* from the reference that the channels subtract.
+xflash vdd 0 vinp vinn vrefp vrefn strobe out_m3 out_m1 out_p1 out_p3 flash
 xmux vdd 0 vrefp vrefn vcm phi1e phi1e_b phi2i phi2i_b
 + sel_main sel_aux ref_pos ref_zero ref_neg
 + main_sump main_sumn main_csp main_csn main_cfp main_cfn

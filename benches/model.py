@@ -56,6 +56,7 @@ SIGNAL_SEED = 2026
 NOISE_SEED = 1
 FULL_SCALE = 1.25
 LEVELS_DB = [float(level) for level in range(-36, -3)]
+RAMP_POINTS = 520
 
 
 class ModelError(Exception):
@@ -299,14 +300,36 @@ def peak(levels, values):
 
 # Simulations
 
+def inline(text, depth=0):
+    """Text with $ROOT resolved and every .include of the project's files read in place.
+
+    ngspice resolves $ROOT in an .include path from the environment, but not inside a model's
+    parameters (the decoder's d_cosim library), so the project's includes are read in here as
+    signoff does.
+    """
+    if depth > 5:
+        raise ModelError("includes nest more than five deep")
+    lines = []
+    for line in text.replace("$ROOT", str(ROOT)).splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith(str(ROOT)):
+            path = Path(words[1])
+            if not path.is_file():
+                raise ModelError(f"an include names {path}, which does not exist")
+            lines.append(f"* {path.relative_to(ROOT)}")
+            lines.append(inline(path.read_text(), depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def compose_deck(deck, header, netlist, folder):
     """A signoff-style deck with the corner's header and the blocks' netlist."""
-    lines = (ROOT / deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
-    parts = [lines[0], header, netlist]
+    lines = inline((ROOT / deck).read_text()).splitlines()
     body = "\n".join(lines[1:]) + "\n"
-    # Add the kit cells that the deck or the levels it includes use and nothing defines.
-    levels = "".join(trim.read_text(path) for path in sorted((ROOT / "spice").glob("*.spice")))
-    cells = trim.standard_cells(netlist + body + levels)
+    parts = [lines[0], header, netlist]
+    # Add the kit cells that the deck uses and nothing defines.
+    cells = trim.standard_cells(netlist + body)
     if cells:
         parts.append(cells)
     parts.append(body)
@@ -319,13 +342,16 @@ def compose_deck(deck, header, netlist, folder):
 def run_deck(name, path):
     """Run one deck in its folder with ngspice, and fail on any error."""
     start = time.monotonic()
+    # Give ngspice the project's root for the includes inside included files.
+    environment = dict(os.environ, ROOT=str(ROOT))
     result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True,
-                            text=True)
+                            text=True, env=environment)
     text = result.stdout + result.stderr
     (path.parent / "run.log").write_text(text)
     errors = [line for line in text.splitlines()
               if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE)
-              or "no such vector" in line.lower() or "timestep too small" in line.lower()]
+              or any(words in line.lower() for words in (
+                  "no such vector", "timestep too small", "failed to load", "cannot open"))]
     if result.returncode != 0 or errors:
         detail = errors[0].strip() if errors else f"exit status {result.returncode}"
         raise ModelError(f"the {name} deck failed: {detail} (see {path.parent / 'run.log'})")
@@ -483,9 +509,13 @@ def run(arguments):
     binary = compile_model(corner_file, folder)
     applied = [row["applied"] for row in stage_rows]
     model_rows = convert(binary, folder, applied, [0.0] * len(applied), [plan_line()], "dc")[0]
-    for (code, flag, residue, _), row in zip(model_rows, stage_rows):
-        say(f"{row['applied']:+.5f} V: code {code}, model {residue * 1e3:+9.3f} mV, "
-            f"stage {row['residue'] * 1e3:+9.3f} mV")
+    with open(folder / "agreement.csv", "w") as handle:
+        handle.write("input_v,code,flag,model_residue_v,stage_code,stage_residue_v\n")
+        for (code, flag, residue, _), row in zip(model_rows, stage_rows):
+            say(f"{row['applied']:+.5f} V: code {code}, model {residue * 1e3:+9.3f} mV, "
+                f"stage {row['residue'] * 1e3:+9.3f} mV")
+            handle.write(f"{row['applied']!r},{code},{flag},{residue!r},"
+                         f"{int(round(row['code']))},{row['residue']!r}\n")
     difference, worst_input, differing = residue_error(model_rows, stage_rows)
     say(f"worst difference at {worst_input:+.5f} V")
     for vin in differing:
@@ -493,33 +523,71 @@ def run(arguments):
     print(f"code_differences = {len(differing)}")
     print(f"residue_error_mv = {abs(difference) * 1e3:.6g}", flush=True)
 
+    # Transfer over a slow ramp
+    ramp = [-1.3 + 2.6 * k / RAMP_POINTS for k in range(RAMP_POINTS + 1)]
+    rows = convert(binary, folder, ramp, [0.0] * len(ramp), [plan_line()], "ramp")[0]
+    with open(folder / "ramp.csv", "w") as handle:
+        handle.write("input_v,code,flag,residue_v\n")
+        for vin, (code, flag, residue, _) in zip(ramp, rows):
+            handle.write(f"{vin!r},{code},{flag},{residue!r}\n")
+
     # Converter on the multi-carrier signal
     code = trimmed_code(parameters)
     constants = trim.corrections(code_lines(parameters, code))
-    corrections = [constants[stage_code] for stage_code in range(5)]
-    say(f"multi-carrier at trim code {code}, {len(LEVELS_DB)} levels a mode")
+    corrections = tuple(constants[stage_code] for stage_code in range(5))
+    say(f"multi-carrier at trim code {code}")
     signal, slope, loaded, empty = multicarrier()
-    plan = []
-    for enable in (1, 0):
-        for level in LEVELS_DB:
-            scale = FULL_SCALE * 10 ** (level / 20)
-            plan.append(plan_line(scale=scale, aux_enable=enable, trim_code=code, noise=1,
-                                  corrections=corrections if enable else (0.0,) * 5))
-    conversions = convert(binary, folder, signal, slope, plan, "multicarrier")
-    results = {1: [], 0: []}
-    for line, rows in zip(plan, conversions):
-        sndr, mtpr = spectrum_figures([row[3] for row in rows], loaded, empty)
-        results[line[1]].append((sndr, mtpr))
-        say(f"{'dual' if line[1] else 'plain'} at {20 * math.log10(line[0] / FULL_SCALE):+.0f} "
-            f"dBFS: SNDR {sndr:.2f} dB, MTPR {mtpr:.2f} dB")
-    dual_level, dual_sndr = peak(LEVELS_DB, [value[0] for value in results[1]])
-    plain_level, plain_sndr = peak(LEVELS_DB, [value[0] for value in results[0]])
-    mtpr = results[1][LEVELS_DB.index(dual_level)][1]
-    say(f"peaks at {dual_level:+.0f} dBFS (dual) and {plain_level:+.0f} dBFS (plain)")
-    print(f"sndr_db = {dual_sndr:.6g}")
-    print(f"sndr_plain_db = {plain_sndr:.6g}")
-    print(f"sndr_gain_db = {dual_sndr - plain_sndr:.6g}")
+    curves = sweep(binary, folder, signal, slope, loaded, empty, code, corrections)
+    with open(folder / "multicarrier.csv", "w") as handle:
+        handle.write("mode,level_dbfs,sndr_db,mtpr_db\n")
+        for mode, points in curves.items():
+            for level in sorted(points):
+                sndr, mtpr = points[level]
+                handle.write(f"{mode},{level:.3f},{sndr:.4f},{mtpr:.4f}\n")
+    peaks = {}
+    for mode, points in curves.items():
+        levels = sorted(points)
+        peaks[mode] = peak(levels, [points[level][0] for level in levels])
+    mtpr = curves["dual"][peaks["dual"][0]][1]
+    say(f"peaks at {peaks['dual'][0]:+.1f} dBFS (dual) and {peaks['plain'][0]:+.1f} dBFS (plain)")
+    print(f"sndr_db = {peaks['dual'][1]:.6g}")
+    print(f"sndr_plain_db = {peaks['plain'][1]:.6g}")
+    print(f"sndr_gain_db = {peaks['dual'][1] - peaks['plain'][1]:.6g}")
     print(f"mtpr_db = {mtpr:.6g}", flush=True)
+
+
+def sweep(binary, folder, signal, slope, loaded, empty, code, corrections, die=(0.0,) * 7,
+          tag="multicarrier", report=True):
+    """SNDR and MTPR by level for the stage with and without its auxiliary channel.
+
+    A coarse sweep in 1 dB steps finds each peak, and a fine one in 0.1 dB steps within 1 dB
+    of it places the peak, which sits at the edge where clipping sets in.
+    """
+    curves = {"dual": {}, "plain": {}}
+
+    def run_levels(levels_by_mode, stage):
+        plan, keys = [], []
+        for mode, levels in levels_by_mode.items():
+            for level in levels:
+                plan.append(plan_line(scale=FULL_SCALE * 10 ** (level / 20),
+                                      aux_enable=1 if mode == "dual" else 0, trim_code=code,
+                                      noise=1, corrections=corrections, die=die))
+                keys.append((mode, level))
+        for (mode, level), rows in zip(keys, convert(binary, folder, signal, slope, plan,
+                                                     f"{tag}_{stage}")):
+            curves[mode][level] = spectrum_figures([row[3] for row in rows], loaded, empty)
+            if report:
+                say(f"{mode} at {level:+.1f} dBFS: SNDR {curves[mode][level][0]:.2f} dB, "
+                    f"MTPR {curves[mode][level][1]:.2f} dB")
+
+    run_levels({mode: LEVELS_DB for mode in curves}, "coarse")
+    fine = {}
+    for mode, points in curves.items():
+        best = max(points, key=lambda level: points[level][0])
+        fine[mode] = [round(best + step / 10, 1) for step in range(-10, 11)
+                      if step != 0 and round(best + step / 10, 1) not in points]
+    run_levels(fine, "fine")
+    return curves
 
 
 def main(argv=None):

@@ -43,5 +43,8 @@ if worst < 0
   quit 1
 end
 echo "error_uv = $&worst"
+
+* Write the residue for the datasheet's settling plot
+wrdata settle.dat residue_output
 .endc
 .end

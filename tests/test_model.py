@@ -64,6 +64,21 @@ class Figures(unittest.TestCase):
             model.check_lag({"lag_aux_main_ps_code0": 1.0, "lag_aux_main_ps_code16": 1.0})
 
 
+class Decks(unittest.TestCase):
+
+    def test_includes_read_in_place(self):
+        say("project includes read in place with the root resolved")
+        text = model.inline("title\n.include $ROOT/benches/stage_under_test.inc\n.end\n")
+        self.assertNotIn("$ROOT", text)
+        self.assertIn(".subckt hoksam ", text)
+        self.assertIn(".subckt next_stage ", text)
+        self.assertIn(f"{model.ROOT}/build/decoder/decoder.so", text)
+
+    def test_missing_include_fails(self):
+        with self.assertRaisesRegex(model.ModelError, "does not exist"):
+            model.inline(".include $ROOT/benches/absent.inc\n")
+
+
 class Settling(unittest.TestCase):
 
     def simulated(self, beta_gbw, phase_margin, t):
