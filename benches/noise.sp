@@ -69,7 +69,9 @@ xnext voutp voutn phi2 phi2b vdd 0 next_stage
 
 * Holds for the floating nodes
 * Hold them through 1 GOhm at transient values: switch junctions leak about 0.5 pA,
-* which through 1 TOhm would move them by up to 0.5 V. The CMFB node is held at its
+* which through 1 TOhm would move them by up to 0.5 V. The summing nodes take 100 MOhm,
+* as their junctions leak about 40 pA at 85 C, 38 mV through 1 GOhm; with 0.5 pF on them
+* that puts the hold's corner near 3 kHz, below the band that the noise integrates. The CMFB node is held at its
 * step below the output common mode, as a fixed level would open the common-mode loop.
 * The holds are bench parts, so their own noise is switched off. Through Cf it would add
 * about 116 uV at the output from 1 kHz up.
@@ -78,9 +80,9 @@ ehold_cmfb_p hold_mid hold_shift voutp 0 0.5
 ehold_cmfb_n hold_cmfb hold_mid voutn 0 0.5
 rhold_cmfb xamp.cmfb hold_cmfb 1e9 noisy=0
 vhold_sump hold_sump 0 0.9
-rhold_sump main_sump hold_sump 1e9 noisy=0
+rhold_sump main_sump hold_sump 1e8 noisy=0
 vhold_sumn hold_sumn 0 0.9
-rhold_sumn main_sumn hold_sumn 1e9 noisy=0
+rhold_sumn main_sumn hold_sumn 1e8 noisy=0
 * The idle auxiliary channel floats in hold; its level does not reach the noise.
 rhold_aux_sump aux_sump vcm 1e9 noisy=0
 rhold_aux_sumn aux_sumn vcm 1e9 noisy=0
