@@ -17,7 +17,7 @@ TEMP ?= 27
 VDD ?= 1.8
 SEED ?= 1
 
-.PHONY: all rtl venv layout layout_png test unit signoff sim trim crossings pending clean
+.PHONY: all rtl venv layout layout_png test unit signoff sim trim crossings flow pending clean
 
 all: rtl
 
@@ -100,6 +100,10 @@ trim: rtl
 # Each block's shortest bench at the crossings, outside CI
 crossings: rtl layout
 	$(PYTHON) benches/crossings.py
+
+# Decoder through the OpenROAD flow, in build/flow/decoder
+flow:
+	$(PYTHON) flow/decoder/run.py
 
 clean:
 	rm -rf build
