@@ -17,7 +17,7 @@ TEMP ?= 27
 VDD ?= 1.8
 SEED ?= 1
 
-.PHONY: all rtl venv layout layout_png test unit signoff sim trim crossings flow pending clean
+.PHONY: all rtl venv layout layout_png test unit signoff sim trim crossings flow flow_png pending clean
 
 all: rtl
 
@@ -104,6 +104,11 @@ crossings: rtl layout
 # Decoder through the OpenROAD flow, in build/flow/decoder
 flow:
 	$(PYTHON) flow/decoder/run.py
+
+# Picture of the routed decoder for the design notes
+flow_png: flow
+	@echo "make: drawing the routed decoder's picture"
+	$(PYTHON_EXE) flow/decoder/picture.py doc/decoder_layout.png
 
 clean:
 	rm -rf build
