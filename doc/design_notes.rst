@@ -277,6 +277,78 @@ Reference multiplexer
 Switch resistance of 2.9 kΩ at ss_cold
    Transmission gates of 4 µm and 8 µm low-Vt devices measured 2.9 kΩ at 0.9 V at ss_cold, where both devices are near threshold. In series with Cf and the OTA input that would put poles near 200 MHz and cost about 30 degrees of loop margin. The gates are now 12 µm and 24 µm (under 1 kΩ from 0.65 V to 1.15 V at ss_cold), with larger drivers for their gates.
 
+Decoder flow
+------------
+
+``flow/decoder/`` takes ``rtl/decoder.sv`` through the stock OpenROAD flow on sky130hd to a routed block. ``make flow`` runs it in ``build/flow/decoder``, and the ``flow`` command bench of ``signoff/hoksam.toml`` runs the same script in signoff's own folder. The script prints the worst setup and hold slack over the slow and fast corners after routing, derated, and the routing and antenna violations together.
+
+.. image:: decoder_layout.png
+   :width: 50%
+
+``make flow_png`` draws the picture from the routed GDS. The block is 40 µm square, with about 45 cells (367 µm², 42% of the core).
+
+Corners
+   The flow times two Liberty corners in one session, the kit's nearest to the stage's range of 1.62 V to 1.98 V and −40 C to 85 C. The slow one is ``ss_n40C_1v60``. At 1.60 V the cold library is slower for this logic than ``ss_100C_1v60`` (−1.45 ns against −1.07 ns of setup slack with the same constraints and flow settings). The fast one is ``ff_n40C_1v95``, the kit's highest voltage, where cold is faster. Both corners carry a 5% derate, early and late, set in the constraints.
+
+Constraints
+   ``flow/decoder/constraint.sdc`` follows the stage's clock phases. The table gives each constraint and its reason.
+
+   ==========================  ========================================  ===========================================================
+   Constraint                  Value                                     Reason
+   ==========================  ========================================  ===========================================================
+   ``phi1`` (``inputs[6]``)    200 ns period, high for 90 ns             the registers load at its rising edge
+   virtual ``phi2``            rises at 100 ns, falls at 190 ns          the hold phase, whose switches the selects drive
+   flash outputs, force_aux    3.329 ns after ``phi1`` falls, 0 ns min   the flash decides 3 ns after the strobe, plus the input bridge's buf_2 (below); its latches change no sooner than that edge
+   selects                     due 6.339 ns before ``phi2`` rises        the plan's 1 ns from the flash decision ends at 94 ns, less the output bridge's buf_2 (below)
+   selects, hold               held until ``phi2`` falls                 the reference must stay through the hold phase
+   code and flag               due 1 ns before ``phi2`` rises            the backend's alignment registers take them at that edge
+   ``rst_n``                   10 ns after ``phi1`` falls, 0 ns min      released in the hold phase, away from the registers' edge
+   drive                       sky130_fd_sc_hd__buf_2                    the bridge buffer beside the logic, from a 0.22 ns edge (0.5 ns on ``phi1`` and ``rst_n``)
+   load                        12 fF                                     a buf_2 input (1.7 fF) and about 100 µm of wire
+   derate                      0.95 early, 1.05 late                     5% on cells and nets at both corners
+   ==========================  ========================================  ===========================================================
+
+   The timer adds to an input only the driving cell's delay that grows with its load, so the input bridge's own delay goes into the input delay: 0.313 ns for a buf_2 at the slow corner with no load, 0.329 ns derated. The output bridge's buf_2 drives two gate inputs of the reference multiplexer and their wire (about 20 fF) in 0.323 ns at the slow corner, 0.339 ns derated. The flash latches' edge into the input bridge is 0.29 ns from 10% to 90% (about 0.22 ns in the library's 20% to 80%), from a transient of one ``flash_hold`` latch with its buf_2 load at ss, −40 C and 1.62 V. Both bridge delays are the slow corner's, so the fast corner's setup slack is pessimistic. Hold at either corner is far from binding, because every input changes only after ``phi1`` falls, 90 ns after the registers' edge and 100 ns after ``phi2`` falls.
+
+Flow settings
+   The flow keeps the platform's defaults except where ``flow/decoder/config.mk`` says otherwise. The flash count is mapped to gates, not to full adders, and with ABC's area script, whose small gates load the input bridges less. The flow adds no port buffers, because the stage's bridge buffers already drive and receive every port. The detailed router's seed is fixed, and the script caps ``NUM_CORES`` at 2.
+
+Figures
+   ``signoff sim signoff/hoksam.toml flow --corner tt`` on commit e24dacb, from the routed layout with parasitics extracted by the flow (OpenRCX), gave these figures. ``make flow`` gave the same ones.
+
+   ===========  ===========  ===========  ===========  =======
+   Figure       Slow corner  Fast corner  Printed      Limit
+   ===========  ===========  ===========  ===========  =======
+   Setup slack  −1.256 ns    −0.179 ns    −1.2557 ns   ≥ 0
+   Hold slack   88.835 ns    89.655 ns    88.8351 ns   ≥ 0
+   ===========  ===========  ===========  ===========  =======
+
+   The detailed router left no violation and ``check_antennas`` found no net, so ``violations`` printed 0 against a limit of 0.
+
+   The setup slack misses. The worst path, from ``out_p3`` to ``sel_aux``, runs through nine gates in 1.59 ns from port to port at the slow corner, derated, against the 0.33 ns that the plan's 1 ns leaves after the two bridge buffers. The selects then reach the switch drivers at about 95.3 ns, so the drivers still finish 3.7 ns before ``phi2`` rises, but the decoder and its bridges take 2.26 ns of the plan's 1 ns. The 1 ns is not met by any attempt below, all with the constraints above at the slow corner. The row stays in ``signoff/pending`` with its best figure.
+
+   ===  ==============================================================  ==============
+   No.  Attempt                                                         Setup slack
+   ===  ==============================================================  ==============
+   1    the platform's adder mapping and port buffers, 60 µm die       −3.179 ns
+   2    count mapped to gates, no port buffers                          −1.463 ns
+   3    as 2, with ABC's area script                                    −1.297 ns
+   4    as 3, on a 40 µm die                                            −1.256 ns
+   ===  ==============================================================  ==============
+
+   Other trials did not help. Timing-driven placement off (on attempt 2) gave −1.610 ns. The flash outputs and the selects on one edge of the die (on attempt 4) gave −1.269 ns. Before the slow corner moved to the cold library, letting the resizer leave each cell's footprint, a setup margin of 1 ns in repair and the last-gasp repair each left the slack unchanged. The resizer cannot shorten the logic's depth. The plan's 1 ns leaves the logic 0.33 ns at this corner, about two gates, so meeting it takes a larger share of the plan's 10 ns gap for the decoder.
+
+   The script took 79 s to 102 s a run on two cores, and ``signoff sim`` 1 min 48 s.
+
+Clock tree timed without its wires
+   The flow's final timing read the extracted parasitics but matched no name with brackets, and warned (STA-1648 and STA-1650) for the clock tree, named after ``inputs[6]``, and for the registers named after ``code[2:0]``. Those nets were timed with pin loads only. A hook after clock tree synthesis (``flow/decoder/plain_names.tcl``) now renames each bracketed cell and inner net, and the script fails whenever the final log holds one of those warnings.
+
+Selects 3.2 ns late with the platform's adder mapping
+   Yosys mapped the flash count to full and half adders, whose sum outputs took 1.24 ns and 0.54 ns at ``ss_100C_1v60`` in the first run. With the count mapped to gates and no port buffers, the worst setup slack went from −3.179 ns to −1.463 ns. The port buffers alone cost about 0.26 ns at that corner, after the repair that follows clock tree synthesis.
+
+Power grid on a 34 µm die
+   The platform's met4 straps need more width than a 34 µm die's core gives (PDN-0185). The die is 40 µm.
+
 Benches
 -------
 

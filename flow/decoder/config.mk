@@ -28,7 +28,7 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
-# About 40 cells (450 um2). A 40 um die holds them at about 50% and leaves room for the pins;
+# About 45 cells (370 um2). A 40 um die holds them at about 40% and leaves room for the pins;
 # at 34 um the platform's met4 power straps no longer fit the core.
 export DIE_AREA = 0 0 40 40
 export CORE_AREA = 5.52 5.44 34.5 35.36
