@@ -336,7 +336,7 @@ Figures
    4    as 3, on a 40 µm die                                            −1.256 ns
    ===  ==============================================================  ==============
 
-   Other trials did not help. Timing-driven placement off (on attempt 2) gave −1.610 ns. The flash outputs and the selects on one edge of the die (on attempt 4) gave −1.269 ns. Before the slow corner moved to the cold library, letting the resizer leave each cell's footprint, a setup margin of 1 ns in repair and the last-gasp repair each left the slack unchanged. The resizer cannot shorten the logic's depth. The plan's 1 ns leaves the logic 0.33 ns at this corner, about two gates, so meeting it takes a larger share of the plan's 10 ns gap for the decoder.
+   Other trials did not help. Timing-driven placement off (on attempt 2) gave −1.610 ns. The flash outputs and the selects on one edge of the die (on attempt 4) gave −1.269 ns. Synthesis with ``SYNTH_ARGS = -noabc`` (on attempt 4) gave −1.468 ns with the area script and −1.529 ns with the speed script. Before the slow corner moved to the cold library, letting the resizer leave each cell's footprint, a setup margin of 1 ns in repair and the last-gasp repair each left the slack unchanged. The resizer cannot shorten the logic's depth. The plan's 1 ns leaves the logic 0.33 ns at this corner, about two gates, so meeting it takes a larger share of the plan's 10 ns gap for the decoder.
 
    The script took 79 s to 102 s a run on two cores, and ``signoff sim`` 1 min 48 s.
 

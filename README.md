@@ -74,6 +74,12 @@ which defaults to tt, 27 C, 1.8 V and mismatch seed 1 (set `CORNER`, `TEMP`, `VD
 
 The OTA is drawn by `layout/ota.py`. `make layout` writes `build/layout/ota.gds`, which every simulation of the stage uses through its extracted netlist, and `make layout_png` redraws the picture in `doc/`.
 
+The decoder goes through the stock OpenROAD flow to a routed block with
+
+    make flow
+
+which works in `build/flow/decoder`, takes about two minutes on two cores, and prints the worst setup and hold slack over the slow and fast corners and the routing and antenna violations. The flow's constraints, its figures and its missed setup budget are described in the design notes, Decoder flow, and `make flow_png` redraws the routed block's picture in `doc/`.
+
 Each block's shortest bench runs once at the crossings of the supply, temperature and process ranges with
 
     make crossings
@@ -114,10 +120,11 @@ The stage code, channel and reference follow this table. The backend rebuilds th
 | spice/ | one subcircuit a file, and `hoksam.spice` for the whole stage |
 | rtl/ | the stage decoder in SystemVerilog |
 | layout/ | the OTA's layout script |
+| flow/ | the decoder's OpenROAD flow configuration, constraints and run script |
 | benches/ | ngspice decks with their shared fixture, the trim procedure, the stage record check and the crossings run with its configuration |
 | signoff/ | the stage's and the drawn OTA's sign-off configurations, the copied limits and `pending` |
 | tests/ | tests of the project's scripts, with their cases |
-| doc/ | design review table, design notes, crossings guide, plots and the OTA's layout picture |
+| doc/ | design review table, design notes, crossings guide, plots and the layout pictures of the OTA and the decoder |
 
 ## Tools
 
@@ -128,6 +135,7 @@ The stage code, channel and reference follow this table. The backend rebuilds th
 | Verilator | the decoder for ngspice's d_cosim (`ngspice vlnggen`) |
 | SKY130 under `$PDK_ROOT` | sky130_fd_pr devices and sky130_fd_sc_hd cells |
 | Python 3 | the trim procedure, the record check and the tests |
-| KLayout's Python module (`$PYTHON_EXE`) | the OTA's layout script |
+| KLayout's Python module (`$PYTHON_EXE`) | the OTA's layout script and the routed decoder's picture |
+| OpenROAD flow scripts under `$FLOW_HOME`, with Yosys and OpenROAD | the decoder's flow to a routed block |
 | Magic, Netgen and KLayout | DRC, LVS and extraction of the OTA, run by signoff |
 | matplotlib | the plot of `make sim` only, installed by make into `build/venv` from `requirements.txt` |
