@@ -179,9 +179,9 @@ class Settings(unittest.TestCase):
 
     def test_cores_capped_at_two(self):
         print("cores capped at two", flush=True)
-        with mock.patch.object(decoder_flow.os, "cpu_count", return_value=8):
+        with mock.patch.object(decoder_flow.os, "sched_getaffinity", return_value=set(range(8))):
             self.assertEqual(decoder_flow.core_count(), 2)
-        with mock.patch.object(decoder_flow.os, "cpu_count", return_value=1):
+        with mock.patch.object(decoder_flow.os, "sched_getaffinity", return_value={0}):
             self.assertEqual(decoder_flow.core_count(), 1)
 
     def test_default_folder(self):

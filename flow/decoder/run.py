@@ -69,8 +69,12 @@ def is_within(path, folder):
 
 
 def core_count():
-    """Use the machine's cores, at most two."""
-    return max(1, min(os.cpu_count() or 1, MOST_CORES))
+    """Use the cores that nproc gives, at most two."""
+    try:
+        available = len(os.sched_getaffinity(0))
+    except AttributeError:
+        available = os.cpu_count() or 1
+    return max(1, min(available, MOST_CORES))
 
 
 # Flow
