@@ -20,7 +20,7 @@ TEMP ?= 27
 VDD ?= 1.8
 SEED ?= 1
 
-.PHONY: all rtl venv layout layout_png test unit signoff sim trim crossings logic model model-sweep model-trim pending clean
+.PHONY: all rtl venv layout layout_png test unit signoff sim trim crossings logic model model-sweep model-trim flow flow_png pending clean
 
 all: rtl
 
@@ -122,6 +122,14 @@ model-trim:
 logic:
 	@echo "make: running the decoder's logic benches on $(MODEL_CORNER)"
 	MODEL_CORNER=$(MODEL_CORNER) bash benches/logic.sh
+# Decoder through the OpenROAD flow, in build/flow/decoder
+flow:
+	$(PYTHON) flow/decoder/run.py
+
+# Picture of the routed decoder for the design notes
+flow_png: flow
+	@echo "make: drawing the routed decoder's picture"
+	$(PYTHON_EXE) flow/decoder/picture.py doc/decoder_layout.png
 
 clean:
 	rm -rf build
