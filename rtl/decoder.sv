@@ -11,28 +11,37 @@ module decoder (
   assign {phi1, rst_n, force_aux, out_m3, out_m1, out_p1, out_p3} = inputs;
 
   // Count the flash outputs
-  // A bubble moves the count by one step, which the redundancy absorbs.
-  logic [2:0] count, outer, code_next;
-  assign count = 3'(out_m3) + 3'(out_m1) + 3'(out_p1) + 3'(out_p3);
-  assign outer = 3'(out_m3) + 3'(out_p3);
+  // Each select is a threshold of the count, written out as sums of products so that the
+  // path from the flash to the selects stays two gates deep. A bubble moves the count by one
+  // step, which the redundancy absorbs.
+  logic any_one, any_two, any_three, all_four, odd;
+  assign any_one = out_m3 | out_m1 | out_p1 | out_p3;
+  assign any_two = (out_m3 & out_m1) | (out_m3 & out_p1) | (out_m3 & out_p3)
+                 | (out_m1 & out_p1) | (out_m1 & out_p3) | (out_p1 & out_p3);
+  assign any_three = (out_m3 & out_m1 & out_p1) | (out_m3 & out_m1 & out_p3)
+                   | (out_m3 & out_p1 & out_p3) | (out_m1 & out_p1 & out_p3);
+  assign all_four = out_m3 & out_m1 & out_p1 & out_p3;
+  assign odd = out_m3 ^ out_m1 ^ out_p1 ^ out_p3;
 
   // Choose channel and reference
+  // With force_aux the outer comparators alone give codes 0, 2 and 4.
   logic sel_main, sel_aux, ref_pos, ref_zero, ref_neg;
+  logic [2:0] code_next;
   always_comb begin
     if (force_aux) begin
-      code_next = outer << 1;
+      code_next = {out_m3 & out_p3, out_m3 ^ out_p3, 1'b0};
       sel_main  = 1'b0;
       sel_aux   = 1'b1;
-      ref_neg   = (outer == 3'd0);
-      ref_zero  = (outer == 3'd1);
-      ref_pos   = (outer == 3'd2);
+      ref_neg   = !(out_m3 | out_p3);
+      ref_zero  = out_m3 ^ out_p3;
+      ref_pos   = out_m3 & out_p3;
     end else begin
-      code_next = count;
-      sel_aux   = (count == 3'd0) || (count == 3'd4);
-      sel_main  = !sel_aux;
-      ref_neg   = (count <= 3'd1);
-      ref_zero  = (count == 3'd2);
-      ref_pos   = (count >= 3'd3);
+      code_next = {all_four, any_two & !all_four, odd};
+      sel_aux   = !any_one | all_four;
+      sel_main  = any_one & !all_four;
+      ref_neg   = !any_two;
+      ref_zero  = any_two & !any_three;
+      ref_pos   = any_three;
     end
   end
 

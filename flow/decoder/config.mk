@@ -14,7 +14,7 @@ export SDC_FILE = $(DECODER_FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 # Map the flash count to gates, not to the slow full adders.
 export ADDER_MAP_FILE :=
-# Map for the selects' 1 ns budget, not for the 200 ns period.
+# Map for speed, as if the selects had the plan's 1 ns, not for the 200 ns period.
 export ABC_CLOCK_PERIOD_IN_PS = 1000
 # The area script's smaller gates load the input bridges less, which makes the selects faster here.
 export ABC_AREA = 1
