@@ -218,14 +218,14 @@ def read_corner_package(path):
 
 # Channel lines by stage code
 
-def code_lines(parameters, trim_code):
+def code_lines(parameters, trim_code, die_ratio_pct=0.0):
     """Slope and intercept of the residue against the source input for each stage code."""
     loading = parameters["INPUT_LOADING"]
     closed_loop = 1 / (1 + 1 / parameters["LOOP_GAIN"]) * (1 - settling_error(
         parameters["BETA_GBW_HZ"], parameters["PHASE_MARGIN_DEG"], HOLD_TIME))
     main = parameters["CAPACITOR_GAIN_MAIN"] * closed_loop * loading
     aux = (parameters["CAPACITOR_GAIN_AUX"] * closed_loop * loading / 3
-           * (1 + parameters["RATIO_TABLE"][trim_code] / 100))
+           * (1 + (parameters["RATIO_TABLE"][trim_code] + die_ratio_pct) / 100))
     return {
         0: (aux, parameters["OFFSET_AUX"] + VREF * parameters["REFERENCE_GAIN_AUX_NEG"]),
         1: (main, parameters["OFFSET_MAIN"] + VREF * parameters["REFERENCE_GAIN_MAIN_NEG"]),
@@ -270,24 +270,31 @@ def multicarrier(seed=SIGNAL_SEED):
     return signal / norm, slope / norm, loaded, empty
 
 
-def spectrum_figures(samples, loaded, empty):
+def spectrum_figures(samples, reference, loaded, empty):
     """SNDR and MTPR in dB of a coherent record.
 
-    SNDR takes the power of the loaded bins against every other bin but DC. MTPR takes the
-    mean power of a loaded bin against the mean power of an empty one.
+    SNDR takes the record against its input, scaled by the gain that fits best, so that
+    distortion landing on the loaded bins counts as error. MTPR takes the mean power of a
+    loaded bin against the mean power of an empty one.
     """
     samples = numpy.asarray(samples, dtype=float)
+    reference = numpy.asarray(reference, dtype=float)
     if samples.ndim != 1 or len(samples) < 2 * (max(loaded + empty) + 1):
         raise ModelError("the record is too short for its tones")
-    if not numpy.all(numpy.isfinite(samples)):
+    if reference.shape != samples.shape:
+        raise ModelError(f"{len(reference)} input samples against {len(samples)} in the record")
+    if not numpy.all(numpy.isfinite(samples)) or not numpy.all(numpy.isfinite(reference)):
         raise ModelError("the record holds a value that is not finite")
-    power = numpy.abs(numpy.fft.rfft(samples - numpy.mean(samples))) ** 2
-    signal = power[loaded].sum()
-    rest = power[1:].sum() - signal
+    record = samples - numpy.mean(samples)
+    applied = reference - numpy.mean(reference)
+    gain = numpy.dot(record, applied) / numpy.dot(applied, applied)
+    error = record - gain * applied
+    power = numpy.abs(numpy.fft.rfft(record)) ** 2
     empty_power = power[empty].mean()
-    if rest <= 0 or empty_power <= 0:
+    if numpy.dot(error, error) <= 0 or empty_power <= 0:
         raise ModelError("the record has no error power, so its SNDR is unbounded")
-    return 10 * math.log10(signal / rest), 10 * math.log10(power[loaded].mean() / empty_power)
+    sndr = 10 * math.log10(gain ** 2 * numpy.dot(applied, applied) / numpy.dot(error, error))
+    return sndr, 10 * math.log10(power[loaded].mean() / empty_power)
 
 
 def peak(levels, values):
@@ -370,20 +377,25 @@ def compile_model(corner_file, folder):
     return binary
 
 
-def convert(binary, folder, inputs, rates, plan, tag):
+def convert(binary, folder, inputs, rates, plan, tag, seed=1):
     """Run the model over the inputs once for each plan line, and return its conversions."""
     inputs_path = folder / f"{tag}.inputs"
     plan_path = folder / f"{tag}.plan"
-    output_path = folder / f"{tag}.conversions"
     inputs_path.write_text("".join(f"{float(value)!r} {float(rate)!r}\n"
                                    for value, rate in zip(inputs, rates)))
     plan_path.write_text("".join(" ".join(str(field) for field in line) + "\n" for line in plan))
+    return run_bench(binary, inputs_path, plan_path, folder / f"{tag}.conversions", len(plan),
+                     len(inputs), tag, seed)
+
+
+def run_bench(binary, inputs_path, plan_path, output_path, runs, samples, tag, seed=1):
+    """Run the conversion bench on its files, and fail unless it finished every run."""
     result = subprocess.run(["vvp", "-n", str(binary), f"+inputs={inputs_path}",
-                             f"+plan={plan_path}", f"+output={output_path}"],
+                             f"+plan={plan_path}", f"+output={output_path}", f"+seed={seed}"],
                             capture_output=True, text=True)
-    if result.returncode != 0 or f"model_tb: {len(plan)} runs" not in result.stdout:
+    if result.returncode != 0 or f"model_tb: {runs} runs" not in result.stdout:
         raise ModelError(f"the model's {tag} runs failed: {(result.stdout + result.stderr).strip()}")
-    return read_conversions(output_path, len(plan), len(inputs))
+    return read_conversions(output_path, runs, samples)
 
 
 def read_conversions(path, runs, samples):
@@ -557,7 +569,7 @@ def run(arguments):
 
 
 def sweep(binary, folder, signal, slope, loaded, empty, code, corrections, die=(0.0,) * 7,
-          tag="multicarrier", report=True):
+          tag="multicarrier", report=True, seed=NOISE_SEED):
     """SNDR and MTPR by level for the stage with and without its auxiliary channel.
 
     A coarse sweep in 1 dB steps finds each peak, and a fine one in 0.1 dB steps within 1 dB
@@ -573,9 +585,10 @@ def sweep(binary, folder, signal, slope, loaded, empty, code, corrections, die=(
                                       aux_enable=1 if mode == "dual" else 0, trim_code=code,
                                       noise=1, corrections=corrections, die=die))
                 keys.append((mode, level))
-        for (mode, level), rows in zip(keys, convert(binary, folder, signal, slope, plan,
-                                                     f"{tag}_{stage}")):
-            curves[mode][level] = spectrum_figures([row[3] for row in rows], loaded, empty)
+        runs = convert(binary, folder, signal, slope, plan, f"{tag}_{stage}", seed=seed)
+        for (mode, level), rows in zip(keys, runs):
+            curves[mode][level] = spectrum_figures([row[3] for row in rows], signal, loaded,
+                                                    empty)
             if report:
                 say(f"{mode} at {level:+.1f} dBFS: SNDR {curves[mode][level][0]:.2f} dB, "
                     f"MTPR {curves[mode][level][1]:.2f} dB")

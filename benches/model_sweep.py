@@ -58,14 +58,17 @@ def settings(parameters, sample):
     """Die and corrections of one sample, before and after the per-code correction.
 
     Before, the die carries the sample's own steps and the backend adds nothing. After, the
-    backend takes the model's own steps away, and the die carries what the sample had left.
+    backend takes away the steps of the model with the sample's ratio, and the die carries
+    what the sample had left.
     """
     code = sample["code"]
-    lines = model.code_lines(parameters, code)
-    own_steps = trim.boundary_steps(lines)
-    own_error = (3 * lines[4][0] / lines[2][0] - 1) * 100
-    constants = trim.corrections(lines)
+    # Give the die the sample's ratio first, so that its steps are counted once.
+    own_error = (3 * model.code_lines(parameters, code)[4][0]
+                 / model.code_lines(parameters, code)[2][0] - 1) * 100
     ratio = sample["ratio_error_pct"] - own_error
+    lines = model.code_lines(parameters, code, ratio)
+    own_steps = trim.boundary_steps(lines)
+    constants = trim.corrections(lines)
     before = {name: sample["steps"][name] - own_steps[name] for name in BOUNDARY_NAMES}
     return {
         "before": ((ratio,) + die_levels(before), (0.0,) * 5),

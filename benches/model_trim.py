@@ -41,6 +41,7 @@ class Search:
         self.dice_ratio = dice_ratio
         self.average = average
         self.cache = {}
+        self.calls = 0
         self.main_slopes = self.slopes(VIN_MAIN, 0, [MIDDLE_CODE] * len(dice_ratio))
 
     def slopes(self, vin, force_aux, codes):
@@ -49,8 +50,10 @@ class Search:
         plan = [model.plan_line(scale=vin, force_aux=force_aux, trim_code=code, noise=1,
                                 die=(ratio, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0))
                 for code, ratio in zip(codes, self.dice_ratio)]
+        # Give each run its own noise seed, as each reading of a die has its own noise.
+        self.calls += 1
         runs = model.convert(self.binary, self.folder, inputs, [0.0] * len(inputs), plan,
-                             f"trim_{self.average}")
+                             f"trim_{self.average}", seed=100000 * self.average + self.calls)
         slopes = []
         for rows in runs:
             if any(row[0] != 2 for row in rows):
@@ -90,9 +93,8 @@ def true_errors(parameters, codes, dice_ratio):
     """Noise-free ratio error of each die at its trimmed code, in %."""
     errors = []
     for code, ratio in zip(codes, dice_ratio):
-        lines = model.code_lines(parameters, code)
-        errors.append((3 * lines[4][0] / lines[2][0] * (1 + ratio / 100 / (
-            1 + parameters["RATIO_TABLE"][code] / 100)) - 1) * 100)
+        lines = model.code_lines(parameters, code, ratio)
+        errors.append((3 * lines[4][0] / lines[2][0] - 1) * 100)
     return errors
 
 

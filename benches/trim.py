@@ -27,6 +27,7 @@ VIN_AUX = 3 * VREF / 8    # 187 mV from the outer thresholds
 VIN_MAIN_OUTER = VREF / 2     # codes 1 and 3, residue near zero
 VIN_AUX_OUTER = 3 * VREF / 2  # codes 0 and 4 with force_aux, residue near zero
 MIDDLE_CODE = 16
+MOST_READINGS = 40
 
 # Decoder walk at the start of each transient: input and code
 WALK = ((-2 * VREF, 0), (0.6 * VREF, 3), (2 * VREF, 4))
@@ -355,6 +356,15 @@ class Session:
         self.vdd = vdd
 
 
+def transient_room(average):
+    """Periods that a transient leaves for the readings at one set of conditions.
+
+    The most that any conditions take is 28 readings (the search and the lines at the trim
+    conditions), each of average periods after its sources change.
+    """
+    return max(200, MOST_READINGS * (average + 1))
+
+
 def interpolate(times, values, at):
     """Value at a time, linear between the two nearest points."""
     index = bisect.bisect_left(times, at)
@@ -407,7 +417,7 @@ class Trim:
             session.command(f"stop when time > {target!r}")
             if self.limit is None:
                 # Leave room for every reading that can follow at these conditions.
-                self.limit = target + 200 * PERIOD
+                self.limit = target + transient_room(self.average) * PERIOD
                 session.command(f"tran 0.1n {self.limit!r} 0 2n")
             else:
                 if target > self.limit:

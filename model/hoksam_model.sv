@@ -36,6 +36,10 @@ module hoksam_model
   // Draw from one xorshift state an instance, so every run with a seed repeats.
   longint unsigned noise_state = 64'h9E3779B97F4A7C15 ^ 64'(SEED);
 
+  task automatic set_seed(input int unsigned seed);
+    noise_state = 64'h9E3779B97F4A7C15 ^ 64'(seed);
+  endtask
+
   function automatic real uniform();
     noise_state ^= noise_state << 13;
     noise_state ^= noise_state >> 7;

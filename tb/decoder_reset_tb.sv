@@ -1,7 +1,4 @@
 // Decoder reset test
-// Holds rst_n low from time zero while phi1 and the flash inputs toggle, then releases it,
-// and counts every decoder output that reads X or Z at each edge of phi1 and in the middle
-// of each of its phases, from the first edge on. Prints unknown_outputs = N at its end.
 `timescale 1ns / 1ps
 
 module decoder_reset_tb;
@@ -14,9 +11,11 @@ module decoder_reset_tb;
   localparam int SHOWN_UNKNOWNS = 20;
 
   // Decoder pins
-  // rst_n is low from time zero and phi1 starts low, so its first edge is a rising one
-  // at 200 ns, with reset still low. Every input is known from time zero.
-  logic phi1 = 1'b0, rst_n = 1'b0, force_aux = 1'b0;
+  // rst_n is unknown at time zero, as at power-up, and falls 1 ps later, so an asynchronous
+  // reset acts at once. phi1 starts low, and its first edge is a rising one at 200 ns, with
+  // reset still low. Every other input is known from time zero.
+  localparam real ASSERT_AT = 0.001;
+  logic phi1 = 1'b0, rst_n, force_aux = 1'b0;
   logic [3:0] flash = 4'b0000;
   logic [8:0] outputs;
 
@@ -81,6 +80,17 @@ module decoder_reset_tb;
   always @(posedge phi1) #0.001 sample("after phi1 rises");
   always @(negedge phi1) #0.001 sample("after phi1 falls");
 
+  // Sample every 10 ns before the first edge of phi1
+  localparam int EARLY_SAMPLES = 20;
+
+  initial begin
+    #(2 * ASSERT_AT);
+    repeat (EARLY_SAMPLES) begin
+      sample("before the first edge of phi1");
+      #10;
+    end
+  end
+
   // Sample in the middle of each phase
   initial begin
     #(PERIOD);
@@ -94,14 +104,15 @@ module decoder_reset_tb;
   // Sequence
   initial begin
     $display("logic: reset test, rst_n low from time zero for %0d periods", HELD_PERIODS);
-    #(PERIOD * HELD_PERIODS + RELEASE_AT);
+    #(ASSERT_AT) rst_n = 1'b0;
+    #(PERIOD * HELD_PERIODS + RELEASE_AT - ASSERT_AT);
     rst_n = 1'b1;
     $display("logic: reset released at %0.1f ns, %0d samples, %0d unknown outputs so far",
              $realtime, samples, unknown_outputs);
     #(PERIOD * RUN_PERIODS);
-    if (samples != 4 * (HELD_PERIODS + RUN_PERIODS))
+    if (samples != EARLY_SAMPLES + 4 * (HELD_PERIODS + RUN_PERIODS))
       $fatal(1, "logic: error: %0d samples taken, expected %0d", samples,
-             4 * (HELD_PERIODS + RUN_PERIODS));
+             EARLY_SAMPLES + 4 * (HELD_PERIODS + RUN_PERIODS));
     $display("logic: %0d samples of 9 outputs", samples);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;

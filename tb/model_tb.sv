@@ -42,40 +42,35 @@ module model_tb;
   int enable, forced, trim_code, noise, level, sample;
   real held_residue;
 
+  string line, extra;
+  int unsigned seed = 1;
+
   initial begin
     if (!$value$plusargs("inputs=%s", inputs_name) || !$value$plusargs("plan=%s", plan_name) ||
-        !$value$plusargs("output=%s", output_name)) begin
-      $display("model_tb: error: give +inputs=, +plan= and +output=");
-      $finish(1);
-    end
+        !$value$plusargs("output=%s", output_name))
+      $fatal(1, "model_tb: error: give +inputs=, +plan= and +output=");
+    if ($value$plusargs("seed=%d", seed)) stage.set_seed(seed);
 
     // Read the inputs
+    // Take one sample a line, and refuse a line that does not hold exactly two numbers.
     inputs_file = $fopen(inputs_name, "r");
-    if (inputs_file == 0) begin
-      $display("model_tb: error: cannot open %s", inputs_name);
-      $finish(1);
-    end
-    while (!$feof(inputs_file) && count < MOST) begin
-      fields = $fscanf(inputs_file, "%f %f\n", inputs[count], rates[count]);
-      if (fields == 2) count++;
-      else if (fields > 0 || !$feof(inputs_file)) begin
-        $display("model_tb: error: line %0d of %s does not hold two numbers", count + 1,
-                 inputs_name);
-        $finish(1);
-      end
+    if (inputs_file == 0) $fatal(1, "model_tb: error: cannot open %s", inputs_name);
+    while ($fgets(line, inputs_file) > 0) begin
+      if (count == MOST) $fatal(1, "model_tb: error: %s holds over %0d inputs", inputs_name, MOST);
+      extra = "";
+      fields = $sscanf(line, "%f %f %s", inputs[count], rates[count], extra);
+      if (fields != 2)
+        $fatal(1, "model_tb: error: line %0d of %s does not hold two numbers", count + 1,
+               inputs_name);
+      count++;
     end
     $fclose(inputs_file);
-    if (count == 0) begin
-      $display("model_tb: error: %s holds no input", inputs_name);
-      $finish(1);
-    end
+    if (count == 0) $fatal(1, "model_tb: error: %s holds no input", inputs_name);
 
     plan_file = $fopen(plan_name, "r");
     output_file = $fopen(output_name, "w");
-    if (plan_file == 0 || output_file == 0) begin
-      $display("model_tb: error: cannot open %s or %s", plan_name, output_name);
-      $finish(1);
-    end
+    if (plan_file == 0 || output_file == 0)
+      $fatal(1, "model_tb: error: cannot open %s or %s", plan_name, output_name);
 
     // Run each plan line
     while (!$feof(plan_file)) begin
@@ -84,10 +79,8 @@ module model_tb;
                        corrections[2], corrections[3], corrections[4], die_ratio, die_levels[0],
                        die_levels[1], die_levels[2], die_levels[3], die_levels[4], die_levels[5]);
       if (fields <= 0 && $feof(plan_file)) break;
-      if (fields != 17) begin
-        $display("model_tb: error: plan line %0d holds %0d of 17 fields", run + 1, fields);
-        $finish(1);
-      end
+      if (fields != 17)
+        $fatal(1, "model_tb: error: plan line %0d holds %0d of 17 fields", run + 1, fields);
       aux_enable = enable[0];
       force_aux = forced[0];
       noise_enable = noise[0];

@@ -111,46 +111,56 @@ class Settling(unittest.TestCase):
 
 class Spectrum(unittest.TestCase):
 
-    def record(self, noise_rms=0.0, empty_tone=0.0, seed=3):
+    def record(self, noise_rms=0.0, empty_tone=0.0, loaded_tone=0.0, seed=3):
+        """Tones on the loaded slots as the input, and a record with known errors added."""
         loaded, empty = model.tone_slots()
         t = numpy.arange(model.SAMPLES)
-        samples = numpy.zeros(model.SAMPLES)
+        applied = numpy.zeros(model.SAMPLES)
         for slot in loaded:
-            samples += numpy.cos(2 * numpy.pi * slot * t / model.SAMPLES + slot)
+            applied += numpy.cos(2 * numpy.pi * slot * t / model.SAMPLES + slot)
+        samples = 0.9 * applied
         for slot in empty:
             samples += empty_tone * numpy.cos(2 * numpy.pi * slot * t / model.SAMPLES)
+        for slot in loaded:
+            samples += loaded_tone * numpy.sin(2 * numpy.pi * slot * t / model.SAMPLES + slot)
         samples += numpy.random.default_rng(seed).normal(0.0, noise_rms, model.SAMPLES)
-        return samples, loaded, empty
+        return samples, applied, loaded, empty
 
     def test_known_sndr(self):
-        say("SNDR of tones in known white noise")
-        samples, loaded, empty = self.record(noise_rms=0.1)
-        signal_power = len(loaded) / 2
-        sndr, _ = model.spectrum_figures(samples, loaded, empty)
-        # Noise falls in the loaded bins too: take it out of the expected share.
-        share = (model.SAMPLES / 2 - len(loaded)) / (model.SAMPLES / 2)
-        expected = 10 * math.log10(signal_power / (0.01 * share))
-        self.assertAlmostEqual(sndr, expected, delta=0.3)
+        say("SNDR of tones in known white noise, the record at 0.9 of its input")
+        samples, applied, loaded, empty = self.record(noise_rms=0.1)
+        signal_power = 0.81 * len(loaded) / 2
+        sndr, _ = model.spectrum_figures(samples, applied, loaded, empty)
+        self.assertAlmostEqual(sndr, 10 * math.log10(signal_power / 0.01), delta=0.2)
+
+    def test_error_on_loaded_bins_counts(self):
+        say("an error in quadrature on every loaded bin counts against SNDR")
+        samples, applied, loaded, empty = self.record(noise_rms=1e-6, loaded_tone=0.009)
+        sndr, mtpr = model.spectrum_figures(samples, applied, loaded, empty)
+        self.assertAlmostEqual(sndr, 40.0, delta=0.05)
+        self.assertGreater(mtpr, 80.0)
 
     def test_known_mtpr(self):
         say("MTPR with a known tone in every empty slot")
-        samples, loaded, empty = self.record(noise_rms=1e-6, empty_tone=0.01)
-        _, mtpr = model.spectrum_figures(samples, loaded, empty)
+        samples, applied, loaded, empty = self.record(noise_rms=1e-6, empty_tone=0.009)
+        _, mtpr = model.spectrum_figures(samples, applied, loaded, empty)
         self.assertAlmostEqual(mtpr, 40.0, delta=0.05)
 
     def test_swapped_slots_give_negative_mtpr(self):
-        samples, loaded, empty = self.record(noise_rms=1e-6, empty_tone=0.01)
-        _, mtpr = model.spectrum_figures(samples, empty, loaded[:len(empty)])
+        samples, applied, loaded, empty = self.record(noise_rms=1e-6, empty_tone=0.009)
+        _, mtpr = model.spectrum_figures(samples, applied, empty, loaded[:len(empty)])
         self.assertLess(mtpr, -30.0)
 
     def test_bad_records_fail(self):
-        samples, loaded, empty = self.record(noise_rms=0.1)
+        samples, applied, loaded, empty = self.record(noise_rms=0.1)
         with self.assertRaisesRegex(model.ModelError, "too short"):
-            model.spectrum_figures(samples[:1000], loaded, empty)
+            model.spectrum_figures(samples[:1000], applied[:1000], loaded, empty)
+        with self.assertRaisesRegex(model.ModelError, "input samples against"):
+            model.spectrum_figures(samples, applied[:-1], loaded, empty)
         broken = samples.copy()
         broken[10] = float("nan")
         with self.assertRaisesRegex(model.ModelError, "not finite"):
-            model.spectrum_figures(broken, loaded, empty)
+            model.spectrum_figures(broken, applied, loaded, empty)
 
     def test_signal_is_seeded_and_scaled(self):
         say("multi-carrier signal at 1 V rms, the same for the same seed")
@@ -160,8 +170,13 @@ class Spectrum(unittest.TestCase):
         self.assertAlmostEqual(float(numpy.sqrt(numpy.mean(first ** 2))), 1.0, places=9)
         self.assertEqual(len(loaded), 120)
         self.assertEqual(len(empty), 8)
-        # The slope is the derivative: compare with a central difference of the same tones.
-        self.assertGreater(float(numpy.max(numpy.abs(slope))), 1e5)
+        # The slope is the derivative: compare with the derivative taken through the FFT.
+        spectrum = numpy.fft.rfft(first)
+        bins = numpy.arange(len(spectrum))
+        derivative = numpy.fft.irfft(spectrum * 2j * numpy.pi * bins * model.SAMPLE_RATE
+                                     / model.SAMPLES, n=model.SAMPLES)
+        scale = float(numpy.max(numpy.abs(derivative)))
+        self.assertLess(float(numpy.max(numpy.abs(slope - derivative))), 1e-9 * scale)
 
     def test_peak_both_orders(self):
         levels = [-20.0, -10.0]
@@ -287,6 +302,35 @@ class Model(unittest.TestCase):
         with self.assertRaisesRegex(model.ModelError, "runs failed"):
             model.convert(self.binary, self.folder, [], [], [model.plan_line()], "empty")
 
+    def test_garbled_inputs_fail(self):
+        say("a garbled inputs file stops the bench with an error")
+        inputs = self.folder / "garbled.inputs"
+        plan = self.folder / "garbled.plan"
+        inputs.write_text("0.1 0.0 0.2\n0.0\n")
+        plan.write_text(" ".join(str(field) for field in model.plan_line()) + "\n")
+        with self.assertRaisesRegex(model.ModelError, "does not hold two numbers"):
+            model.run_bench(self.binary, inputs, plan, self.folder / "garbled.out", 1, 2,
+                            "garbled")
+
+    def test_seed_sets_the_noise(self):
+        say("the noise seed repeats a run and changes it")
+        parameters = model.read_corner_package(CASES / "model_corner_loss.sv")
+        parameters["NOISE_MAIN"] = 1e-3
+        folder = self.folder / "noisy"
+        folder.mkdir()
+        corner = folder / "noisy.sv"
+        corner.write_text(model.corner_package(parameters, "a test"))
+        binary = model.compile_model(corner, folder)
+        runs = {seed: model.convert(binary, folder, [0.0] * 4, [0.0] * 4,
+                                    [model.plan_line(noise=1)], "seeded", seed=seed)[0]
+                for seed in (5, 6)}
+        again = model.convert(binary, folder, [0.0] * 4, [0.0] * 4,
+                              [model.plan_line(noise=1)], "seeded", seed=5)[0]
+        self.assertEqual(runs[5], again)
+        self.assertNotEqual(runs[5], runs[6])
+        # A millivolt of noise gives residues of a few millivolts at the main channel's gain.
+        spread = numpy.std([row[2] for row in runs[5] + runs[6]])
+        self.assertTrue(0.5e-3 < spread < 6e-3)
 
 if __name__ == "__main__":
     unittest.main()

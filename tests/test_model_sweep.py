@@ -65,6 +65,31 @@ class Levels(unittest.TestCase):
                     self.assertAlmostEqual(found[other], steps[other], delta=1e-12)
 
 
+class Settings(unittest.TestCase):
+
+    def test_ratio_alone_leaves_no_step(self):
+        say("a sample with a ratio error and no step gets no step from the sweep")
+        parameters = model.read_corner_package(CASES / "model_corner_loss.sv")
+        # At code 13 the case corner's own ratio is 0.3% low. A sample there with no ratio
+        # error and no step must give a die 0.3% high whose levels stay at zero.
+        sample = {"code": 13, "ratio_error_pct": 0.0,
+                  "steps": {name: 0.0 for name in model_sweep.BOUNDARY_NAMES},
+                  "corrected": {name: 0.0 for name in model_sweep.BOUNDARY_NAMES}}
+        chosen = model_sweep.settings(parameters, sample)
+        for label in ("before", "after"):
+            die, corrections = chosen[label]
+            self.assertAlmostEqual(die[0], 0.3, delta=1e-6)
+            lines = model.code_lines(parameters, 13, die[0])
+            levels = dict(zip((1, 2, 3, 0, "aux_zero", 4), die[1:]))
+            shifted = {code: (slope, intercept + levels[code])
+                       for code, (slope, intercept) in lines.items()}
+            steps = trim.boundary_steps(shifted)
+            if label == "after":
+                steps = {name: steps[name] - trim.boundary_steps(lines)[name] for name in steps}
+            for name in model_sweep.BOUNDARY_NAMES:
+                self.assertAlmostEqual(steps[name], 0.0, delta=1e-9)
+
+
 class TrimSpread(unittest.TestCase):
 
     def test_spread_both_orders(self):

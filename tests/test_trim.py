@@ -350,6 +350,16 @@ class Header(unittest.TestCase):
             self.assertIn(".param MC_MM_SWITCH=1", header, corner)
 
 
+class Room(unittest.TestCase):
+
+    def test_room_for_averaged_readings(self):
+        # The most readings that one set of conditions takes is 28, each of average periods.
+        self.assertEqual(trim.transient_room(1), 200)
+        self.assertEqual(trim.transient_room(16), 680)
+        for average in (1, 16, 1024):
+            self.assertGreaterEqual(trim.transient_room(average), 28 * (average + 1))
+
+
 class Interpolation(unittest.TestCase):
     def test_between_points(self):
         self.assertAlmostEqual(trim.interpolate([0.0, 1.0, 3.0], [0.0, 2.0, 6.0], 2.0), 4.0)
