@@ -20,7 +20,7 @@ TEMP ?= 27
 VDD ?= 1.8
 SEED ?= 1
 
-.PHONY: all rtl venv layout layout_png test unit signoff sim trim crossings logic model model-sweep model-trim flow flow_png pending clean
+.PHONY: all rtl venv layout layout_png test unit signoff sim trim crossings logic model model-sweep model-trim model-corners datasheet flow flow_png pending clean
 
 all: rtl
 
@@ -117,6 +117,18 @@ model-sweep:
 # Trim search on the model with its noise, over seeded dice, outside CI
 model-trim:
 	$(PYTHON) benches/model_trim.py
+
+# Corner packages of the model from the last sign-off run, for the sweeps and the logic bench
+model-corners:
+	@for corner in tt ss_cold ff_hot; do \
+		test -f $(RUN)/spec/model/$$corner/hoksam_corner.sv || { echo "make: error: no model corner $$corner in $(RUN)"; exit 1; }; \
+		cp $(RUN)/spec/model/$$corner/hoksam_corner.sv model/corners/$$corner.sv; \
+		echo "make: model/corners/$$corner.sv from $(RUN)"; \
+	done
+
+# Datasheet plots from the last sign-off run
+datasheet: venv
+	$(VENV_PYTHON) benches/datasheet_plots.py --run $(RUN)
 
 # Decoder bench and reset test in Icarus, as the logic bench runs them
 logic:

@@ -33,8 +33,9 @@ BLOCK_DECKS = {
                                "lag_aux_main_ps_code31", "lag_flash_main_ps")),
     "flash": ("benches/flash.sp", ("offset_m3_mv", "offset_m1_mv", "offset_p1_mv",
                                    "offset_p3_mv")),
-    "mdac": ("benches/mdac.sp", ("main_gain", "main_offset_mv", "main_reference_neg",
-                                 "main_reference_pos", "aux_gain", "aux_offset_mv",
+    "mdac": ("benches/mdac.sp", ("main_gain", "main_gain_neg", "main_gain_pos",
+                                 "main_offset_mv", "main_reference_neg", "main_reference_pos",
+                                 "aux_gain", "aux_gain_neg", "aux_gain_pos", "aux_offset_mv",
                                  "aux_reference_neg", "aux_reference_pos")),
     "ota_loop": ("benches/ota_loop.sp", ("dc_loop_gain", "pm_deg", "beta_gbw_mhz")),
     "noise": ("benches/noise.sp", ("main_uv", "aux_uv")),
@@ -153,6 +154,10 @@ def parameters_from(figures, table, corner):
         "THRESHOLD_OFFSET_P3": figures["offset_p3_mv"] * 1e-3,
         "CAPACITOR_GAIN_MAIN": figures["main_gain"] / closed_loop,
         "CAPACITOR_GAIN_AUX": figures["aux_gain"] / closed_loop,
+        "CAPACITOR_GAIN_MAIN_NEG": figures["main_gain_neg"] / closed_loop,
+        "CAPACITOR_GAIN_MAIN_POS": figures["main_gain_pos"] / closed_loop,
+        "CAPACITOR_GAIN_AUX_NEG": figures["aux_gain_neg"] / closed_loop,
+        "CAPACITOR_GAIN_AUX_POS": figures["aux_gain_pos"] / closed_loop,
         "OFFSET_MAIN": figures["main_offset_mv"] * 1e-3,
         "OFFSET_AUX": figures["aux_offset_mv"] * 1e-3,
         "REFERENCE_GAIN_MAIN_POS": figures["main_reference_pos"],
@@ -223,24 +228,34 @@ def code_lines(parameters, trim_code, die_ratio_pct=0.0):
     loading = parameters["INPUT_LOADING"]
     closed_loop = 1 / (1 + 1 / parameters["LOOP_GAIN"]) * (1 - settling_error(
         parameters["BETA_GBW_HZ"], parameters["PHASE_MARGIN_DEG"], HOLD_TIME))
-    main = parameters["CAPACITOR_GAIN_MAIN"] * closed_loop * loading
-    aux = (parameters["CAPACITOR_GAIN_AUX"] * closed_loop * loading / 3
-           * (1 + (parameters["RATIO_TABLE"][trim_code] + die_ratio_pct) / 100))
+    aux_division = (1 + (parameters["RATIO_TABLE"][trim_code] + die_ratio_pct) / 100) / 3
+
+    def slope(name, division=1.0):
+        return parameters[name] * closed_loop * loading * division
+
     return {
-        0: (aux, parameters["OFFSET_AUX"] + VREF * parameters["REFERENCE_GAIN_AUX_NEG"]),
-        1: (main, parameters["OFFSET_MAIN"] + VREF * parameters["REFERENCE_GAIN_MAIN_NEG"]),
-        2: (main, parameters["OFFSET_MAIN"]),
-        3: (main, parameters["OFFSET_MAIN"] - VREF * parameters["REFERENCE_GAIN_MAIN_POS"]),
-        4: (aux, parameters["OFFSET_AUX"] - VREF * parameters["REFERENCE_GAIN_AUX_POS"]),
+        0: (slope("CAPACITOR_GAIN_AUX_NEG", aux_division),
+            parameters["OFFSET_AUX"] + VREF * parameters["REFERENCE_GAIN_AUX_NEG"]),
+        1: (slope("CAPACITOR_GAIN_MAIN_NEG"),
+            parameters["OFFSET_MAIN"] + VREF * parameters["REFERENCE_GAIN_MAIN_NEG"]),
+        2: (slope("CAPACITOR_GAIN_MAIN"), parameters["OFFSET_MAIN"]),
+        3: (slope("CAPACITOR_GAIN_MAIN_POS"),
+            parameters["OFFSET_MAIN"] - VREF * parameters["REFERENCE_GAIN_MAIN_POS"]),
+        4: (slope("CAPACITOR_GAIN_AUX_POS", aux_division),
+            parameters["OFFSET_AUX"] - VREF * parameters["REFERENCE_GAIN_AUX_POS"]),
     }
+
+
+def ratio_error_pct(parameters, trim_code, die_ratio_pct=0.0):
+    """Ratio of the channels' slopes at D = 0 against 1/3, in %, as the trim reads it."""
+    division = (1 + (parameters["RATIO_TABLE"][trim_code] + die_ratio_pct) / 100) / 3
+    return (3 * parameters["CAPACITOR_GAIN_AUX"] * division
+            / parameters["CAPACITOR_GAIN_MAIN"] - 1) * 100
 
 
 def trimmed_code(parameters):
     """The code whose ratio of the channels' slopes lies nearest 1/3."""
-    def error(code):
-        lines = code_lines(parameters, code)
-        return abs(3 * lines[4][0] / lines[2][0] - 1)
-    return min(range(32), key=error)
+    return min(range(32), key=lambda code: abs(ratio_error_pct(parameters, code)))
 
 
 # Multi-carrier signal and its spectrum

@@ -63,9 +63,7 @@ def settings(parameters, sample):
     """
     code = sample["code"]
     # Give the die the sample's ratio first, so that its steps are counted once.
-    own_error = (3 * model.code_lines(parameters, code)[4][0]
-                 / model.code_lines(parameters, code)[2][0] - 1) * 100
-    ratio = sample["ratio_error_pct"] - own_error
+    ratio = sample["ratio_error_pct"] - model.ratio_error_pct(parameters, code)
     lines = model.code_lines(parameters, code, ratio)
     own_steps = trim.boundary_steps(lines)
     constants = trim.corrections(lines)

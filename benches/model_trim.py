@@ -91,11 +91,8 @@ class Search:
 
 def true_errors(parameters, codes, dice_ratio):
     """Noise-free ratio error of each die at its trimmed code, in %."""
-    errors = []
-    for code, ratio in zip(codes, dice_ratio):
-        lines = model.code_lines(parameters, code, ratio)
-        errors.append((3 * lines[4][0] / lines[2][0] - 1) * 100)
-    return errors
+    return [model.ratio_error_pct(parameters, code, ratio)
+            for code, ratio in zip(codes, dice_ratio)]
 
 
 def spread(values):

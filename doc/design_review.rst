@@ -168,3 +168,85 @@ The first landing's netlists, benches and runs were read and probed, and the pla
      - costs CI time
      - The two configurations run side by side, and the run's time is recorded.
      - The timing section of the design notes.
+
+Review of the model and the logic
+---------------------------------
+
+The cases M1 to M5 were met while the model, the logic bench and the decoder's flow were built, and each is mended or listed. One reviewer who had no part in them then got only the specification and the files of the model, the decoder, its benches, the model's scripts and the flow's configuration, and worked or ran concrete cases against them in Icarus Verilog and Python (V1 to V8). The reviewer ran no transistor simulation and no flow. Every case below holds a failing case that was shown, and the cases that the reviewer tried and found holding are listed after the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The channels' hold bench without the flash gave a reference gain of 0.9987, while the stage subtracts 0.9973 of Vref, because the flash's ladder and its sampled reference inputs load the references. The model then missed the stage by 0.76 mV at every code with D = ±1 (tt, schematic).
+     - blocks model_agreement
+     - The hold bench ``mdac`` carries the whole flash on the references, with the selects forced. The difference fell to 0.29 mV at tt.
+     - ``model_agreement`` at every corner.
+   * - M2
+     - The noise deck, run so far at tt alone, failed its own check at ff_hot: the summing nodes' junctions leak about 40 pA at 85 C, which moved them 38 mV through their 1 GΩ holds.
+     - blocks the model at ff_hot
+     - The summing nodes are held through 100 MΩ, whose corner with their 0.5 pF lies near 3 kHz. The operating point then held within 6.2 mV at ff_hot, and noise_main at tt moved from 168.06 µV to 168.21 µV (schematic).
+     - The model command at ff_hot, and ``noise_main`` at tt.
+   * - M3
+     - On a 1 dB grid the plain stage's SNDR peak falls at its clipping edge, where one step moves it by up to 18 dB, so the same model gave ``sndr_gain_db`` of 3.2 dB and 4.9 dB in two runs whose parameters differed by a few tenths of a millivolt.
+     - makes a stretch figure unstable
+     - Each peak is found on the 1 dB grid and then placed in 0.1 dB steps within 1 dB of it.
+     - The model command's ``sndr_db``, ``sndr_plain_db`` and ``sndr_gain_db``.
+   * - M4
+     - The plan gives the decoder and its two bridges 1 ns of the 10 ns gap after ``phi1`` falls. At ``ss_n40C_1v60`` with a 5% derate the two buf_2 bridges take 0.67 ns by themselves, and the routed decoder took 1.97 ns in its best of five attempts.
+     - costs plan margin
+     - The selects are written as sums of products, and the flow's row holds them to the gap that the clock phases leave (due 1 ns before ``phi2`` rises, for the switch drivers). The plan's 1 ns share stands in ``signoff/pending`` as a plan budget.
+     - ``flow_setup_slack``, and the design notes, Decoder flow.
+   * - M5
+     - The first run of the model command gave the stage's residues within a few millivolts of zero at every input, with code 0 everywhere and no error: ngspice had resolved ``$ROOT`` in the include paths but not in the decoder's ``d_cosim`` library name inside an included file, and only warned that it could not load it.
+     - hides a dead stage
+     - The command reads the project's includes in place with ``$ROOT`` resolved, as signoff does, and fails on any "failed to load" or "cannot open" line of ngspice.
+     - The model command's deck test (includes read in place), and every model run.
+   * - V1
+     - ``make model-sweep`` counted a sample's ratio error twice. A sample at code 13 with no ratio error and no step, on a corner whose own ratio there is −0.30%, was given a +0.3% die and also the steps of that ratio, 1.12 mV at ±3Vref/4 before and after the correction.
+     - costs a recorded figure
+     - The die's ratio goes into the model's lines before its own steps and its corrections are taken.
+     - The sweep's test of a sample with a ratio error and no step.
+   * - V2
+     - The trim search on the model restarted the noise generator with each run of the bench, so a die saw the same noise at every code and its readings were off by one fixed amount (−0.73% at codes 14 to 18 with 300 µV of auxiliary noise).
+     - costs a recorded figure
+     - The bench takes a noise seed, and each run of the search has its own.
+     - The model test of the seed (the same seed repeats, another one differs, and a 1 mV noise gives residues of a few millivolts).
+   * - V3
+     - The reset test started ``rst_n`` low by its declaration, so no falling edge ever came, the registers stayed unknown until the first edge of ``phi1``, and the test only sampled from that edge on. A decoder with a synchronous reset or none passed it.
+     - the reset test proves less than it must
+     - ``rst_n`` is unknown at time zero, as at power-up, and falls 1 ps later, and the test samples every output every 10 ns before the first edge of ``phi1`` as well. A decoder with a synchronous reset now gives 80 unknown outputs (run by hand in a scratch copy).
+     - The ``logic`` bench's ``unknown_outputs``.
+   * - V4
+     - The SNDR took every loaded bin as signal, but each third-order product of the tone grid lands on a loaded bin. With no noise, 23% of the error power sat on the loaded bins, and the figure read 64.9 dB where a fit against the input gave 63.8 dB.
+     - costs a figure
+     - SNDR takes the record against its input, scaled by the best-fitting gain, so every error counts. MTPR still compares loaded and empty bins.
+     - The model test with an error in quadrature on every loaded bin, which must read 40 dB.
+   * - V5
+     - ``force_aux`` raised 195 ns into a period, after ``phi2`` falls and before ``phi1`` rises, gave a conversion held on the main channel a code registered as 2 with the flag high, rebuilt as −0.150 V for an input of +0.200 V.
+     - cosmetic, a test pin
+     - The datasheet tells you to change ``force_aux`` only while ``phi1`` is high, and the trim does so. The decoder is unchanged.
+     - The datasheet, Connecting it. No bench drives ``force_aux`` outside that window.
+   * - V6
+     - The test of the multi-carrier signal's slope passed a negated, doubled or shifted slope, as it only checked the largest value.
+     - hides a wrong lag in the model
+     - The slope is compared with the derivative taken through the FFT.
+     - The model's signal test.
+   * - V7
+     - ``trim.py --average 16`` stopped with "more readings than the transient has room for", as each transient had room for 200 periods.
+     - breaks the production averaging by hand
+     - The room grows with the averaging count, for the most readings that one set of conditions takes.
+     - The trim's test of that room for 1, 16 and 1024 conversions.
+   * - V8
+     - The conversion bench read a garbled inputs file (``0.1 0.0 0.2`` then ``0.0``) as two samples, and its errors ended the run with exit status 0.
+     - lets garbage through
+     - It reads one line at a time, refuses a line without exactly two numbers, and stops with ``$fatal``.
+     - The model test of a garbled inputs file.
+
+The reviewer also worked these cases and found them holding: a 2001-point ramp over ±1.25 V in both modes, with codes, flags, D and gains 2 and 2/3 matching the Transfer table to 1e-6 and a largest residue of 0.333 V; the pairing of each residue with its code one rising edge of ``phi1`` later, in the conversion bench and in the trim; all 32 patterns of the flash outputs and ``force_aux``, bubbles included; the correction constants' signs, the sweep's levels and the trim search on a stand-in die; the settling formulas against the two-pole closed forms; a tone grid on which no harmonic or alias lands on a slot; and the timing constraints' windows read from the files.

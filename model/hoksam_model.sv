@@ -137,18 +137,22 @@ module hoksam_model
   assign {code, aux_flag, sel_main, sel_aux, ref_pos, ref_zero, ref_neg} = decoder_outputs;
 
   // Residue at the end of hold
-  // Each channel gives G v + offset - D Vref times its reference gain on that side.
-  // Selects that are not one-hot give NaN, so any check of the residue fails.
+  // Each channel gives G v + offset - D Vref times its reference gain on that side, with
+  // its own gain at each D. Selects that are not one-hot give NaN, so any check fails.
   real settled;
 
   always @(negedge phi2) begin
     if (sel_main && !sel_aux && ref_pos + ref_zero + ref_neg == 1)
-      settled = channel_gain(CAPACITOR_GAIN_MAIN) * held_main + OFFSET_MAIN
+      settled = channel_gain(ref_neg ? CAPACITOR_GAIN_MAIN_NEG : ref_pos ?
+                             CAPACITOR_GAIN_MAIN_POS : CAPACITOR_GAIN_MAIN) * held_main
+              + OFFSET_MAIN
               - (ref_pos ? VREF * REFERENCE_GAIN_MAIN_POS : 0.0)
               + (ref_neg ? VREF * REFERENCE_GAIN_MAIN_NEG : 0.0)
               + (ref_neg ? die_level_main_neg : ref_zero ? die_level_main_zero : die_level_main_pos);
     else if (sel_aux && !sel_main && ref_pos + ref_zero + ref_neg == 1)
-      settled = channel_gain(CAPACITOR_GAIN_AUX) * held_aux + OFFSET_AUX
+      settled = channel_gain(ref_neg ? CAPACITOR_GAIN_AUX_NEG : ref_pos ?
+                             CAPACITOR_GAIN_AUX_POS : CAPACITOR_GAIN_AUX) * held_aux
+              + OFFSET_AUX
               - (ref_pos ? VREF * REFERENCE_GAIN_AUX_POS : 0.0)
               + (ref_neg ? VREF * REFERENCE_GAIN_AUX_NEG : 0.0)
               + (ref_neg ? die_level_aux_neg : ref_zero ? die_level_aux_zero : die_level_aux_pos);

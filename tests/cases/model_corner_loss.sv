@@ -21,6 +21,10 @@ package hoksam_corner;
   // Channels
   localparam real CAPACITOR_GAIN_MAIN = 2.0;
   localparam real CAPACITOR_GAIN_AUX = 2.0;
+  localparam real CAPACITOR_GAIN_MAIN_NEG = 2.0;
+  localparam real CAPACITOR_GAIN_MAIN_POS = 2.0;
+  localparam real CAPACITOR_GAIN_AUX_NEG = 2.0;
+  localparam real CAPACITOR_GAIN_AUX_POS = 2.0;
   localparam real OFFSET_MAIN = 0.0;
   localparam real OFFSET_AUX = 0.0;
   localparam real REFERENCE_GAIN_MAIN_POS = 1.0;
