@@ -277,6 +277,43 @@ Reference multiplexer
 Switch resistance of 2.9 kΩ at ss_cold
    Transmission gates of 4 µm and 8 µm low-Vt devices measured 2.9 kΩ at 0.9 V at ss_cold, where both devices are near threshold. In series with Cf and the OTA input that would put poles near 200 MHz and cost about 30 degrees of loop margin. The gates are now 12 µm and 24 µm (under 1 kΩ from 0.65 V to 1.15 V at ss_cold), with larger drivers for their gates.
 
+Model
+-----
+
+``model/hoksam_model.sv`` is the stage as its equations read, in SystemVerilog real numbers, with the decoder's RTL inside it. At the falling edge of ``phi1`` the pins take the source less the input loading, the main channel holds the pin voltage, and the auxiliary channel holds a third of it times the trim table's ratio at the trim code, sampled late by the channels' lag through the input's slope. The flash compares the pins, late by its own lag, with ±Vref/4 and ±3Vref/4 plus each comparator's offset. During ``phi2`` the chosen channel gives G·v + offset − D·Vref·(reference gain), where each channel has its own gain at each D, and G is the capacitor gain less the loop's finite gain and the two-pole settling left at the end of hold. The residue clips at the OTA's swing, and each channel adds its input-referred noise when noise is on. ``model/hoksam_backend.sv`` quantizes the residue to 10 bits over ±Vref and rebuilds the input with the trim's correction for the code.
+
+The parameters of a corner form one package, ``hoksam_corner``, which the ``model`` command writes from block decks run at that corner, never from the whole stage.
+
+=================================  ==============================================================
+Parameter                          Block deck
+=================================  ==============================================================
+input loading, trim table          ``scaler``: pins against source at code 16, ratio at every code
+channels' and flash's lag          ``lag`` at code 16
+comparator offsets                 ``flash``
+gains, offsets, reference gains    ``mdac``: both channels in hold with D forced, flash on the references
+loop gain, β·GBW, phase margin     ``ota_loop``
+input-referred noise               ``noise``
+=================================  ==============================================================
+
+The command then runs the whole stage at 33 DC inputs (the ``stage_dc`` deck) and the model at the same source voltages, and prints the largest difference of residue as ``residue_error_mv``. In the sign-off run on commit a09085b it was 0.280 mV at tt, 0.180 mV at ss_cold and 0.329 mV at ff_hot, each at −1.25 V, and every code agreed. It fails at every corner when the ``lag`` deck finds the channels more than 50 ps apart at code 0, 16 or 31, or prints no lag. All decks get signoff's header and netlist, so the OTA is its extracted layout.
+
+On the multi-carrier signal the model converts 8192 samples at 5 MS/s of 120 tones, each a 64-QAM symbol from a fixed seed, on a grid of 128 slots 24 bins apart, with every sixteenth slot left empty. The input power steps in 1 dB from −36 dB to −4 dB against the power of a 1.25 V peak sine, and each peak is then placed in 0.1 dB steps. The stage runs at the trim code whose ratio is nearest 1/3, with the corrections that null its own steps and its noise on, and once more with the auxiliary channel disabled, a plain 1.5-bit stage whose outer comparators never pass. SNDR takes the rebuilt record against its input, scaled by the gain that fits best. MTPR takes a loaded slot's mean power against an empty slot's.
+
+Hold bench without the flash
+   The first ``mdac`` deck held the channels without the flash and gave a reference gain of 0.9987 at tt, where the stage subtracts 0.9973 of Vref. The flash's ladder and its sampled reference inputs load ``vrefp`` and ``vrefn`` through their 10 Ω, and the model missed the stage by about 0.7 mV at every code with D = ±1 (0.764 mV at tt, schematic OTA, ``python3 benches/model.py --corner tt``). With the whole flash on the references in ``mdac``, the same run gave 0.287 mV.
+
+One gain a channel
+   With one gain a channel, taken at D = 0 from inputs of ±0.1 V at its input, the extracted OTA's sign-off run on commit 310b82a gave 0.614 mV at tt, 0.230 mV at ss_cold and 0.421 mV at ff_hot, growing towards both ends of the range (−0.614 mV at −1.25 V, +0.394 mV at +1.25 V). The auxiliary channel's gain changes over its inputs, which reach ±0.42 V there. ``mdac`` now takes each channel's gain and level at each D from two inputs that span that segment, and ``signoff sim signoff/hoksam.toml model --corner tt`` gave 0.280 mV, with the worst point still at −1.25 V.
+
+Noise deck at ff_hot
+   The ``noise`` deck had only run at tt, where its rows lie. At ff_hot its operating-point check failed by 38 mV: the summing nodes' junctions leak about 40 pA at 85 C through their 1 GΩ holds. They are held through 100 MΩ now, whose corner with the nodes' 0.5 pF is near 3 kHz, below the band of interest. ``signoff sim signoff/hoksam.toml noise --corner tt,ss_cold,ff_hot`` then held the operating point within 0.04 mV, 0.14 mV and 6.2 mV, and gave 168.21 µV, 154.42 µV and 193.02 µV for the main channel (168.06 µV at tt before).
+
+Stage with no decoder and no error
+   The command's first stage run gave residues within 8 mV of zero at every input, with code 0 everywhere. ngspice resolved ``$ROOT`` in include paths from the environment, but not in the decoder's ``d_cosim`` library name inside an included file, and only warned that it could not load it. The command now reads the project's includes in place, as signoff does, and fails on any line of ngspice that says it failed to load or cannot open a file.
+
+SNDR peak on a 1 dB grid
+   The plain stage's peak lies at its clipping edge, where one dB moves its SNDR by up to 18 dB, so two runs of the same model whose parameters differed by tenths of a millivolt gave ``sndr_gain_db`` of 3.2 dB and 4.9 dB. Each peak is now placed in 0.1 dB steps.
+
 Decoder flow
 ------------
 
@@ -322,7 +359,7 @@ Plan's 1 ns for the decoder and its bridges
    ===  ==============================================================  ==============
    No.  Attempt                                                         Setup slack
    ===  ==============================================================  ==============
-   1    the platform's adder mapping and port buffers, 60 µm die       −3.179 ns
+   1    the platform's adder mapping and port buffers, 60 µm die        −3.179 ns
    2    count mapped to gates, no port buffers                          −1.463 ns
    3    as 2, with ABC's area script                                    −1.297 ns
    4    as 3, on a 40 µm die                                            −1.256 ns
@@ -377,9 +414,9 @@ Five times a period (after ``phi1`` rises, in mid-``phi1``, after the sample, in
 
 It then walks all 16 flash patterns, bubbles included, in both modes on a bare decoder. For each it checks the selects and that the code still holds the last one before ``phi1`` rises, and the code and flag after. The rule is that the code counts the flash outputs, and with ``force_aux`` it is twice the count of the outer comparators. The walk also checks that reset clears the code and flag with no clock.
 
-The reset test, ``tb/decoder_reset_tb.sv``, holds ``rst_n`` low from time zero for 8 periods while ``phi1`` runs and the flash inputs step through their 16 patterns, releases it in mid-``phi2``, and runs 40 more periods. It samples all 9 outputs 1 ps after each edge of ``phi1`` and in the middle of each of its phases, from the first edge on, and counts each output that reads X or Z. It sees only unknowns. A decoder whose reset did nothing would load a known code from the known flash inputs at the first edge and pass it, and the bench's checks of the reset values are what catch that.
+The reset test, ``tb/decoder_reset_tb.sv``, starts ``rst_n`` unknown, as at power-up, drives it low 1 ps later and holds it low for 8 periods while ``phi1`` runs and the flash inputs step through their 16 patterns, releases it in mid-``phi2``, and runs 40 more periods. It samples all 9 outputs every 10 ns before the first edge of ``phi1``, then 1 ps after each edge of ``phi1`` and in the middle of each of its phases, and counts each output that reads X or Z. A decoder with a synchronous reset or none shows unknown codes until its first clock edge, which the early samples catch (80 unknown outputs for a synchronous reset, run by hand in a scratch copy). A decoder whose reset did nothing at all would load a known code from the known flash inputs at the first edge, and the bench's checks of the reset values are what catch that.
 
-``make logic`` runs both through ``benches/logic.sh``, as the ``logic`` bench of the sign-off does. On this build, with the model's nominal corner, it made 552008 checks and printed ``failures = 0``, and the reset test took 192 samples and printed ``unknown_outputs = 0``, both in 2.7 s. ``signoff sim signoff/hoksam.toml logic --corner tt`` met both rows in 2.7 s. These are RTL runs, with no schematic or layout in them.
+``make logic`` runs both through ``benches/logic.sh``, as the ``logic`` bench of the sign-off does. On this build, with the model's nominal corner, it made 552008 checks and printed ``failures = 0``, and the reset test took 212 samples and printed ``unknown_outputs = 0``, both in about 3 s. ``signoff sim signoff/hoksam.toml logic --corner tt`` met both rows in 2.7 s. These are RTL runs, with no schematic or layout in them.
 
 The planted fault ``tests/faults/decoder_ignores_force_aux.patch`` drops the decoder's ``force_aux`` branch, so the decoder counts all four flash outputs in either mode. In a scratch copy of the project with the patch applied, ``bash benches/logic.sh`` printed ``failures = 29282`` (``unknown_outputs = 0``), and ``signoff sim signoff/hoksam.toml logic --corner tt`` there gave the ``logic_failures`` row as missed.
 
@@ -406,6 +443,8 @@ Attempt 3, the summing switches' complement sized to open with phi1e
 Sign-off time
 -------------
 
-``.ci/run`` on commit 3706aa8, in a fresh clone with an empty home on the 8-core machine, took 40 min 41 s of wall time and 225 CPU minutes. ``make sim`` took 5 min 39 s of it, and ``make test`` 34 min 57 s, in which the two configurations ran side by side: ``signoff/hoksam.toml`` for 34 min 41 s and ``signoff/ota.toml`` (DRC, LVS, extraction, the gain at three corners and both planted faults) for 2 min 21 s. A ``make crossings`` run with two simulations at a time shared the machine for the first 36 minutes, A second ``.ci/run`` on commit 36e3e4a, alone on the machine, took 34 min 0 s and 208 CPU minutes, with ``make sim`` 5 min 59 s, ``signoff/hoksam.toml`` 27 min 41 s and ``signoff/ota.toml`` 1 min 36 s, and gave the same table figure for figure. The sign-off is therefore just under 30 minutes on an idle 8-core machine and about 35 with a load beside it, inside CI's 120-minute limit.
+``.ci/run`` on commit a09085b, in a fresh clone with an empty home on the 8-core machine and nothing else running, took 40 min 22 s of wall time. ``make sim`` took 4 min 53 s of it and ``make test`` 35 min 25 s, in which the two configurations ran side by side: ``signoff/hoksam.toml`` for 35 min 10 s (29 min 24 s of spec rows and 5 min 46 s of planted faults) and ``signoff/ota.toml`` for 1 min 32 s. The stage's runs took about 300 run-minutes in all (256 for the rows and 42 for the faults), counted from the run folders' file times and, inside the model command, from the times that it prints for each deck. Each simulation runs on one thread, so that is close to the CPU time. The run before the model and the logic, on commit 3706aa8, took 34.7 minutes of wall time with 256 run-minutes for its rows. The CI limit is 120 minutes, and the project aims at 30, which this run misses by about 10 minutes.
 
-The five longest runs were all trim sessions at ss_cold, samples 1, 3, 2, 7 and 5, of 640 s, 633 s, 583 s, 558 s and 554 s (from the run folders' file times). The 24 trim sessions took 178 of the 256 minutes that the runs of the stage's configuration spent in all, and the longest deck was ``settle`` at ff_hot, 388 s. Each trim session at ss_cold and ff_hot now reads 28 points (the search, the channels at D = −1 and +1 at both conditions, and the lines at the corner's) and warms up for 5 periods in each of its two transients, so it costs about 40% more than in the first build (447 s at ss_cold then). No deck's cost was cut in this build, so no figure moved for that reason.
+The model command at ss_cold took 488 s of wall time within that run, with three decks at a time. Its seven decks ran for 1140 s in all: the whole stage at 33 inputs 431 s, ``lag`` 287 s, ``mdac`` 219 s, ``noise`` 107 s, ``ota_loop`` 39 s, ``scaler`` 31 s and ``flash`` 26 s. The model's own runs in Icarus (the 33 points, the ramp and the multi-carrier sweep) took about 60 s after the last deck. The commands at tt and ff_hot took 518 s and 477 s. The planted fault on ``model_agreement`` runs the command again at every corner, which with the decoder's fault makes up most of the 5 min 46 s of faults.
+
+The 24 trim sessions still take the largest share, with the longest at ss_cold samples 1 and 2 (431 s and 401 s). The whole-stage decks ``stage_sine`` at tt and ``stage_dc`` at each corner took 456 s to 495 s, as the model's lag, hold and stage decks shared the machine with them.

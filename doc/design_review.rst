@@ -44,7 +44,7 @@ First review
      - The 30 kΩ string loads the 50 Ω source legs, so the pins carry 0.33% less than the source, 2.8 mV to 3.1 mV of model error at full scale.
      - blocks model_agreement
      - The model takes the source and input resistance from a scaler bench driven through 50 Ω per leg.
-     - Not built yet (the model).
+     - ``model_agreement`` at every corner, with the loading from the ``scaler`` deck, and the model test on a corner with a known 0.33% loss, whose full-scale auxiliary residue moves by 2.75 mV.
    * - R7
      - A 2 MHz tone at 5 MS/s repeats every five samples, and counting the source at the sampling edge turns the channel lag into false errors.
      - blocks stage_sine_codes
@@ -54,7 +54,7 @@ First review
      - The OTA offset reaches both channels as Vos/β, so the rebuilt input steps by Vos/β at each channel boundary, 6 mV at 2.4 mV of offset.
      - costs model_sndr_gain
      - The OTA is sized for an offset sigma under 0.5 mV, and the trim reports each die's offset step from its intercepts.
-     - ``ota_dc`` prints each sample's offset, and ``trim`` prints the offset step. The OTA's offset sigma is about 1.2 mV to 1.6 mV after the noise fix (a 10-sample run and a hand estimate), above the 0.5 mV budget, and stands in ``signoff/pending``. The model's part is not built yet.
+     - ``ota_dc`` prints each sample's offset, and ``trim`` prints the offset step. The OTA's offset sigma is about 1.2 mV to 1.6 mV after the noise fix (a 10-sample run and a hand estimate), above the 0.5 mV budget, and stands in ``signoff/pending``. The model carries each sample's steps and their correction in ``make model-sweep`` (the datasheet).
    * - R9
      - Main readings at ±Vref/8 lie 62.5 mV from the inner thresholds, which the flash row lets move 60 mV.
      - costs margin
@@ -77,12 +77,12 @@ Second review
      - A single residue reading on a real die carries about 340 µV of noise, so each compared ratio is uncertain by about 0.43% against a 0.1% step. Silent transistor runs hide it.
      - trims real dice at random
      - A production reading is the mean of 1024 conversions (about 0.014% in ratio). The trim script takes an averaging count, and silent transistor runs keep single readings.
-     - The trim script's ``--average`` option, whose help gives the production count. A test of the search on the model with its noise is not built yet.
+     - The trim script's ``--average`` option, whose help gives the production count, and ``make model-trim``: the search on the model with its noise on (tt corner of the sign-off run on commit a09085b, 100 dice with a ratio sigma of 0.3%) left a trimmed ratio error sigma of 0.38% with 71 dice beyond ±0.15% on single readings, and 0.034% with none beyond (−0.069% to +0.076%) on the mean of 1024.
    * - S2
      - A main scaler 2 kΩ too high makes the channels sample 1 ns apart, which no binding row sees.
      - hides a missed time-constant match
      - The model command must fail at every corner when the ``lag`` bench finds more than 50 ps between the channels at codes 0, 16 or 31, or gives no reading.
-     - ``lag`` prints the figures now. The binding check in the model command is not built yet.
+     - The model command stops with an error at any corner where ``lag`` gives more than 50 ps at code 0, 16 or 31, or no figure, so ``model_agreement`` has no value there. Its test holds each code to 50 ps on either side.
    * - S3
      - In phi1 the OTA drives a quarter of its hold load, so a common-mode loop that just meets 45 degrees in hold can ring in track.
      - can break ota_cm_pm
@@ -126,7 +126,7 @@ The first landing's netlists, benches and runs were read and probed, and the pla
    * - L4
      - The input draws about 100 µA of common-mode current and loads the 100 Ω source with about 13.6 kΩ differential, so a full-scale input is rebuilt up to 9 mV off at ff_hot.
      - hides a datasheet figure
-     - The input resistance and common-mode current are in the README's port table. The model carries the loading when it is built.
+     - The input resistance and common-mode current are in the README's port table, and the model carries the loading from the ``scaler`` deck.
      - The ``input`` bench prints the differential input resistance, the pins' common-mode current and the loss from the source (13.6 kΩ, 114 µA and 0.73% at tt, down to 12.0 kΩ with 129 µA and 0.82% at ff_hot, schematic runs of ``signoff sim``).
    * - L5
      - The next-stage network and the bench sources were written out in four decks.
@@ -162,12 +162,12 @@ The first landing's netlists, benches and runs were read and probed, and the pla
      - A step of 0.5 mV with a ratio error of 0.1% leaves the dual stage about 1.8 dB worse than a plain stage, and the 4 dB stretch row lies above the error-free estimate of about 3 dB.
      - costs the stage's purpose
      - A step budget of ±0.25 mV. The stretch row is printed and not expected.
-     - Not built yet (the model's SNDR sweep over the trim samples).
+     - ``make model-sweep`` on the 24 trim samples of the sign-off run on commit a09085b: the median SNDR gain is −2.36 dB before the per-code correction and +3.08 dB after it, from −1.40 dB (ss_cold sample 2, corrected steps of +1.33 mV and −1.14 mV at the outer boundaries) to +3.41 dB. No sample reaches 4 dB (the datasheet).
    * - P5
      - Planted faults run after every other check, and the model and the drawn OTA bring the sign-off run near 30 minutes before any growth.
      - costs CI time
      - The two configurations run side by side, and the run's time is recorded.
-     - The timing section of the design notes.
+     - The timing section of the design notes. With the model and the logic the run took 40 minutes, 10 more than CI aims at.
 
 Review of the model and the logic
 ---------------------------------

@@ -18,7 +18,7 @@ Hoksam is the first stage of a 5 MS/s pipeline ADC for the receive path of a DMT
 
 ## Results
 
-The table comes from the sign-off run `signoff run signoff/hoksam.toml` in `.ci/run` on commit 3706aa8 (2026-12-21, 8 cores, 34.7 minutes), the same command that CI runs. The OTA's rows simulate its extracted layout (`met`). Every other row simulates the extracted OTA wherever its bench holds the OTA (noise and the whole-stage rows), and every other block from its schematic with junction areas and estimated wire loads, which signoff reports as `on the schematic`. Mismatch rows use fixed seeds (8 samples for the trim, 30 for the flash). The last row is the project's own, the channel step after the trim's per-code correction, from the plan's budget. Rows that are missed or not measured stand in `signoff/pending` with their reasons, so the run ends in SIGNOFF OPEN, not PASS.
+The table comes from the sign-off run `signoff run signoff/hoksam.toml` in `.ci/run` on commit a09085b (2026-12-21, 8 cores, 35.2 minutes), the same command that CI runs. The OTA's rows simulate its extracted layout (`met`). Every other transistor row simulates the extracted OTA wherever its bench holds the OTA, and every other block from its schematic with junction areas and estimated wire loads, which signoff reports as `on the schematic`. The model's rows come from the real-number model, whose parameters the `model` bench takes from block decks on the same netlists at each corner, and the agreement row compares it with the whole stage. The logic rows run the decoder's RTL in Icarus, and the flow rows come from the routed decoder. Mismatch rows use fixed seeds (8 samples for the trim, 30 for the flash). The last row is the project's own, the channel step after the trim's per-code correction, from the plan's budget. Rows that are missed stand in `signoff/pending` with their reasons, so the run ends in SIGNOFF OPEN, not PASS. The datasheet, `doc/datasheet.rst`, gives the same table with each row's source, and the model's converter figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -34,25 +34,25 @@ The table comes from the sign-off run `signoff run signoff/hoksam.toml` in `.ci/
 | Flash threshold at -Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic | at least -60, at most 60 | 17.574 | mV | ff_hot, 3sigma of 30 samples | -15.724 | 17.574 | met on the schematic |
 | Flash threshold at +Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic | at least -60, at most 60 | -15.044 | mV | ff_hot, 3sigma of 30 samples | -15.044 | 13.944 | met on the schematic |
 | Flash threshold at +3Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic | at least -60, at most 60 | -26.83 | mV | ss_cold, 3sigma of 30 samples | -26.83 | 26.28 | met on the schematic |
-| Main-channel input-referred noise, rms differential, sampled kT/C plus ladder and OTA noise estimated with .noise | at most 200 | 168.06 | uV | tt | 168.06 | 168.06 | met on the schematic |
-| Auxiliary-channel input-referred noise, rms differential, estimated with .noise, printed | no limit | 503.83 | uV | tt | 503.83 | 503.83 | measured on the schematic (stretch) |
+| Main-channel input-referred noise, rms differential, sampled kT/C plus ladder and OTA noise estimated with .noise | at most 200 | 168.21 | uV | tt | 168.21 | 168.21 | met on the schematic |
+| Auxiliary-channel input-referred noise, rms differential, estimated with .noise, printed | no limit | 504.27 | uV | tt | 504.27 | 504.27 | measured on the schematic (stretch) |
 | Supply power of the whole stage while converting, on transistors | at most 3 | 0.88042 | mW | tt | 0.88042 | 0.88042 | met on the schematic |
 | Samples of a full-scale sine whose rebuilt input misses the sampled input by more than Vref/16 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Residue margin inside plus and minus Vref over a full-scale sine | at least 100 | 172.7 | mV | tt | 172.7 | 172.7 | met on the schematic |
 | DC inputs of a 33-step full-range staircase whose rebuilt input misses the applied input by more than Vref/16 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Residue margin inside plus and minus Vref over a 33-step full-range staircase | at least 100 | 169.66 | mV | ss_cold | 169.66 | 171.63 | met on the schematic |
-| Largest difference between the model's and the transistors' residue over 33 DC inputs | at most 1 |  | mV |  |  |  | not measured |
-| Model peak SNDR on the 120-tone QAM signal, with the auxiliary channel against without it | at least 4 |  | dB |  |  |  | not measured (stretch) |
-| Model peak SNDR on the 120-tone QAM signal, ideal 10-bit backend, printed | no limit |  | dB |  |  |  | not measured (stretch) |
-| Model MTPR at the SNDR peak on the 120-tone QAM signal, printed | no limit |  | dB |  |  |  | not measured (stretch) |
-| Failed checks of the decoder's self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Unknown decoder outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed decoder at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed decoder at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and DRC violations of the routed decoder | at most 0 |  |  |  |  |  | not measured |
+| Largest difference between the model's and the transistors' residue over 33 DC inputs | at most 1 | 0.32898 | mV | ff_hot | 0.17992 | 0.32898 | met on the schematic |
+| Model peak SNDR on the 120-tone QAM signal, with the auxiliary channel against without it | at least 4 | 3.0533 | dB | ss_cold | 3.0533 | 3.3849 | missed on the schematic (stretch) |
+| Model peak SNDR on the 120-tone QAM signal, ideal 10-bit backend, printed | no limit | 60.365 | dB | tt | 59.487 | 60.548 | measured on the schematic (stretch) |
+| Model MTPR at the SNDR peak on the 120-tone QAM signal, printed | no limit | 78.065 | dB | tt | 72.049 | 78.065 | measured on the schematic (stretch) |
+| Failed checks of the decoder's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown decoder outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed decoder at the slow and fast corners with a 5% derate | at least 0 | 3.5864 | ns | tt | 3.5864 | 3.5864 | met |
+| Worst hold slack of the routed decoder at the slow and fast corners with a 5% derate | at least 0 | 88.846 | ns | tt | 88.846 | 88.846 | met |
+| Routing and DRC violations of the routed decoder | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Step of the rebuilt input at the worst channel or reference boundary after the trim's per-code correction, every mismatch sample | at least -0.25, at most 0.25 | 1.4041 | mV | ss_cold sample 4 | -1.0186 | 1.4041 | missed on the schematic |
 
-The drawn OTA has its own configuration, `signoff/ota.toml`, whose run in the same CI job ended in SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, and a DC gain of 86.54 dB at tt, 84.83 dB at ss_cold and 85.37 dB at ff_hot on the extracted layout, with both planted OTA faults caught.
+The drawn OTA has its own configuration, `signoff/ota.toml`, whose run in the same CI job ended in SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, and a DC gain of 86.54 dB at tt, 84.83 dB at ss_cold and 85.37 dB at ff_hot on the extracted layout, with both planted OTA faults caught. The stage's two planted faults (the auxiliary channel's legs crossed at the top level, and a decoder that ignores `force_aux`) were caught in the stage's run.
 
 ## Using it
 
@@ -78,7 +78,7 @@ The decoder goes through the stock OpenROAD flow to a routed block with
 
     make flow
 
-which works in `build/flow/decoder`, takes about two minutes on two cores, and prints the worst setup and hold slack over the slow and fast corners and the routing and antenna violations. The flow's constraints, its figures and its missed setup budget are described in the design notes, Decoder flow, and `make flow_png` redraws the routed block's picture in `doc/`.
+which works in `build/flow/decoder`, takes about two minutes on two cores, and prints the worst setup and hold slack over the slow and fast corners and the routing and antenna violations. The flow's constraints, its figures and the plan's 1 ns share that it misses are described in the design notes, Decoder flow, and `make flow_png` redraws the routed block's picture in `doc/`.
 
 Each block's shortest bench runs once at the crossings of the supply, temperature and process ranges with
 
@@ -91,6 +91,17 @@ The decoder's self-checking bench around the real-number model, and its reset te
     make logic
 
 in a few seconds. They print `failures` and `unknown_outputs`, the figures of the sign-off's `logic` bench, and `MODEL_CORNER` picks the corner package of the model (`model/corners/nominal.sv` unless you set it). The design notes describe what they drive and check.
+
+The stage's real-number model is `model/hoksam_model.sv`. Its parameters at a corner come from block decks, and
+
+    make model
+
+runs those decks on the schematics at `CORNER`, compares the model with the whole stage at 33 DC inputs, converts the 120-tone QAM signal with and without the auxiliary channel, and writes the corner's package to `model/corners/`. The sign-off's `model` bench does the same on the extracted OTA at each corner, and `make model-corners` copies its three packages from the last sign-off run. The packages in `model/corners/` for tt, ss_cold and ff_hot come from the sign-off run on commit a09085b. Two longer records run on those packages outside CI:
+
+    make model-sweep
+    make model-trim
+
+The first repeats the SNDR sweep with each trim sample's ratio error and boundary steps from the last sign-off run, before and after the per-code correction. The second runs the trim's search on the model with its noise on, with 1 and with 1024 conversions a reading, over 100 seeded dice. `make datasheet` redraws the datasheet's plots from the last sign-off run. The datasheet, `doc/datasheet.rst`, gives the figures of all three.
 
 ## Ports
 
@@ -125,9 +136,10 @@ The stage code, channel and reference follow this table. The backend rebuilds th
 |---|---|
 | spice/ | one subcircuit a file, and `hoksam.spice` for the whole stage |
 | rtl/ | the stage decoder in SystemVerilog |
+| model/ | the stage's real-number model, its ideal backend and its corner packages |
 | layout/ | the OTA's layout script |
-| benches/ | ngspice decks with their shared fixture, the trim procedure, the stage record check, the crossings run with its configuration and the decoder's logic bench |
-| tb/ | the decoder's self-checking bench and its reset test in SystemVerilog |
+| benches/ | ngspice decks with their shared fixture, the trim procedure, the stage record check, the model command with its sweeps, the datasheet's plots, the crossings run with its configuration and the decoder's logic bench |
+| tb/ | the decoder's self-checking bench, its reset test and the model's conversion bench in SystemVerilog |
 | flow/ | the decoder's OpenROAD flow configuration, constraints and run script |
 | signoff/ | the stage's and the drawn OTA's sign-off configurations, the copied limits and `pending` |
 | tests/ | tests of the project's scripts, with their cases |
@@ -140,10 +152,10 @@ The stage code, channel and reference follow this table. The backend rebuilds th
 | signoff | the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE and libngspice | every simulation, and the trim session |
 | Verilator | the decoder for ngspice's d_cosim (`ngspice vlnggen`) |
-| Icarus Verilog 12 or 13 (`iverilog -g2012`, `vvp`) | the decoder's bench and reset test |
+| Icarus Verilog 13 (`iverilog -g2012`, `vvp`) | the model and its conversion bench, and the decoder's bench and reset test (which version 12 also compiles) |
 | SKY130 under `$PDK_ROOT` | sky130_fd_pr devices and sky130_fd_sc_hd cells |
-| Python 3 | the trim procedure, the record check and the tests |
+| Python 3 with NumPy | the trim procedure, the record check, the model command and its sweeps, and the tests |
 | KLayout's Python module (`$PYTHON_EXE`) | the OTA's layout script and the routed decoder's picture |
 | OpenROAD flow scripts under `$FLOW_HOME`, with Yosys and OpenROAD | the decoder's flow to a routed block |
 | Magic, Netgen and KLayout | DRC, LVS and extraction of the OTA, run by signoff |
-| matplotlib | the plot of `make sim` only, installed by make into `build/venv` from `requirements.txt` |
+| matplotlib | the plots of `make sim` and `make datasheet` only, installed by make into `build/venv` from `requirements.txt` |
