@@ -1,9 +1,5 @@
 #!/usr/bin/env bash
 # Decoder logic benches
-# Compiles the decoder's self-checking bench and its reset test with Icarus Verilog, runs
-# them, and passes their figure lines through. A bench that does not compile, whose run
-# fails, or that ends without its figure line makes the command exit non-zero, and its
-# figure is not printed.
 
 set -u -o pipefail
 

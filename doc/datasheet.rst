@@ -132,7 +132,7 @@ The trim runs once a die at 27 C and 1.8 V. It applies ±Vref/16 with ``force_au
 
 Each reading must be the mean of 1024 conversions. A single conversion carries the stage's noise, about 170 µV at the main input and 510 µV at the auxiliary one, and a search on single readings trims dice at random (see Trim with noise below).
 
-The trim also reads each channel at D = −1 and +1 (the main channel at ±Vref/2, the auxiliary one with ``force_aux`` at ±3Vref/2) and prints five constants, ``correction_0_mv`` to ``correction_4_mv``. Your backend adds them to the rebuilt input by code. They null each boundary's step at the trim conditions, which the offsets of the OTA and of each channel otherwise leave at up to ±11 mV.
+The trim also reads each channel at D = −1 and +1 (the main channel at ±Vref/2, the auxiliary one with ``force_aux`` at ±3Vref/2) and prints five constants, ``correction_0_mv`` to ``correction_4_mv``. Your backend adds them to the rebuilt input by code. They null each boundary's step at the trim conditions, which the offsets of the OTA and of each channel otherwise leave at up to ±18 mV (the plot below).
 
 ``make trim`` runs the procedure on the transistors with the settings ``CORNER``, ``TEMP``, ``VDD`` and ``SEED``, and ``--average 1024`` gives a die's production reading.
 
@@ -413,7 +413,7 @@ The printed rows are ``sndr_db``, ``sndr_gain_db`` and ``mtpr_db`` (the MTPR wit
 .. image:: sndr.png
    :width: 70%
 
-SNDR and MTPR against input power at tt. Without the auxiliary channel the stage clips near −18 dB, and with it near −8.5 dB, where the auxiliary channel clips in turn. The published dual-sampling stage gains about 5 dB of SNDR and over 10 dB of MTPR against a conventional stage on a 120-tone QAM signal (Lin, Doris, Hegt and van Roermund, "An 11b pipeline ADC with dual sampling technique for converting multi-carrier signals", ISCAS 2011, Section IV). That stage divides by 2.5 with 2 Vppd, where Hoksam divides by 3, so its auxiliary channel loses less resolution. Hoksam's gain of about 3 dB in SNDR and MTPR is what the architecture's estimate gives for an error-free stage with A = 3.
+SNDR and MTPR against input power at tt. Without the auxiliary channel the stage clips near −18 dB, and with it near −8.5 dB, where the auxiliary channel clips in turn. The published dual-sampling stage gains about 5 dB of SNDR and over 10 dB of MTPR against a conventional stage on a 120-tone QAM signal (Lin, Doris, Hegt and van Roermund, "An 11b pipeline ADC with dual sampling technique for converting multi-carrier signals", ISCAS 2011, Section IV). That stage divides by 2.5 with 2 Vppd, where Hoksam divides by 3, so its auxiliary channel loses less resolution. Hoksam gains 3.05 dB to 3.38 dB of SNDR, which the architecture's estimate of about 3 dB for an error-free stage with A = 3 foresaw. Its MTPR gain is 0.2 dB to 8.7 dB between the two SNDR peaks and 2.2 dB to 3.3 dB between the highest MTPRs of each sweep.
 
 SNDR over the trim samples
 --------------------------

@@ -443,7 +443,7 @@ Attempt 3, the summing switches' complement sized to open with phi1e
 Sign-off time
 -------------
 
-``.ci/run`` on commit a09085b, in a fresh clone with an empty home on the 8-core machine and nothing else running, took 40 min 22 s of wall time. ``make sim`` took 4 min 53 s of it and ``make test`` 35 min 25 s, in which the two configurations ran side by side: ``signoff/hoksam.toml`` for 35 min 10 s (29 min 24 s of spec rows and 5 min 46 s of planted faults) and ``signoff/ota.toml`` for 1 min 32 s. The stage's runs took about 300 run-minutes in all (256 for the rows and 42 for the faults), counted from the run folders' file times and, inside the model command, from the times that it prints for each deck. Each simulation runs on one thread, so that is close to the CPU time. The run before the model and the logic, on commit 3706aa8, took 34.7 minutes of wall time with 256 run-minutes for its rows. The CI limit is 120 minutes, and the project aims at 30, which this run misses by about 10 minutes.
+``.ci/run`` on commit a09085b, in a fresh clone with an empty home on the 8-core machine and nothing else running, took 40 min 22 s of wall time. ``make sim`` took 4 min 53 s of it and ``make test`` 35 min 25 s, in which the two configurations ran side by side: ``signoff/hoksam.toml`` for 35 min 10 s (29 min 24 s of spec rows and 5 min 46 s of planted faults) and ``signoff/ota.toml`` for 1 min 32 s. The stage's runs took about 300 run-minutes in all (256 for the rows and 42 for the faults), counted from the run folders' file times and, inside the model command, from the times that it prints for each deck. Each simulation runs on one thread, so that is close to the CPU time. The run before the model and the logic, on commit 3706aa8, took 34.7 minutes of wall time with 256 run-minutes for its rows. A second ``.ci/run`` on commit 1f9bea1, which adds only the datasheet, the plots, the corner packages and notes, took 40 min 8 s (``signoff/hoksam.toml`` 35 min 3 s) and gave the same table figure for figure. The CI limit is 120 minutes, and the project aims at 30, which these runs miss by about 10 minutes.
 
 The model command at ss_cold took 488 s of wall time within that run, with three decks at a time. Its seven decks ran for 1140 s in all: the whole stage at 33 inputs 431 s, ``lag`` 287 s, ``mdac`` 219 s, ``noise`` 107 s, ``ota_loop`` 39 s, ``scaler`` 31 s and ``flash`` 26 s. The model's own runs in Icarus (the 33 points, the ramp and the multi-carrier sweep) took about 60 s after the last deck. The commands at tt and ff_hot took 518 s and 477 s. The planted fault on ``model_agreement`` runs the command again at every corner, which with the decoder's fault makes up most of the 5 min 46 s of faults.
 

@@ -1,7 +1,4 @@
 // Decoder bench around the model
-// Drives the decoder from the model's flash over slow ramps, seeded random inputs and resets,
-// then walks all 16 flash patterns on a bare decoder. Every output is checked against the
-// Transfer table written out below, never against the RTL. Prints failures = N at its end.
 `timescale 1ns / 1ps
 
 module decoder_tb;

@@ -1,8 +1,4 @@
-"""Decoder flow script tests
-
-The flow itself is not run. Each test gives the script's parsing recorded report
-excerpts from tests/cases/, laid out as the flow leaves them where needed.
-"""
+"""Tests of the decoder flow script's reading of its reports."""
 
 import contextlib
 import importlib.util
