@@ -135,6 +135,12 @@ def settling_error(beta_gbw_hz, phase_margin_deg, t):
     return (1 + natural * t) * math.exp(-natural * t)
 
 
+def closed_loop(loop_gain, beta_gbw_hz, phase_margin_deg):
+    """Share of the capacitor gain that the loop delivers by the end of hold."""
+    return 1 / (1 + 1 / loop_gain) * (1 - settling_error(beta_gbw_hz, phase_margin_deg,
+                                                         HOLD_TIME))
+
+
 # Parameters
 
 def parameters_from(figures, table, corner):
@@ -142,7 +148,7 @@ def parameters_from(figures, table, corner):
     loop_gain = figures["dc_loop_gain"]
     beta_gbw = figures["beta_gbw_mhz"] * 1e6
     phase_margin = figures["pm_deg"]
-    closed_loop = 1 / (1 + 1 / loop_gain) * (1 - settling_error(beta_gbw, phase_margin, HOLD_TIME))
+    delivered = closed_loop(loop_gain, beta_gbw, phase_margin)
     return {
         "CORNER": corner,
         "INPUT_LOADING": figures["input_loading"],
@@ -152,12 +158,12 @@ def parameters_from(figures, table, corner):
         "THRESHOLD_OFFSET_M1": figures["offset_m1_mv"] * 1e-3,
         "THRESHOLD_OFFSET_P1": figures["offset_p1_mv"] * 1e-3,
         "THRESHOLD_OFFSET_P3": figures["offset_p3_mv"] * 1e-3,
-        "CAPACITOR_GAIN_MAIN": figures["main_gain"] / closed_loop,
-        "CAPACITOR_GAIN_AUX": figures["aux_gain"] / closed_loop,
-        "CAPACITOR_GAIN_MAIN_NEG": figures["main_gain_neg"] / closed_loop,
-        "CAPACITOR_GAIN_MAIN_POS": figures["main_gain_pos"] / closed_loop,
-        "CAPACITOR_GAIN_AUX_NEG": figures["aux_gain_neg"] / closed_loop,
-        "CAPACITOR_GAIN_AUX_POS": figures["aux_gain_pos"] / closed_loop,
+        "CAPACITOR_GAIN_MAIN": figures["main_gain"] / delivered,
+        "CAPACITOR_GAIN_AUX": figures["aux_gain"] / delivered,
+        "CAPACITOR_GAIN_MAIN_NEG": figures["main_gain_neg"] / delivered,
+        "CAPACITOR_GAIN_MAIN_POS": figures["main_gain_pos"] / delivered,
+        "CAPACITOR_GAIN_AUX_NEG": figures["aux_gain_neg"] / delivered,
+        "CAPACITOR_GAIN_AUX_POS": figures["aux_gain_pos"] / delivered,
         "OFFSET_MAIN": figures["main_offset_mv"] * 1e-3,
         "OFFSET_AUX": figures["aux_offset_mv"] * 1e-3,
         "REFERENCE_GAIN_MAIN_POS": figures["main_reference_pos"],
@@ -225,13 +231,12 @@ def read_corner_package(path):
 
 def code_lines(parameters, trim_code, die_ratio_pct=0.0):
     """Slope and intercept of the residue against the source input for each stage code."""
-    loading = parameters["INPUT_LOADING"]
-    closed_loop = 1 / (1 + 1 / parameters["LOOP_GAIN"]) * (1 - settling_error(
-        parameters["BETA_GBW_HZ"], parameters["PHASE_MARGIN_DEG"], HOLD_TIME))
-    aux_division = (1 + (parameters["RATIO_TABLE"][trim_code] + die_ratio_pct) / 100) / 3
+    delivered = parameters["INPUT_LOADING"] * closed_loop(
+        parameters["LOOP_GAIN"], parameters["BETA_GBW_HZ"], parameters["PHASE_MARGIN_DEG"])
+    aux_division = division(parameters, trim_code, die_ratio_pct)
 
-    def slope(name, division=1.0):
-        return parameters[name] * closed_loop * loading * division
+    def slope(name, share=1.0):
+        return parameters[name] * delivered * share
 
     return {
         0: (slope("CAPACITOR_GAIN_AUX_NEG", aux_division),
@@ -246,10 +251,14 @@ def code_lines(parameters, trim_code, die_ratio_pct=0.0):
     }
 
 
+def division(parameters, trim_code, die_ratio_pct=0.0):
+    """The auxiliary scaler's division at a trim code, as the model applies it."""
+    return (1 + (parameters["RATIO_TABLE"][trim_code] + die_ratio_pct) / 100) / 3
+
+
 def ratio_error_pct(parameters, trim_code, die_ratio_pct=0.0):
     """Ratio of the channels' slopes at D = 0 against 1/3, in %, as the trim reads it."""
-    division = (1 + (parameters["RATIO_TABLE"][trim_code] + die_ratio_pct) / 100) / 3
-    return (3 * parameters["CAPACITOR_GAIN_AUX"] * division
+    return (3 * parameters["CAPACITOR_GAIN_AUX"] * division(parameters, trim_code, die_ratio_pct)
             / parameters["CAPACITOR_GAIN_MAIN"] - 1) * 100
 
 
@@ -364,10 +373,8 @@ def compose_deck(deck, header, netlist, folder):
 def run_deck(name, path):
     """Run one deck in its folder with ngspice, and fail on any error."""
     start = time.monotonic()
-    # Give ngspice the project's root for the includes inside included files.
-    environment = dict(os.environ, ROOT=str(ROOT))
     result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True,
-                            text=True, env=environment)
+                            text=True)
     text = result.stdout + result.stderr
     (path.parent / "run.log").write_text(text)
     errors = [line for line in text.splitlines()

@@ -70,9 +70,10 @@ xnext voutp voutn phi2 phi2b vdd 0 next_stage
 * Holds for the floating nodes
 * Hold them through 1 GOhm at transient values: switch junctions leak about 0.5 pA,
 * which through 1 TOhm would move them by up to 0.5 V. The summing nodes take 100 MOhm,
-* as their junctions leak about 40 pA at 85 C, 38 mV through 1 GOhm; with 0.5 pF on them
-* that puts the hold's corner near 3 kHz, below the band that the noise integrates. The CMFB node is held at its
-* step below the output common mode, as a fixed level would open the common-mode loop.
+* as their junctions leak about 40 pA at 85 C, 38 mV through 1 GOhm. With 0.5 pF on them
+* that puts the hold's corner near 3 kHz, at the bottom of the band that the noise
+* integrates. The CMFB node is held at its step below the output common mode, as a fixed
+* level would open the common-mode loop.
 * The holds are bench parts, so their own noise is switched off. Through Cf it would add
 * about 116 uV at the output from 1 kHz up.
 vhold_cmfb hold_shift 0 -0.2

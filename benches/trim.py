@@ -360,7 +360,8 @@ def transient_room(average):
     """Periods that a transient leaves for the readings at one set of conditions.
 
     The most that any conditions take is 28 readings (the search and the lines at the trim
-    conditions), each of average periods after its sources change.
+    conditions), each of average periods after its sources change. MOST_READINGS leaves room
+    beyond that for the warm-up and the decoder walk.
     """
     return max(200, MOST_READINGS * (average + 1))
 

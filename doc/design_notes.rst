@@ -311,6 +311,18 @@ Noise deck at ff_hot
 Stage with no decoder and no error
    The command's first stage run gave residues within 8 mV of zero at every input, with code 0 everywhere. ngspice resolved ``$ROOT`` in include paths from the environment, but not in the decoder's ``d_cosim`` library name inside an included file, and only warned that it could not load it. The command now reads the project's includes in place, as signoff does, and fails on any line of ngspice that says it failed to load or cannot open a file.
 
+Selects a period early in the hold bench
+   The first ``mdac`` deck changed the selects of each period 95 ns into the period before it, so each period was held with the next period's D, and the main channel read a gain of 4.5. The selects now change 5 ns after ``phi1`` falls in their own period, as the flash and the decoder would change them.
+
+Input loading lost between analyses
+   The ``scaler`` deck first kept the loading as a vector made in one DC analysis, and the next analysis started a new plot without it, so the deck stopped with "no such variable". The loading is now kept in a variable, as the deck's other readings are.
+
+Inputs file that the bench could not read
+   NumPy 2 writes a float's repr as ``np.float64(...)``, so the first inputs file for the multi-carrier run held no number that the conversion bench could read. The command now writes plain floats, and the bench refuses any line without exactly two numbers.
+
+Faults found in review
+   The review of the model and the logic showed eight faults in the scripts and benches, among them an SNDR that counted distortion on the loaded bins as signal, a trim search that reused one noise draw at every code, and a reset test that could not see outputs before the first clock edge. Each case, its fix and the test that covers it stand in the design review, cases V1 to V8.
+
 SNDR peak on a 1 dB grid
    The plain stage's peak lies at its clipping edge, where one dB moves its SNDR by up to 18 dB, so two runs of the same model whose parameters differed by tenths of a millivolt gave ``sndr_gain_db`` of 3.2 dB and 4.9 dB. Each peak is now placed in 0.1 dB steps.
 

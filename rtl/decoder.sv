@@ -11,9 +11,9 @@ module decoder (
   assign {phi1, rst_n, force_aux, out_m3, out_m1, out_p1, out_p3} = inputs;
 
   // Count the flash outputs
-  // Each select is a threshold of the count, written out as sums of products so that the
-  // path from the flash to the selects stays two gates deep. A bubble moves the count by one
-  // step, which the redundancy absorbs.
+  // Each select is a threshold of the count, written out as sums of products in place of an
+  // adder, which took the routed path to the selects from nine gates to six. A bubble moves
+  // the count by one step, which the redundancy absorbs.
   logic any_one, any_two, any_three, all_four, odd;
   assign any_one = out_m3 | out_m1 | out_p1 | out_p3;
   assign any_two = (out_m3 & out_m1) | (out_m3 & out_p1) | (out_m3 & out_p3)

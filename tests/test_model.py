@@ -14,7 +14,21 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
 
-CASES = ROOT / "tests" / "cases"
+NOMINAL = ROOT / "model" / "corners" / "nominal.sv"
+
+
+def loss_parameters():
+    """The nominal corner with a known 0.33% input loss, a 40 ps lag and a near-ideal loop."""
+    parameters = model.read_corner_package(NOMINAL)
+    parameters.update(CORNER="case", INPUT_LOADING=0.9967, LAG_AUX=40.0e-12, LOOP_GAIN=1.0e12)
+    return parameters
+
+
+def write_loss_corner(folder):
+    """Write the loss case as a corner package, and return its path."""
+    path = Path(folder) / "model_corner_loss.sv"
+    path.write_text(model.corner_package(loss_parameters(), "the tests' loss case"))
+    return path
 
 
 def say(text):
@@ -228,7 +242,7 @@ class Parameters(unittest.TestCase):
 
     def test_package_round_trip(self):
         say("corner package written and read back")
-        parameters = model.read_corner_package(CASES / "model_corner_loss.sv")
+        parameters = loss_parameters()
         folder = Path(tempfile.mkdtemp())
         self.addCleanup(shutil.rmtree, folder)
         path = folder / "corner.sv"
@@ -238,7 +252,7 @@ class Parameters(unittest.TestCase):
 
     def test_trimmed_code(self):
         say("trimmed code where the slopes' ratio is nearest 1/3")
-        parameters = model.read_corner_package(CASES / "model_corner_loss.sv")
+        parameters = loss_parameters()
         # The table is 0.1% a code with zero at code 16, so an aux gain 0.3% low wants code 19.
         parameters["CAPACITOR_GAIN_AUX"] = parameters["CAPACITOR_GAIN_MAIN"] * 0.997
         self.assertEqual(model.trimmed_code(parameters), 19)
@@ -253,7 +267,7 @@ class Model(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.folder = Path(tempfile.mkdtemp())
-        cls.binary = model.compile_model(CASES / "model_corner_loss.sv", cls.folder)
+        cls.binary = model.compile_model(write_loss_corner(cls.folder), cls.folder)
 
     @classmethod
     def tearDownClass(cls):
@@ -314,7 +328,7 @@ class Model(unittest.TestCase):
 
     def test_seed_sets_the_noise(self):
         say("the noise seed repeats a run and changes it")
-        parameters = model.read_corner_package(CASES / "model_corner_loss.sv")
+        parameters = loss_parameters()
         parameters["NOISE_MAIN"] = 1e-3
         folder = self.folder / "noisy"
         folder.mkdir()

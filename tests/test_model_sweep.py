@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
 import model_sweep  # noqa: E402
+from tests.test_model import loss_parameters, write_loss_corner  # noqa: E402
 import model_trim  # noqa: E402
 import trim  # noqa: E402
 
@@ -69,7 +70,7 @@ class Settings(unittest.TestCase):
 
     def test_ratio_alone_leaves_no_step(self):
         say("a sample with a ratio error and no step gets no step from the sweep")
-        parameters = model.read_corner_package(CASES / "model_corner_loss.sv")
+        parameters = loss_parameters()
         # At code 13 the case corner's own ratio is 0.3% low. A sample there with no ratio
         # error and no step must give a die 0.3% high whose levels stay at zero.
         sample = {"code": 13, "ratio_error_pct": 0.0,
@@ -103,7 +104,7 @@ class TrimSpread(unittest.TestCase):
 
     def test_true_error_known_answer(self):
         say("noise-free trimmed error with a known die shift")
-        parameters = model.read_corner_package(CASES / "model_corner_loss.sv")
+        parameters = loss_parameters()
         # Code 16 has no table error, so a die 0.2% high stays 0.2% high.
         self.assertAlmostEqual(model_trim.true_errors(parameters, [16], [0.2])[0], 0.2,
                                delta=1e-9)
@@ -119,7 +120,7 @@ class Search(unittest.TestCase):
         say("trim search on the model, three dice without noise")
         folder = Path(tempfile.mkdtemp())
         self.addCleanup(shutil.rmtree, folder)
-        binary = model.compile_model(CASES / "model_corner_loss.sv", folder)
+        binary = model.compile_model(write_loss_corner(folder), folder)
         # The table is 0.1% a code about code 16: dice 0.33% low, 0.04% high and 1.02% high
         # want codes 19, 16 and 6.
         codes = model_trim.Search(binary, folder, [-0.33, 0.04, 1.02], 2).run()
