@@ -98,7 +98,7 @@ sim: rtl venv layout
 
 # Production trim of the gain ratio
 trim: rtl
-	$(PYTHON) benches/trim.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --seed $(SEED) --mismatch
+	$(PYTHON) calibration/trim.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --seed $(SEED) --mismatch
 
 # Each block's shortest bench at the crossings, outside CI
 crossings: rtl layout
@@ -107,16 +107,16 @@ crossings: rtl layout
 # Model against the transistors at one corner, on the schematics
 # Write the corner's parameter set into model/corners/ for the sweeps and the logic bench.
 model: rtl
-	$(PYTHON) benches/model.py --corner $(CORNER) --write-corner model/corners/$(CORNER).sv
+	$(PYTHON) model/parameters.py --corner $(CORNER) --write-corner model/corners/$(CORNER).sv
 
 # Multi-carrier SNDR with each trim sample of the last sign-off run, outside CI
 RUN ?= build/signoff/hoksam
 model-sweep:
-	$(PYTHON) benches/model_sweep.py --run $(RUN)
+	$(PYTHON) model/sweep.py --run $(RUN)
 
 # Trim search on the model with its noise, over seeded dice, outside CI
 model-trim:
-	$(PYTHON) benches/model_trim.py
+	$(PYTHON) model/trim_noise.py
 
 # Corner packages of the model from the last sign-off run, for the sweeps and the logic bench
 model-corners:

@@ -197,7 +197,7 @@ Channel gain 0.6% above its capacitor ratio at ss_cold
 
    The ``phi1e_b`` chain is now four times wider (predriver 8 µm and 16 µm, driver 24 µm and 48 µm), so both edges cross within 10 ps at every corner (``phi1e_b`` 0.12 ns to 0.16 ns, ``phi1e`` 0.20 ns to 0.24 ns). The main gain is 2.0040 at ss_cold, 2.0023 at tt and 1.9999 at ff_hot. From the ss_cold process at 27 C and 1.8 V to ss_cold the main gain moves by +0.13% and the auxiliary gain by +0.10%, against +0.38% and +0.26% before, and +0.03% and +0.02% with ideal input gates.
 
-   Attempt 1 of the trim with these drivers meets ±0.15% in every sample. The table gives the trimmed ratio error and code (``benches/trim.py --mismatch``, seed N as sample N).
+   Attempt 1 of the trim with these drivers meets ±0.15% in every sample. The table gives the trimmed ratio error and code (``calibration/trim.py --mismatch``, seed N as sample N).
 
    ======  ==================  ==================  ==================
    Sample  ss_cold             tt                  ff_hot
@@ -218,7 +218,7 @@ Channel gain 0.6% above its capacitor ratio at ss_cold
 
    Routes that did not serve, on the same deck at ss_cold: NMOS-only summing switches and bridge gave 2.0002, but at 3.6 kΩ a switch they delayed the main channel by 0.78 ns more and moved the flash lag to −671 ps (lag bench, ss_cold). PMOS-only switches gave 1.9835, as their own charge leaves while they still conduct, and 1.988 with the faster driver. Eight times the driver width opened the PMOS halves about 10 ps first and reversed the drift (main −0.08%, ratio +0.05%). NMOS input halves of 48 µm, which balance the input gates' capacitance at ss_cold, gave 2.0062 but moved the auxiliary channel less, for a ratio drift of −0.18%.
 
-   Figures come from schematic runs of a stage deck without the flash and decoder, with the main channel at ±50 mV and ±100 mV (auxiliary at three times that), no mismatch, and from ``benches/trim.py`` with ``--mismatch``.
+   Figures come from schematic runs of a stage deck without the flash and decoder, with the main channel at ±50 mV and ±100 mV (auxiliary at three times that), no mismatch, and from ``calibration/trim.py`` with ``--mismatch``.
 
 Trim
 ----
@@ -300,7 +300,7 @@ The command then runs the whole stage at 33 DC inputs (the ``stage_dc`` deck) an
 On the multi-carrier signal the model converts 8192 samples at 5 MS/s of 120 tones, each a 64-QAM symbol from a fixed seed, on a grid of 128 slots 24 bins apart, with every sixteenth slot left empty. The input power steps in 1 dB from −36 dB to −4 dB against the power of a 1.25 V peak sine, and each peak is then placed in 0.1 dB steps. The stage runs at the trim code whose ratio is nearest 1/3, with the corrections that null its own steps and its noise on, and once more with the auxiliary channel disabled, a plain 1.5-bit stage whose outer comparators never pass. SNDR takes the rebuilt record against its input, scaled by the gain that fits best. MTPR takes a loaded slot's mean power against an empty slot's.
 
 Hold bench without the flash
-   The first ``mdac`` deck held the channels without the flash and gave a reference gain of 0.9987 at tt, where the stage subtracts 0.9973 of Vref. The flash's ladder and its sampled reference inputs load ``vrefp`` and ``vrefn`` through their 10 Ω, and the model missed the stage by about 0.7 mV at every code with D = ±1 (0.764 mV at tt, schematic OTA, ``python3 benches/model.py --corner tt``). With the whole flash on the references in ``mdac``, the same run gave 0.287 mV.
+   The first ``mdac`` deck held the channels without the flash and gave a reference gain of 0.9987 at tt, where the stage subtracts 0.9973 of Vref. The flash's ladder and its sampled reference inputs load ``vrefp`` and ``vrefn`` through their 10 Ω, and the model missed the stage by about 0.7 mV at every code with D = ±1 (0.764 mV at tt, schematic OTA, ``python3 model/parameters.py --corner tt``). With the whole flash on the references in ``mdac``, the same run gave 0.287 mV.
 
 One gain a channel
    With one gain a channel, taken at D = 0 from inputs of ±0.1 V at its input, the extracted OTA's sign-off run on commit 310b82a gave 0.614 mV at tt, 0.230 mV at ss_cold and 0.421 mV at ff_hot, growing towards both ends of the range (−0.614 mV at −1.25 V, +0.394 mV at +1.25 V). The auxiliary channel's gain changes over its inputs, which reach ±0.42 V there. ``mdac`` now takes each channel's gain and level at each D from two inputs that span that segment, and ``signoff sim signoff/hoksam.toml model --corner tt`` gave 0.280 mV, with the worst point still at −1.25 V.
@@ -404,7 +404,7 @@ OTA benches taking minutes a run
    Without a largest step, ngspice limits the transient step to the smaller of TSTEP and a fiftieth of the span, so ``tran 0.05n 4000n`` forced 80000 steps. Each OTA bench now gives an explicit largest step, and its figures moved by less than 0.01 dB, 0.01 degree and 0.01 µs at tt (ota_dc 118 s to 20 s, ota_start 380 s to 64 s a run).
 
 Shared fixture refused by signoff and by ngspice
-   The first shared fixture gave each deck its part through ``.lib`` sections, which signoff refuses in a deck. ngspice's ``.if`` blocks then made the kit's parameters undefined (``rrdl``, ``cp1f`` and more) as soon as the deck held one. The fixture now holds the supply, references, clocks, input legs and static pins at the top level, where the trim procedure alters them by name, and the next-stage network and the register loads as the subcircuits ``next_stage`` and ``register_loads``. Each deck instantiates the stage and then those loads, so that a mismatch sample draws its devices in the same order as before. Before and after the change, ``python3 benches/trim.py --corner tt --seed 1 --mismatch`` gave the same code 13, ratio error +0.0360% and untrimmed error +0.3385%, and ``settle`` at tt the same 44 µV.
+   The first shared fixture gave each deck its part through ``.lib`` sections, which signoff refuses in a deck. ngspice's ``.if`` blocks then made the kit's parameters undefined (``rrdl``, ``cp1f`` and more) as soon as the deck held one. The fixture now holds the supply, references, clocks, input legs and static pins at the top level, where the trim procedure alters them by name, and the next-stage network and the register loads as the subcircuits ``next_stage`` and ``register_loads``. Each deck instantiates the stage and then those loads, so that a mismatch sample draws its devices in the same order as before. Before and after the change, ``python3 calibration/trim.py --corner tt --seed 1 --mismatch`` gave the same code 13, ratio error +0.0360% and untrimmed error +0.3385%, and ``settle`` at tt the same 44 µV.
 
 Noise deck with ideal clocks
    The noise deck drove its switches from ideal sources, unlike every other bench. It now takes its clocks through the fixture's 100 Ω, with hold-phase dc values for ``.op`` and ``.noise``. The transient's summing-node level moved from 0.8959 V to 0.9040 V and the main-channel noise at tt from 169.787 µV to 169.821 µV (auxiliary 509.003 µV to 509.103 µV).
@@ -444,7 +444,7 @@ Channel step
 The plan gives each of the four boundaries a budget of ±0.25 mV of rebuilt input after the trim's per-code correction, drift from the trim conditions included. The project's ``channel_step`` row holds the trim's ``step_error_mv`` to it for every sample at every corner. Three attempts are recorded here, each with 8 mismatch samples. At tt the corner's conditions are the trim conditions, so the corrected steps there are zero by construction.
 
 Attempt 1, the per-code correction on the landed circuit
-   The trim's own sessions (``benches/trim.py --mismatch``, seeds 1 to 8, schematic OTA with its estimated wire loads) gave corrected steps from −2.27 mV to +0.51 mV at ss_cold and from −0.42 mV to +0.29 mV at ff_hot. At ss_cold the two inner steps moved alike, by −0.31 mV to −0.45 mV in every sample. That is the reference term of the main channel growing with the gain above its capacitor ratio (see Channels), as the inner steps depend on nothing else.
+   The trim's own sessions (``calibration/trim.py --mismatch``, seeds 1 to 8, schematic OTA with its estimated wire loads) gave corrected steps from −2.27 mV to +0.51 mV at ss_cold and from −0.42 mV to +0.29 mV at ff_hot. At ss_cold the two inner steps moved alike, by −0.31 mV to −0.45 mV in every sample. That is the reference term of the main channel growing with the gain above its capacitor ratio (see Channels), as the inner steps depend on nothing else.
 
 Attempt 2, the drawn OTA and a fresh decoder state in each transient
    ``signoff sim signoff/hoksam.toml trim --corner ff_hot`` on the extracted OTA gave −0.78 mV to −0.08 mV, with 4 samples outside. The inner steps stayed within −0.17 mV to +0.01 mV, and the outer ones carried the rest.

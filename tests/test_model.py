@@ -11,8 +11,10 @@ import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "calibration"))
+sys.path.insert(0, str(ROOT / "model"))
 
-import model  # noqa: E402
+import parameters as model  # noqa: E402
 
 NOMINAL = ROOT / "model" / "corners" / "nominal.sv"
 

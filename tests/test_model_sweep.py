@@ -8,11 +8,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "calibration"))
+sys.path.insert(0, str(ROOT / "model"))
 
-import model  # noqa: E402
-import model_sweep  # noqa: E402
+import parameters as model  # noqa: E402
+import sweep as model_sweep  # noqa: E402
 from tests.test_model import loss_parameters, write_loss_corner  # noqa: E402
-import model_trim  # noqa: E402
+import trim_noise as model_trim  # noqa: E402
 import trim  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"

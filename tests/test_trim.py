@@ -1,6 +1,6 @@
 """Tests of the gain ratio trim procedure.
 
-Each session runs benches/trim.py on a stand-in for the stage
+Each session runs calibration/trim.py on a stand-in for the stage
 (tests/cases/trim_fixture.sp) whose auxiliary gain follows from its
 resistor values, so the trimmed code and ratio are known in advance.
 """
@@ -16,8 +16,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-SCRIPT = ROOT / "benches" / "trim.py"
-sys.path.insert(0, str(ROOT / "benches"))
+SCRIPT = ROOT / "calibration" / "trim.py"
+sys.path.insert(0, str(ROOT / "calibration"))
 import trim  # noqa: E402
 
 SIGNOFF_VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",

@@ -1,5 +1,5 @@
 // Hoksam model corner: ff_hot
-// Written by benches/model.py from block decks at ff_hot on signoff's netlist. Do not edit by hand.
+// Written by model/parameters.py from block decks at ff_hot on signoff's netlist. Do not edit by hand.
 
 package hoksam_corner;
 

@@ -1,5 +1,5 @@
 // Hoksam model corner: nominal design values
-// Written by hand from the design values, not from a simulation. benches/model.py writes
+// Written by hand from the design values, not from a simulation. model/parameters.py writes
 // the corner files from the block benches.
 
 package hoksam_corner;

@@ -1,5 +1,5 @@
 // Hoksam model corner: ss_cold
-// Written by benches/model.py from block decks at ss_cold on signoff's netlist. Do not edit by hand.
+// Written by model/parameters.py from block decks at ss_cold on signoff's netlist. Do not edit by hand.
 
 package hoksam_corner;
 

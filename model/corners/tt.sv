@@ -1,5 +1,5 @@
 // Hoksam model corner: tt
-// Written by benches/model.py from block decks at tt on signoff's netlist. Do not edit by hand.
+// Written by model/parameters.py from block decks at tt on signoff's netlist. Do not edit by hand.
 
 package hoksam_corner;
 

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import model  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "calibration"))
+import parameters as model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 

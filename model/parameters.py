@@ -14,11 +14,11 @@ from pathlib import Path
 
 import numpy
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "calibration"))
 import stage_record  # noqa: E402
 import trim  # noqa: E402
-
-ROOT = Path(__file__).resolve().parent.parent
 
 # Design values
 VREF = 0.5
@@ -184,7 +184,7 @@ def corner_package(parameters, source):
     """SystemVerilog text of the corner package."""
     lines = [
         f"// Hoksam model corner: {parameters['CORNER']}",
-        f"// Written by benches/model.py from {source}. Do not edit by hand.",
+        f"// Written by model/parameters.py from {source}. Do not edit by hand.",
         "",
         "package hoksam_corner;",
         "",

@@ -250,9 +250,9 @@ def build_deck(arguments, settings):
     if cells:
         parts.append(cells)
     # Bench, with the start of the stage's floating nodes unless a stand-in replaces it
-    parts.append(read_text(ROOT / "benches" / "trim_bench.sp"))
+    parts.append(read_text(ROOT / "calibration" / "trim_bench.sp"))
     if not arguments.stage:
-        parts.append(read_text(ROOT / "benches" / "trim_start.sp"))
+        parts.append(read_text(ROOT / "calibration" / "trim_start.sp"))
     parts.append(".end\n")
     settings["dir"].mkdir(parents=True, exist_ok=True)
     deck = settings["dir"] / "trim_session.sp"
