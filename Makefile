@@ -20,7 +20,7 @@ TEMP ?= 27
 VDD ?= 1.8
 SEED ?= 1
 
-.PHONY: all rtl venv layout layout_png test unit signoff sim trim crossings logic model model-sweep model-trim model-corners datasheet flow flow_png pending clean
+.PHONY: all rtl venv layout layout_png test unit signoff sim trim recal crossings logic model model-sweep model-trim model-estimate model-corners datasheet flow flow_png pending clean
 
 all: rtl
 
@@ -100,6 +100,10 @@ sim: rtl venv layout
 trim: rtl
 	$(PYTHON) calibration/trim.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --seed $(SEED) --mismatch
 
+# Field recalibration of the channel offsets, on the die that make trim trimmed
+recal: rtl
+	$(PYTHON) calibration/recal.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --seed $(SEED)
+
 # Each block's shortest bench at the crossings, outside CI
 crossings: rtl layout
 	$(PYTHON) benches/crossings.py
@@ -113,6 +117,10 @@ model: rtl
 RUN ?= build/signoff/hoksam
 model-sweep:
 	$(PYTHON) model/sweep.py --run $(RUN)
+
+# Ideal stage with planted channel errors against the known estimate, outside CI
+model-estimate:
+	$(PYTHON) model/estimate.py
 
 # Trim search on the model with its noise, over seeded dice, outside CI
 model-trim:

@@ -27,6 +27,7 @@ VIN_AUX = 3 * VREF / 8    # 187 mV from the outer thresholds
 VIN_MAIN_OUTER = VREF / 2     # codes 1 and 3, residue near zero
 VIN_AUX_OUTER = 3 * VREF / 2  # codes 0 and 4 with force_aux, residue near zero
 MIDDLE_CODE = 16
+NEAR_PCT = 0.15           # search trials nearer zero than this read their full line
 MOST_READINGS = 40
 
 # Decoder walk at the start of each transient: input and code
@@ -539,33 +540,62 @@ class Trim:
         """Slope and intercept from readings at +vin and -vin."""
         key = (self.conditions, vin, force_aux, code)
         if key not in self.lines:
-            high = self.reading(vin, force_aux, code)
-            low = self.reading(-vin, force_aux, code)
+            high = self.point(vin, force_aux, code, 2)
+            low = self.point(-vin, force_aux, code, 2)
             slope = (high - low) / (2 * vin)
             if slope == 0 or not math.isfinite(slope):
                 raise TrimError(f"no slope from the readings at +-{vin * 1e3:.2f} mV")
             self.lines[key] = (slope, (high + low) / 2)
         return self.lines[key]
 
+    def zero(self, force_aux, code):
+        """Residue at zero differential input, code 2 in either mode."""
+        return self.point(0.0, force_aux, code, 2)
+
     def main_line(self):
         return self.line(VIN_MAIN, 0, MIDDLE_CODE)
 
-    def error_pct(self, code):
+    def aux_slope(self, code, full):
+        """Auxiliary slope at a trim code.
+
+        A full reading takes the line from +V and -V. Otherwise +V alone is read against the
+        intercept of the nearest code with a full line at these conditions, as the residue at
+        zero input moves by at most about 10 uV a code (0.01% of slope).
+        """
+        lined = [key[3] for key in self.lines
+                 if len(key) == 4 and key[:3] == (self.conditions, VIN_AUX, 1)]
+        if full or code in lined or not lined:
+            return self.line(VIN_AUX, 1, code)[0]
+        nearest = min(lined, key=lambda known: (abs(known - code), known))
+        intercept = self.lines[(self.conditions, VIN_AUX, 1, nearest)][1]
+        return (self.point(VIN_AUX, 1, code, 2) - intercept) / VIN_AUX
+
+    def error_pct(self, code, full=True):
         """Ratio error against 1/3 at one code, in %."""
         slope_main, _ = self.main_line()
-        slope_aux, _ = self.line(VIN_AUX, 1, code)
-        error = (3 * slope_aux / slope_main - 1) * 100
-        say(f"code {code}: ratio error {error:+.4f} %")
+        error = (3 * self.aux_slope(code, full) / slope_main - 1) * 100
+        lined = (self.conditions, VIN_AUX, 1, code) in self.lines
+        say(f"code {code}: ratio error {error:+.4f} %" + ("" if lined else " (from +V alone)"))
         return error
 
     def search(self):
-        """Bits from the MSB down, then the nearer of the code and its upper neighbour."""
+        """Bits from the MSB down, then the nearer of the code and its upper neighbour.
+
+        The first trial reads a full line, the others +V alone. A trial whose estimate lies
+        within NEAR_PCT of zero, where the intercept's move with the code could flip its sign,
+        reads its full line before the bit is decided. The code that the bits give then has its
+        full line, and its upper neighbour is read against it.
+        """
         code = 0
         for bit in range(4, -1, -1):
             trial = code | (1 << bit)
-            if self.error_pct(trial) < 0:
+            error = self.error_pct(trial, full=False)
+            if abs(error) < NEAR_PCT:
+                error = self.error_pct(trial)
+            if error < 0:
                 code = trial
-        if code < 31 and abs(self.error_pct(code + 1)) < abs(self.error_pct(code)):
+        error = self.error_pct(code)
+        if code < 31 and abs(self.error_pct(code + 1, full=False)) < abs(error):
             code += 1
         return code
 
@@ -607,7 +637,8 @@ def worst(values):
     return max(values, key=abs)
 
 
-def run(arguments):
+def open_session(arguments):
+    """Write the session's deck, load it in ngspice and return the procedure around it."""
     settings = settings_from(arguments)
     say(f"working in {settings['dir']}")
     deck = build_deck(arguments, settings)
@@ -616,7 +647,16 @@ def run(arguments):
     # Set reltol from the command line. A 0.01% ratio step is 12 uV of main residue at
     # Vref/16, and a reading at 1e-3 agreed with one at 1e-6 within 3 uV.
     session.command(f"option reltol={arguments.reltol}")
-    trim = Trim(session, arguments.average, arguments.warmup)
+    procedure = Trim(session, arguments.average, arguments.warmup)
+    procedure.settings = settings
+    return procedure
+
+
+def run(arguments):
+    import recal
+
+    trim = open_session(arguments)
+    settings = trim.settings
 
     # Trim
     trim.use_conditions(arguments.trim_temp, arguments.trim_vdd)
@@ -628,6 +668,10 @@ def run(arguments):
     steps_trimmed = boundary_steps(lines_trimmed)
     constants = corrections(lines_trimmed)
 
+    # Baseline of the field recalibration
+    # Keep each channel's residue at zero input as the intercept of its code-2 readings.
+    baseline = (trim.main_line()[1], trim.line(VIN_AUX, 1, code)[1])
+
     # Measure
     trim.use_conditions(settings["temp"], settings["vdd"])
     slope_main, intercept_main = trim.main_line()
@@ -638,21 +682,43 @@ def run(arguments):
     steps = boundary_steps(trim.code_lines(code))
     corrected = {name: steps[name] - steps_trimmed[name] for name in steps}
 
-    print(f"code = {code}")
-    print(f"end_of_range = {end_of_range}")
-    print(f"untrimmed_error_pct = {untrimmed_error:.6g}")
-    print(f"ratio_error_pct = {ratio_error:.6g}")
-    print(f"drift_pct = {ratio_error - trimmed_error:.6g}")
-    print(f"intercept_main_mv = {intercept_main * 1e3:.6g}")
-    print(f"intercept_aux_mv = {intercept_aux * 1e3:.6g}")
-    print(f"offset_step_mv = {offset_step * 1e3:.6g}")
+    # Field recalibration where the stage works
+    field = (trim.zero(0, code), trim.zero(1, code))
+    recalibrated = recal.recalibrated(constants, baseline, field)
+    left = recal.steps_left(corrected, baseline, field)
+
+    figures = [
+        ("code", code),
+        ("seed", settings["seed"]),
+        ("end_of_range", end_of_range),
+        ("untrimmed_error_pct", untrimmed_error),
+        ("ratio_error_pct", ratio_error),
+        ("drift_pct", ratio_error - trimmed_error),
+        ("intercept_main_mv", intercept_main * 1e3),
+        ("intercept_aux_mv", intercept_aux * 1e3),
+        ("offset_step_mv", offset_step * 1e3),
+        ("baseline_main_mv", baseline[0] * 1e3),
+        ("baseline_aux_mv", baseline[1] * 1e3),
+        ("zero_main_mv", field[0] * 1e3),
+        ("zero_aux_mv", field[1] * 1e3),
+    ]
     for name, *_ in BOUNDARIES:
-        print(f"step_trim_{name}_mv = {steps_trimmed[name] * 1e3:.6g}")
-        print(f"step_{name}_mv = {steps[name] * 1e3:.6g}")
-        print(f"step_corrected_{name}_mv = {corrected[name] * 1e3:.6g}")
+        figures += [(f"step_trim_{name}_mv", steps_trimmed[name] * 1e3),
+                    (f"step_{name}_mv", steps[name] * 1e3),
+                    (f"step_corrected_{name}_mv", corrected[name] * 1e3),
+                    (f"step_recalibrated_{name}_mv", left[name] * 1e3)]
     for stage_code in sorted(constants):
-        print(f"correction_{stage_code}_mv = {constants[stage_code] * 1e3:.6g}")
-    print(f"step_error_mv = {worst(list(corrected.values())) * 1e3:.6g}", flush=True)
+        figures += [(f"correction_{stage_code}_mv", constants[stage_code] * 1e3),
+                    (f"recalibrated_{stage_code}_mv", recalibrated[stage_code] * 1e3)]
+    figures += [("step_error_mv", worst(list(corrected.values())) * 1e3),
+                ("step_recalibrated_error_mv", worst(list(left.values())) * 1e3)]
+    text = "".join(f"{name} = {value:.6g}\n" for name, value in figures)
+    print(text, end="", flush=True)
+
+    # Keep the result for the field recalibration
+    result = settings["dir"] / "result.txt"
+    result.write_text(f"# Trim result: corner {arguments.corner}, seed {settings['seed']}\n" + text)
+    say(f"result in {result}")
 
 
 def main(argv=None):

@@ -223,11 +223,11 @@ Channel gain 0.6% above its capacitor ratio at ss_cold
 Trim
 ----
 
-The trim runs in one ngspice session, so a mismatch sample keeps its draw from the first reading to the last. At the trim conditions (27 C and 1.8 V on the corner's process) it reads the main channel at ±Vref/16 with ``force_aux`` low and the auxiliary channel at ±3Vref/8 with ``force_aux`` high. Every such reading must come with code 2. The ratio is the auxiliary slope over the main slope, and its error is 3·ratio − 1. The search sets the 5 bits from the MSB down, keeping a bit while the auxiliary gain is still low, then keeps the nearer of the final code and its upper neighbour. Codes 0 and 31 are the ends of the range and are reported as such.
+The trim runs in one ngspice session, so a mismatch sample keeps its draw from the first reading to the last. At the trim conditions (27 C and 1.8 V on the corner's process) it reads the main channel at ±Vref/16 with ``force_aux`` low and the auxiliary channel at ±3Vref/8 with ``force_aux`` high. Every such reading must come with code 2. The ratio is the auxiliary slope over the main slope, and its error is 3·ratio − 1. The search sets the 5 bits from the MSB down, keeping a bit while the auxiliary gain is still low, then keeps the nearer of the final code and its upper neighbour. Codes 0 and 31 are the ends of the range and are reported as such. The first trial (code 16) reads the auxiliary line at +3Vref/8 and −3Vref/8. Every later trial reads +3Vref/8 alone and takes its slope against the intercept of the nearest code with a full line, because the auxiliary residue at zero input moves with the code by at most about 10 µV a code (0.01% of slope). The code that the bits give then gets its own full line, and its upper neighbour is read against it, so the last decision compares a full line with one a code away.
 
 At the trimmed code it then reads each channel at D = −1 and +1 with the residue near zero: the main channel at ±Vref/2 (codes 1 and 3) and the auxiliary channel with ``force_aux`` at ±3Vref/2 (codes 0 and 4). Each reading gives its code's residue at zero input along its channel's slope. From these five lines the backend's rebuilt input (residue + D·Vref)/G is formed for each code, and the step at each threshold is the rebuilt input of the code above less that of the code below (``step_trim_m3_mv`` to ``step_trim_p3_mv``). The five constants that the backend adds by code (``correction_0_mv`` to ``correction_4_mv``) null the rebuilt error at zero input and every step at the nominal thresholds.
 
-At the corner's supply and temperature the session reads the same lines again. It prints the trimmed ratio error, its drift from the trim conditions (``drift_pct``), the untrimmed error at code 16, the steps at the corner (``step_m3_mv`` and so on), and the steps left after the trim's constants (``step_corrected_m3_mv`` and so on, their worst as ``step_error_mv``). At tt the corner's conditions are the trim conditions, so the corrected steps there are zero by construction and the figures come from the other corners.
+At the corner's supply and temperature the session reads the same lines again, with the untrimmed error at code 16 from +3Vref/8 alone against the trimmed code's intercept. It prints the trimmed ratio error, its drift from the trim conditions (``drift_pct``), the untrimmed error, the steps at the corner (``step_m3_mv`` and so on), and the steps left after the trim's constants (``step_corrected_m3_mv`` and so on, their worst as ``step_error_mv``). At tt the corner's conditions are the trim conditions, so the corrected steps there are zero by construction and the figures come from the other corners. The field recalibration then runs in the same session (see Field recalibration).
 
 A step follows from three parts. The OTA's offset reaches the channels with gains of 2 and 2/3, each channel's Cs/Cf mismatch scales the reference it subtracts, and a ratio error ε moves the outer steps by ε times 375 mV. After the correction only their drift from the trim conditions is left, so a ratio drift of 0.067% alone uses the ±0.25 mV budget.
 
@@ -270,6 +270,15 @@ Test stand-in reading codes 0 and 4 with the main gain
 
 Test stand-in stopping on a small time step
    Hard steps in the stand-in's behavioural sources. They are smooth now.
+
+Field recalibration
+-------------------
+
+The trim keeps each channel's residue at zero input at 27 C and 1.8 V as the baseline of the recalibration, the intercept of its code-2 readings (``baseline_main_mv`` and ``baseline_aux_mv``). Where the stage works, the recalibration holds the input at zero differential and reads the main channel's residue with ``force_aux`` low and the auxiliary one's with ``force_aux`` high, both at code 2 (``zero_main_mv`` and ``zero_aux_mv``). A residue offset reaches the rebuilt input divided by its channel's gain, so the constants of codes 1 to 3 move by −1/2 of the main channel's change and those of codes 0 and 4 by −3/2 of the auxiliary one's (``recalibrated_0_mv`` to ``recalibrated_4_mv``). An inner step has the main channel on both sides and does not move. The step at −3Vref/4 moves by 3/2 of the auxiliary change less 1/2 of the main one, and the step at +3Vref/4 by the opposite. The steps left after the recalibration are ``step_recalibrated_m3_mv`` to ``step_recalibrated_p3_mv``, and their worst, ``step_recalibrated_error_mv``, is the project's row ``channel_step_recalibrated``.
+
+``calibration/recal.py`` is the field procedure on its own (``make recal``, after ``make trim`` on the same corner and seed). It reads the trim's result from ``build/trim/result.txt``, refuses a result for another corner or seed, starts a session at ``TEMP`` and ``VDD``, takes the two readings, and prints the new constants. It then reads the channels' lines at the same conditions and prints the steps left, which a die in the field cannot see but a simulation can. In the sign-off's ``trim`` bench the same two readings and the same arithmetic follow the corner's lines in the trim's own session. On a die each reading is the mean of 1024 conversions, and the reading's own noise is then about 25 µV of step (the auxiliary channel's 504 µV over the square root of 1024, times 3/2).
+
+The baseline is an intercept, the mean of the readings at +Vref/16 and −Vref/16, while the field reading is taken at zero input. The two differ by the channels' even-order error, which the trim's session at ss_cold's process and 27 C put at about 13 µV for the main channel and 3 µV for the auxiliary one (sample 4), a few microvolts of step.
 
 Reference multiplexer
 ---------------------
@@ -450,7 +459,18 @@ Attempt 2, the drawn OTA and a fresh decoder state in each transient
    ``signoff sim signoff/hoksam.toml trim --corner ff_hot`` on the extracted OTA gave −0.78 mV to −0.08 mV, with 4 samples outside. The inner steps stayed within −0.17 mV to +0.01 mV, and the outer ones carried the rest.
 
 Attempt 3, the summing switches' complement sized to open with phi1e
-   With the sampler change of Channels (the same command at ss_cold, extracted OTA) the ratio's drift fell to ±0.046% and the inner steps to +0.02 mV to +0.19 mV, but the outer steps stayed between −1.13 mV and +1.36 mV, all 8 samples outside. In each sample the steps at −3Vref/4 and +3Vref/4 have opposite signs and nearly equal size, so what drifts is an offset between the two channels. The OTA's own offset reaches both channels alike and moves only −0.51 mV to +0.02 mV between 27 C and −40 C at ss (``ota_dc`` on the extracted OTA, 8 samples), which accounts for sample 2 but not for sample 1, whose channel offset moved 1.1 mV with no OTA drift. The rest most likely comes from each sampler's own charge injection, whose mismatch differs between the two channels and changes with temperature, but no run has separated it yet. Shrinking it would take smaller summing switches, which at ss_cold already carry the node through their PMOS halves (320 Ω), and that was not tried in this build. The row stays in ``signoff/pending`` with its best figure.
+   With the sampler change of Channels (the same command at ss_cold, extracted OTA) the ratio's drift fell to ±0.046% and the inner steps to +0.02 mV to +0.19 mV, but the outer steps stayed between −1.13 mV and +1.36 mV, all 8 samples outside. In each sample the steps at −3Vref/4 and +3Vref/4 have opposite signs and nearly equal size, so what drifts is an offset between the two channels. The row stays in ``signoff/pending`` with its best figure.
+
+   An earlier version of this note compared the OTA's offset drift in ``ota_dc``'s sample N with the trim's sample N. A mismatch sample draws its values device by device in netlist order, so the two benches draw different values for the same OTA, and that comparison attributed nothing.
+
+What the step is made of
+   Four drifts from the trim conditions add at each outer boundary: a residue offset common to both channels (the OTA's offset over β and common charge) with weight 1, each channel's own residue offset with weights 3/2 (auxiliary) and 1/2 (main), the ratio's drift times 375 mV, and the part by which the reference term moves apart from the signal gain, the same in both channels. A signal gain that both channels share rebuilds alike on both sides of a threshold and makes no step.
+
+   Trim sessions on the schematic at ss_cold (``calibration/trim.py --corner ss_cold --temp T --vdd V --seed N --mismatch``) and ``signoff sim signoff/hoksam.toml trim --corner ss_cold --schematic`` gave 6 of 8 samples outside and a worst of +1.399 mV, like the extracted OTA, so the steps are not a layout effect. In all 8 samples at ss_cold the odd part of the outer steps, (p3 − m3)/2, equals 3/2 of the auxiliary channel's drift of its zero-input residue less 1/2 of the main channel's, within 0.08 mV. Those drifts are random. Over the 8 samples the main channel's moves from −0.75 mV to +1.16 mV and the auxiliary one's from −1.01 mV to +1.22 mV, a common σ of about 0.7 mV and a σ between the channels of 0.45 mV. Holding the common part within 0.1 mV in every sample would need σ under about 0.04 mV, 17 times less, and a random drift falls only as the square root of area. Auto-zeroing the OTA in ``phi1`` would sample its noise a second time (about 110 µV) and take noise_main to its 200 µV limit.
+
+   The part between the channels comes from the refmux switches between the summing nodes and the OTA inputs (12/24 µm transmission gates), which keep their channel charge on the floating summing node through the hold phase. With those switches ideal (the devices kept on their clocks with their channels on vcm, so that loads and mismatch draws stay), both channels' offsets move alike, from −0.65 mV and −1.15 mV to −0.60 mV and −0.60 mV (main and auxiliary) in sample 2, and from −0.42 mV and −0.92 mV to −0.59 mV and −0.52 mV in sample 7. The samplers' own summing-node switches and bridge are not a source: with them ideal the steps grow.
+
+   The offsets are therefore read again where the stage works (see Field recalibration), and the 27 C step stays printed as unmet.
 
 Sign-off time
 -------------

@@ -250,3 +250,113 @@ The cases M1 to M5 were met while the model, the logic bench and the decoder's f
      - The model test of a garbled inputs file.
 
 The reviewer also worked these cases and found them holding: a 2001-point ramp over ±1.25 V in both modes, with codes, flags, D and gains 2 and 2/3 matching the Transfer table to 1e-6 and a largest residue of 0.333 V; the pairing of each residue with its code one rising edge of ``phi1`` later, in the conversion bench and in the trim; all 32 patterns of the flash outputs and ``force_aux``, bubbles included; the correction constants' signs, the sweep's levels and the trim search on a stand-in die; the settling formulas against the two-pole closed forms; a tone grid on which no harmonic or alias lands on a slot; and the timing constraints' windows read from the files.
+
+Review of the drawn OTA, the model and the channel step
+-------------------------------------------------------
+
+After the drawn OTA, the model, the logic and the datasheet landed, a fresh clone ran the sign-off, and three readings went through the layout and its extraction, the model and its converter figures, and the netlists with their benches. Trim runs on the schematic then split the channel step into its parts, and the plan gained its sections Channel agreement and Modes. A further reviewer read the changed plan and the next work and added Q12 to Q18, and a case kept outside the project added Q19. Cases that a later change of the design covers say so, and their parts stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The 120-tone record was one 1024-sample frame repeated eight times. Its crest factor was 3.18, an ideal stage's SNDR gain on it depended on the frame's seed (2.9 dB to 4.1 dB over 12 seeds), and its MTPR bins were an eighth of the subcarrier spacing.
+     - misstates model_sndr_gain and MTPR
+     - The model converts 64 independent frames with fresh QAM data in each, takes SNDR over the record and MTPR from each frame's own spectrum, averaged.
+     - The model's signal tests and the ``model`` bench.
+   * - Q2
+     - The dual stage's SNDR peak used inputs up to 1.49 V, beyond the specified ±1.25 V and beyond every transistor run.
+     - misstates model_sndr_gain
+     - The input is clipped at ±1.25 V at the source, and the clipping counts as error.
+     - The model's clipping test and the ``model`` bench.
+   * - Q3
+     - The datasheet's level axis called 0 dB a 1.25 V peak sine where the code used 1.25 V rms, and put the 3 dB on A = 3, which accounts for 0.4 dB.
+     - misleads a user setting the back-off
+     - The level is given against a full-scale sine of 1.25 V peak, in the code and in the datasheet.
+     - The model's level test and the datasheet.
+   * - Q4
+     - The OTA's routing channels order their tracks by net name, so each member of a pair has a different neighbour (cmfb couples 5.48 fF to ``inn`` and 0.06 fF to ``inp``), and the ``inn`` tracks are 72.0 µm long against 68.2 µm.
+     - offset from the CMFB node in hold, 22 µV of residue a mV
+     - Tracks ordered by hand, pairs mirrored about a quiet track, inputs shielded.
+     - Pending: the OTA's routing is redrawn with the channel step's circuit work, and the extraction figures go into the design notes then (``ota_routing_symmetry`` in ``signoff/pending``).
+   * - Q5
+     - The fold-source strip's vdd bar is 78.5 µm of 0.32 µm met2 with one riser and drops 4.7 mV at 320 µA, which capacitance-only extraction does not see.
+     - minor
+     - A wider bar or a second riser.
+     - Pending with Q4 (``ota_routing_symmetry``).
+   * - Q6
+     - The refmux switches between the summing nodes and the OTA inputs hold their channel charge on the floating node through hold. From 27 C to ss_cold the auxiliary channel's offset moves 0.5 mV more than the main one's in samples 2 and 7, and with those switches ideal both move alike.
+     - blocks channel_step
+     - The offsets are read again in the field (Q12). Switches no larger than the OTA's gate pole needs follow with the channel step's circuit work, as margin.
+     - ``channel_step_recalibrated`` at every corner. The switch size is pending (``refmux_summing_switches``).
+   * - Q7
+     - ``lag`` drives the samplers and the flash from ideal pulses with ``phi1e`` and ``phi1e_b`` coincident, and ``flash`` loads the clock generator with 150 fF a phase against 0.35 pF to 1.6 pF in the stage.
+     - hides timing errors
+     - Both benches driven by ``clkgen`` with the stage's loads.
+     - Pending (``bench_clocks``).
+   * - Q8
+     - The OTA benches close the loop with a lighter network than the stage's (β about 0.30 against 0.24), so the model's β·GBW is about 20% optimistic.
+     - minor
+     - The stage's network in ``ota_loop``.
+     - Pending (``bench_clocks``).
+   * - Q9
+     - ``settle`` steps only the auxiliary channel with 1100 ns periods, so memory from one 200 ns conversion to the next is not seen.
+     - minor
+     - Steps at the 200 ns period in both channels.
+     - Pending with Q19 (``settle_period``).
+   * - Q10
+     - ``.ci/run`` took 74.5 minutes on a second 8-core machine (36 to 40 on the first), with the 24 trim sessions at 233 of 428 run-minutes.
+     - risks the 120-minute limit
+     - KLU in the trim's and the decks' transients, fewer readings a trim session, leaner decks, each shown to move no figure by more than a tenth of its margin.
+     - The design notes' table of run-minutes, Sign-off time.
+   * - Q11
+     - The model's flash offsets were the centre of the flash search's last window, ±0.375 mV at every corner, not measured values.
+     - minor
+     - Measured offsets.
+     - The ``model`` bench.
+   * - Q12
+     - The channels' zero-input residues drift randomly from the trim conditions (at ss_cold the main one by −0.75 mV to +1.16 mV, common σ about 0.7 mV, between the channels σ 0.45 mV). Holding the common term within 0.1 mV in every sample needs σ under 0.04 mV, and random drift falls only as the square root of area.
+     - blocks channel_step by circuit work
+     - The field recalibration reads both channels' residues at zero input where the stage works and moves the five constants by the change. The 27 C step stays printed as unmet with this analysis.
+     - ``channel_step_recalibrated`` at every corner, the recalibration's tests, and ``make recal``.
+   * - Q13
+     - A signal gain that both channels share makes no step. What steps besides the offsets is the ratio's drift and a reference term that moves apart from the signal gain (+0.13 mV to +0.32 mV at ss_cold, one sign in every sample).
+     - blocks the budget
+     - Four linear terms, with 0.15 mV for the reference term and 0.1 mV for the ratio's drift after the recalibration.
+     - The trim's step figures. The reference term's circuit work is pending (``reference_term``).
+   * - Q14
+     - Sizing the summing-node-to-OTA switches for a pole at 8 times the crossover lowers a random charge mismatch only 1.8 times, and ten times smaller switches raise noise_main to about 215 µV.
+     - the switch route cannot meet a 0.05 mV budget
+     - Shrinking is margin, not the route.
+     - Pending with Q6 (``refmux_summing_switches``).
+   * - Q15
+     - In power-down the string and the trim divider stay across the pins as 13.6 kΩ differential, and a switch at the string's midpoint would have to hold about 3 Ω over corners.
+     - blocks the power-down budget as first written
+     - The budget covers the common-mode pin current only, and the datasheet gives the differential load.
+     - Pending with the power-down mode (``mode_power_down``).
+   * - Q16
+     - The planned additions come to 118 to 137 run-minutes on the second machine before extraction slows the stage decks.
+     - costs CI time
+     - A run-minute budget for every bench in the end state.
+     - The design notes' table of run-minutes, Sign-off time.
+   * - Q17
+     - In plain mode at ±0.45 V the residue margin is 103.5 mV at tt before any offset, so most ss_cold dice would miss 100 mV at one end.
+     - costs the mode's margin
+     - The plain mode's row runs over ±0.40 V.
+     - Pending with the plain-stage mode (``mode_plain_stage``).
+   * - Q18
+     - residue_settling compares two instants of one hold, so a gain error such as a Cf unit in the Cs array cannot move it.
+     - a planted sampler fault would not be caught by the row
+     - The trim's rows judge the samplers' matching, and the planted sampler slip is one that LVS catches.
+     - Pending with the drawn samplers (``sampler_drawn``).
+   * - Q19
+     - After a burst beyond full scale, conversions at +0.2 V differ from those before it by 114 µV to 247 µV of residue with the extracted OTA, and two conversions at one input differ by 142 µV even before the burst.
+     - hides a settling error
+     - residue_settling measured at the 200 ns period against the same input's settled residue, in both channels, and the memory found and bounded.
+     - Pending (``settle_period``).

@@ -304,9 +304,11 @@ class Search(unittest.TestCase):
         def __init__(self, errors):
             self.errors = errors
             self.asked = []
+            self.kinds = []
 
-        def error_pct(self, code):
+        def error_pct(self, code, full=True):
             self.asked.append(code)
+            self.kinds.append((code, full))
             return self.errors[code]
 
     def search(self, errors):
@@ -335,6 +337,70 @@ class Search(unittest.TestCase):
     def test_clamps_at_zero(self):
         code, _ = self.search([0.1 * (c + 5) for c in range(32)])
         self.assertEqual(code, 0)
+
+    def test_full_line_only_where_decided(self):
+        curve = self.Curve([0.1 * (c - 20) - 0.07 for c in range(32)])
+        self.assertEqual(curve.search(), 21)
+        # Trials from +V alone, those within 0.15% of zero again in full, the code they give
+        # in full and its neighbour from +V alone.
+        self.assertEqual(curve.kinds, [(16, False), (24, False), (20, False), (20, True),
+                                       (22, False), (22, True), (21, False), (21, True),
+                                       (20, True), (21, False)])
+
+    def test_near_trial_decides_on_its_full_line(self):
+        # An estimate from +V alone errs by -0.017% a code from the nearest full line, so at
+        # code 20 it reads -0.004% where the full line reads +0.064% (a die seen at tt).
+        class Biased(self.Curve):
+            def error_pct(self, code, full=True):
+                self.kinds.append((code, full))
+                if full or not self.lined:
+                    self.lined.add(code)
+                    return self.errors[code]
+                nearest = min(sorted(self.lined), key=lambda known: abs(known - code))
+                return self.errors[code] - 0.017 * (code - nearest)
+
+        curve = Biased([0.1 * (c - 19) - 0.036 for c in range(32)])
+        curve.lined = set()
+        self.assertEqual(curve.search(), 19)
+        self.assertIn((20, True), curve.kinds)
+
+
+class AuxiliarySlope(unittest.TestCase):
+    """Slopes from +V alone against the intercept of the nearest full line."""
+
+    class Readings(trim.Trim):
+        # Slope 0.66 + 0.001 a code, intercept 2 mV + 10 uV a code
+        def __init__(self):
+            self.conditions = (27.0, 1.8)
+            self.lines = {}
+            self.read = []
+
+        def point(self, vin, force_aux, code, expected):
+            self.read.append((vin, code))
+            return (0.66 + 0.001 * code) * vin + 0.002 + 10e-6 * code
+
+    def test_full_line_is_exact(self):
+        print("  auxiliary slopes against the nearest intercept", flush=True)
+        readings = self.Readings()
+        self.assertAlmostEqual(readings.aux_slope(16, True), 0.676, places=12)
+        self.assertEqual(readings.read, [(trim.VIN_AUX, 16), (-trim.VIN_AUX, 16)])
+
+    def test_first_code_reads_a_full_line(self):
+        readings = self.Readings()
+        self.assertAlmostEqual(readings.aux_slope(20, False), 0.68, places=12)
+        self.assertEqual(len(readings.read), 2)
+
+    def test_nearest_intercept_in_both_orders(self):
+        readings = self.Readings()
+        readings.aux_slope(16, True)
+        readings.aux_slope(24, True)
+        # Code 21 lies nearer 24, whose intercept is 30 uV above code 21's.
+        self.assertAlmostEqual(readings.aux_slope(21, False), 0.681 - 30e-6 / trim.VIN_AUX,
+                               places=12)
+        # Code 19 lies nearer 16, whose intercept is 30 uV below code 19's.
+        self.assertAlmostEqual(readings.aux_slope(19, False), 0.679 + 30e-6 / trim.VIN_AUX,
+                               places=12)
+        self.assertEqual(readings.read[-2:], [(trim.VIN_AUX, 21), (trim.VIN_AUX, 19)])
 
 
 class Header(unittest.TestCase):

@@ -4,9 +4,11 @@
 * Each case file sets the fx_ parameters below and is loaded after this one.
 *
 * Transfer
-*   main (force_aux low): residue = 2 vd - D Vref + fx_off_main + fx_off_main_neg or _pos at D = -1 or +1
+*   main (force_aux low): residue = 2 vd - D Vref + fx_off_main + fx_drift_main (T - 27)
+*                         + fx_off_main_neg or _pos at D = -1 or +1
 *   aux (force_aux high, or codes 0 and 4): residue = 2 va (1 + fx_step (code - 16)) - D Vref + fx_off_aux
-*                         + fx_off_aux_neg at D = -1, fx_off_aux_pos + fx_drift_aux_pos (T - 27) at D = +1
+*                         + fx_drift_aux (T - 27) + fx_off_aux_neg at D = -1,
+*                         + fx_off_aux_pos + fx_drift_aux_pos (T - 27) at D = +1
 *   va = vd rb/(ra + rb), from the divider below
 * so the ratio's error against 1/3 is 3 rb/(ra + rb) (1 + fx_step (code - 16)) - 1.
 
@@ -41,10 +43,10 @@ bdecision decision vss v = v(force) > 0.5 ? v(decision_aux) : v(decision_main)
 * Codes 0 and 4 take the auxiliary channel in either mode, as in the stage.
 bchannel channel vss v = v(force) > 0.5 || v(decision) < 0.5 || v(decision) > 3.5 ? 1 : 0
 bresidue residue vss v = v(channel) > 0.5
-+ ? 2*v(va)*(1 + fx_step*(v(code) - 16)) - (v(decision) - 2)/2*v(vr) + fx_off_aux
++ ? 2*v(va)*(1 + fx_step*(v(code) - 16)) - (v(decision) - 2)/2*v(vr) + fx_off_aux + fx_drift_aux*(temper - 27)
 +   + (v(decision) < 1 ? fx_off_aux_neg : 0)
 +   + (v(decision) > 3 ? fx_off_aux_pos + fx_drift_aux_pos*(temper - 27) : 0)
-+ : 2*v(vd) - (v(decision) - 2)*v(vr) + fx_off_main
++ : 2*v(vd) - (v(decision) - 2)*v(vr) + fx_off_main + fx_drift_main*(temper - 27)
 +   + (v(decision) < 1.5 ? fx_off_main_neg : 0) + (v(decision) > 2.5 ? fx_off_main_pos : 0)
 * Use smooth steps on the clocked inputs, which keep the time step finite.
 bhold hold vss v = 1/(1 + exp(-(v(phi2) - v(vdd)/2)/0.02))
@@ -70,4 +72,5 @@ rbroken broken vss 1k
 .param fx_ra=20k fx_rb=10k fx_tc=0 fx_step=0.001
 .param fx_shift_m1=0 fx_shift_p1=0 fx_off_main=0 fx_off_aux=0
 .param fx_off_main_neg=0 fx_off_main_pos=0 fx_off_aux_neg=0 fx_off_aux_pos=0 fx_drift_aux_pos=0
+.param fx_drift_main=0 fx_drift_aux=0
 .param fx_garble=0 fx_fail_time=1

@@ -70,7 +70,13 @@ The production trim of the gain ratio runs with
 
     make trim
 
-which defaults to tt, 27 C, 1.8 V and mismatch seed 1 (set `CORNER`, `TEMP`, `VDD` and `SEED` to change them). It trims at 27 C and 1.8 V on the corner's process, as a production test trims each die, and then measures at the conditions you set. Besides the code and the ratio error (`ratio_error_pct`, and `drift_pct` from the trim conditions), it prints the step of the rebuilt input at each of the four thresholds and the five constants (`correction_0_mv` to `correction_4_mv`) that your backend adds to the rebuilt input by stage code. With them the rebuilt transfer is continuous at the trim conditions, and `step_corrected_*_mv` gives what is left at the measuring conditions. On a real die each reading is the mean of 1024 conversions (`--average 1024`).
+which defaults to tt, 27 C, 1.8 V and mismatch seed 1 (set `CORNER`, `TEMP`, `VDD` and `SEED` to change them). It trims at 27 C and 1.8 V on the corner's process, as a production test trims each die, and then measures at the conditions you set. Besides the code and the ratio error (`ratio_error_pct`, and `drift_pct` from the trim conditions), it prints the step of the rebuilt input at each of the four thresholds and the five constants (`correction_0_mv` to `correction_4_mv`) that your backend adds to the rebuilt input by stage code. With them the rebuilt transfer is continuous at the trim conditions, and `step_corrected_*_mv` gives what is left at the measuring conditions. On a real die each reading is the mean of 1024 conversions (`--average 1024`). The trim writes its result to `build/trim/result.txt`.
+
+The field recalibration of the channel offsets runs on the die that `make trim` trimmed, with the same `CORNER` and `SEED`, at the conditions where the stage works:
+
+    make recal CORNER=ss_cold TEMP=-40 VDD=1.62
+
+It holds the input at zero differential, reads the main channel's residue with `force_aux` low and the auxiliary one's with `force_aux` high, and prints the five constants that your backend then adds by stage code (`recalibrated_0_mv` to `recalibrated_4_mv`). Codes 1 to 3 move by −1/2 of the main channel's change from the trim and codes 0 and 4 by −3/2 of the auxiliary one's. It also prints the steps left at the four thresholds (`step_recalibrated_m3_mv` to `step_recalibrated_p3_mv`), which a simulation can measure and a die in the field cannot. The receiver mutes its front end for the two readings, and on a real die each is the mean of 1024 conversions.
 
 The OTA is drawn by `layout/ota.py`. `make layout` writes `build/layout/ota.gds`, which every simulation of the stage uses through its extracted netlist, and `make layout_png` redraws the picture in `doc/`.
 
@@ -136,9 +142,10 @@ The stage code, channel and reference follow this table. The backend rebuilds th
 |---|---|
 | spice/ | one subcircuit a file, and `hoksam.spice` for the whole stage |
 | rtl/ | the stage decoder in SystemVerilog |
-| model/ | the stage's real-number model, its ideal backend and its corner packages |
+| model/ | the stage's real-number model, its ideal backend, its parameter command (`parameters.py`) with its longer records (`sweep.py`, `trim_noise.py`) and its corner packages |
 | layout/ | the OTA's layout script |
-| benches/ | ngspice decks with their shared fixture, the trim procedure, the stage record check, the model command with its sweeps, the datasheet's plots, the crossings run with its configuration and the decoder's logic bench |
+| calibration/ | the production trim (`trim.py`) with its session deck, and the field recalibration of the channel offsets (`recal.py`) |
+| benches/ | ngspice decks with their shared fixture, the stage record check, the datasheet's plots, the crossings run with its configuration and the decoder's logic bench |
 | tb/ | the decoder's self-checking bench, its reset test and the model's conversion bench in SystemVerilog |
 | flow/ | the decoder's OpenROAD flow configuration, constraints and run script |
 | signoff/ | the stage's and the drawn OTA's sign-off configurations, the copied limits and `pending` |
@@ -150,11 +157,11 @@ The stage code, channel and reference follow this table. The backend rebuilds th
 | Tool | Used for |
 |---|---|
 | signoff | the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off |
-| ngspice 45 with XSPICE and libngspice | every simulation, and the trim session |
+| ngspice 45 with XSPICE, KLU and libngspice | every simulation, and the trim and recalibration sessions |
 | Verilator | the decoder for ngspice's d_cosim (`ngspice vlnggen`) |
 | Icarus Verilog 13 (`iverilog -g2012`, `vvp`) | the model and its conversion bench, and the decoder's bench and reset test (which version 12 also compiles) |
 | SKY130 under `$PDK_ROOT` | sky130_fd_pr devices and sky130_fd_sc_hd cells |
-| Python 3 with NumPy | the trim procedure, the record check, the model command and its sweeps, and the tests |
+| Python 3 with NumPy | the trim and the recalibration, the record check, the model command and its sweeps, and the tests |
 | KLayout's Python module (`$PYTHON_EXE`) | the OTA's layout script and the routed decoder's picture |
 | OpenROAD flow scripts under `$FLOW_HOME`, with Yosys and OpenROAD | the decoder's flow to a routed block |
 | Magic, Netgen and KLayout | DRC, LVS and extraction of the OTA, run by signoff |
