@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -21,7 +22,7 @@ AUX_GAIN = 2.0 / 3.0
 BOUNDARIES = (("m3", 0, 1), ("m1", 1, 2), ("p1", 2, 3), ("p3", 3, 4))
 
 # Figures of the trim's result that the recalibration needs
-TRIM_FIGURES = (("code", "seed", "baseline_main_mv", "baseline_aux_mv")
+TRIM_FIGURES = (("code", "seed", "trim_temp", "trim_vdd", "baseline_main_mv", "baseline_aux_mv")
                 + tuple(f"correction_{code}_mv" for code in range(5))
                 + tuple(f"step_trim_{name}_mv" for name, _, _ in BOUNDARIES))
 
@@ -80,7 +81,7 @@ def steps_left(corrected_steps, baseline, field):
 
 # Trim result
 
-HEADER = re.compile(r"^# Trim result: corner (\w+), seed (\d+)$")
+HEADER = re.compile(r"^# Trim result: corner (\w+), seed (\d+), mismatch ([01]), stage (.+)$")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
@@ -105,6 +106,8 @@ def read_trim_result(path):
                              f"{match.group(2)!r}") from None
         if not math.isfinite(value):
             raise RecalError(f"line {number} of {path} gives {match.group(1)} as {value}")
+        if match.group(1) in figures:
+            raise RecalError(f"line {number} of {path} gives {match.group(1)} a second time")
         figures[match.group(1)] = value
     missing = [name for name in TRIM_FIGURES if name not in figures]
     if missing:
@@ -113,7 +116,9 @@ def read_trim_result(path):
         raise RecalError(f"{path} gives trim code {figures['code']}")
     if int(header.group(2)) != figures["seed"]:
         raise RecalError(f"{path} names seed {header.group(2)} but gives seed {figures['seed']}")
-    return header.group(1), figures
+    die = {"corner": header.group(1), "seed": int(header.group(2)),
+           "mismatch": int(header.group(3)), "stage": header.group(4)}
+    return die, figures
 
 
 # Command
@@ -138,24 +143,29 @@ def parse_arguments(argv):
 
 
 def run(arguments):
-    corner, result = read_trim_result(arguments.trim)
-    if corner != arguments.corner or int(result["seed"]) != arguments.seed:
-        raise RecalError(f"the trim result is for corner {corner} and seed {int(result['seed'])}, "
-                         f"not {arguments.corner} and {arguments.seed}: a recalibration reads "
-                         f"the die that was trimmed")
+    # Take the die from the command line alone, never from a sign-off run's environment.
+    for name in [name for name in os.environ if name.startswith("SIGNOFF_")]:
+        del os.environ[name]
+    die, result = read_trim_result(arguments.trim)
+    stage = " ".join(path.name for path in arguments.stage) if arguments.stage else "spice"
+    if (die["corner"], die["seed"], die["stage"]) != (arguments.corner, arguments.seed, stage):
+        raise RecalError(f"the trim result is for corner {die['corner']}, seed {die['seed']} and "
+                         f"stage {die['stage']}, not {arguments.corner}, {arguments.seed} and "
+                         f"{stage}: a recalibration reads the die that was trimmed")
     code = int(result["code"])
     baseline = (result["baseline_main_mv"] * 1e-3, result["baseline_aux_mv"] * 1e-3)
     constants = {stage_code: result[f"correction_{stage_code}_mv"] * 1e-3
                  for stage_code in range(5)}
     steps_trimmed = {name: result[f"step_trim_{name}_mv"] * 1e-3 for name, _, _ in BOUNDARIES}
     say(f"trim code {code}, baseline main {baseline[0] * 1e3:+.4f} mV and auxiliary "
-        f"{baseline[1] * 1e3:+.4f} mV at the trim conditions")
+        f"{baseline[1] * 1e3:+.4f} mV at {result['trim_temp']:g} C and {result['trim_vdd']:g} V")
 
     # Session at the working conditions
     session_arguments = trim.parse_arguments(
         ["--corner", arguments.corner, "--temp", str(arguments.temp), "--vdd", str(arguments.vdd),
-         "--seed", str(arguments.seed), "--mismatch", "--reltol", str(arguments.reltol),
-         "--dir", str(arguments.dir or ROOT / "build" / "recal")]
+         "--seed", str(arguments.seed), "--reltol", str(arguments.reltol)]
+        + (["--mismatch"] if die["mismatch"] else [])
+        + ["--dir", str(arguments.dir or ROOT / "build" / "recal")]
         + (["--stage", *map(str, arguments.stage)] if arguments.stage else []))
     procedure = trim.open_session(session_arguments)
     procedure.use_conditions(arguments.temp, arguments.vdd)

@@ -28,6 +28,7 @@ VIN_MAIN_OUTER = VREF / 2     # codes 1 and 3, residue near zero
 VIN_AUX_OUTER = 3 * VREF / 2  # codes 0 and 4 with force_aux, residue near zero
 MIDDLE_CODE = 16
 NEAR_PCT = 0.15           # search trials nearer zero than this read their full line
+FAR_CODES = 8             # and so do trials further than this from the nearest full line
 MOST_READINGS = 40
 
 # Decoder walk at the start of each transient: input and code
@@ -145,7 +146,10 @@ def settings_from(arguments):
         "vdd": float(environment["SIGNOFF_VDD"]) if environment.get("SIGNOFF_VDD") else arguments.vdd,
         "temp": float(environment["SIGNOFF_TEMP"]) if environment.get("SIGNOFF_TEMP") else arguments.temp,
         "seed": int(environment["SIGNOFF_SEED"]) if environment.get("SIGNOFF_SEED") else arguments.seed,
+        "corner": environment.get("SIGNOFF_CORNER") or arguments.corner,
     }
+    settings["stage"] = (" ".join(Path(path).name for path in arguments.stage) if arguments.stage
+                         else "signoff netlist" if settings["netlist"] else "spice")
     settings["dir"] = settings["dir"] or arguments.dir or ROOT / "build" / "trim"
     return settings
 
@@ -227,10 +231,14 @@ def build_deck(arguments, settings):
     parts = ["* Gain ratio trim session\n"]
     # Header
     if settings["header"]:
-        parts.append(read_text(settings["header"]))
+        header = read_text(settings["header"])
     else:
-        parts.append(own_header(arguments.corner, settings["temp"], settings["vdd"],
-                                settings["seed"], arguments.mismatch))
+        header = own_header(arguments.corner, settings["temp"], settings["vdd"],
+                            settings["seed"], arguments.mismatch)
+    parts.append(header)
+    # Name the die by whether its header draws mismatch.
+    switch = re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\d)", header, re.IGNORECASE | re.MULTILINE)
+    settings["mismatch"] = int(switch.group(1)) if switch else 0
     # Stage
     if arguments.stage:
         stage_files = arguments.stage
@@ -560,7 +568,7 @@ class Trim:
 
         A full reading takes the line from +V and -V. Otherwise +V alone is read against the
         intercept of the nearest code with a full line at these conditions, as the residue at
-        zero input moves by at most about 10 uV a code (0.01% of slope).
+        zero input moves with the code by up to about 20 uV a code (0.017% of slope).
         """
         lined = [key[3] for key in self.lines
                  if len(key) == 4 and key[:3] == (self.conditions, VIN_AUX, 1)]
@@ -569,6 +577,12 @@ class Trim:
         nearest = min(lined, key=lambda known: (abs(known - code), known))
         intercept = self.lines[(self.conditions, VIN_AUX, 1, nearest)][1]
         return (self.point(VIN_AUX, 1, code, 2) - intercept) / VIN_AUX
+
+    def line_distance(self, code):
+        """Codes from a trim code to the nearest full auxiliary line at these conditions."""
+        lined = [key[3] for key in self.lines
+                 if len(key) == 4 and key[:3] == (self.conditions, VIN_AUX, 1)]
+        return min((abs(known - code) for known in lined), default=0)
 
     def error_pct(self, code, full=True):
         """Ratio error against 1/3 at one code, in %."""
@@ -589,7 +603,7 @@ class Trim:
         code = 0
         for bit in range(4, -1, -1):
             trial = code | (1 << bit)
-            error = self.error_pct(trial, full=False)
+            error = self.error_pct(trial, full=self.line_distance(trial) > FAR_CODES)
             if abs(error) < NEAR_PCT:
                 error = self.error_pct(trial)
             if error < 0:
@@ -657,6 +671,8 @@ def run(arguments):
 
     trim = open_session(arguments)
     settings = trim.settings
+    result = settings["dir"] / "result.txt"
+    result.unlink(missing_ok=True)
 
     # Trim
     trim.use_conditions(arguments.trim_temp, arguments.trim_vdd)
@@ -669,8 +685,7 @@ def run(arguments):
     constants = corrections(lines_trimmed)
 
     # Baseline of the field recalibration
-    # Keep each channel's residue at zero input as the intercept of its code-2 readings.
-    baseline = (trim.main_line()[1], trim.line(VIN_AUX, 1, code)[1])
+    baseline = (trim.zero(0, code), trim.zero(1, code))
 
     # Measure
     trim.use_conditions(settings["temp"], settings["vdd"])
@@ -690,6 +705,8 @@ def run(arguments):
     figures = [
         ("code", code),
         ("seed", settings["seed"]),
+        ("trim_temp", arguments.trim_temp),
+        ("trim_vdd", arguments.trim_vdd),
         ("end_of_range", end_of_range),
         ("untrimmed_error_pct", untrimmed_error),
         ("ratio_error_pct", ratio_error),
@@ -716,8 +733,12 @@ def run(arguments):
     print(text, end="", flush=True)
 
     # Keep the result for the field recalibration
-    result = settings["dir"] / "result.txt"
-    result.write_text(f"# Trim result: corner {arguments.corner}, seed {settings['seed']}\n" + text)
+    # Write it whole or not at all, so a session that fails leaves no result behind.
+    header = (f"# Trim result: corner {settings['corner']}, seed {settings['seed']}, "
+              f"mismatch {settings['mismatch']}, stage {settings['stage']}\n")
+    written = result.with_suffix(".part")
+    written.write_text(header + text)
+    written.replace(result)
     say(f"result in {result}")
 
 

@@ -141,6 +141,29 @@ The trim also reads each channel at D = −1 and +1 (the main channel at ±Vref/
 
 Each boundary's step of the rebuilt input at the corner's conditions for the 24 mismatch samples of the sign-off run on commit a09085b (schematic with the extracted OTA), before the correction (circles) and after it (squares). Before the correction the outer steps reach ±18 mV. After it, tt is zero by construction, as it is the trim's own condition, and what is left at ss_cold and ff_hot is the drift of the offset between the channels, up to +1.40 mV, against the plan's ±0.25 mV.
 
+Recalibrating in the field
+--------------------------
+
+The channels' offsets drift from the trim conditions by up to about 1 mV of residue, at random from die to die, and the drift steps the rebuilt input at ±3Vref/4 by up to 1.4 mV. You remove that drift where the stage works by reading both offsets again. Mute the front end so that the input is at zero differential, and take two readings, each the mean of 1024 conversions.
+
+==============================  ===============  =========================================
+Reading                         ``force_aux``    Stage code
+==============================  ===============  =========================================
+main channel's residue, Rm      low              2
+auxiliary channel's residue, Ra high             2
+==============================  ===============  =========================================
+
+The trim takes the same two readings at 27 C and 1.8 V, after it has set the trim code, and gives them as ``baseline_main_mv`` (Bm) and ``baseline_aux_mv`` (Ba), with the constants C0 to C4. Keep all seven for each die. Your backend then uses these constants in place of the trim's.
+
+=====================  ==============================
+Stage code             Constant after recalibration
+=====================  ==============================
+0 and 4                Ck − 3/2 · (Ra − Ba)
+1, 2 and 3             Ck − 1/2 · (Rm − Bm)
+=====================  ==============================
+
+A residue offset reaches the rebuilt input divided by the channel's gain, 2 for the main channel and 2/3 for the auxiliary one, which gives the two factors. The inner boundaries have the main channel on both sides, so their steps do not move. With 1024 conversions a reading, the noise of the four readings leaves about 23 µV of step (1σ). ``make recal`` runs the procedure on the transistors after ``make trim``, with the same ``CORNER`` and ``SEED`` and the ``TEMP`` and ``VDD`` where the stage works, and prints the new constants (``recalibrated_0_mv`` to ``recalibrated_4_mv``) and the steps that they leave. What the recalibration leaves is the ratio's drift and a reference term that moves apart from the signal gain. On this build they still step the rebuilt input by up to +0.32 mV at ss_cold and −0.27 mV at ff_hot, against the ±0.25 mV that the design aims at (the project's row ``channel_step_recalibrated`` in Results, missed in 4 of 8 samples at ss_cold and 1 of 8 at ff_hot).
+
 Results
 -------
 

@@ -96,8 +96,8 @@ class TrimResult(unittest.TestCase):
         return path
 
     def test_reads_a_good_result(self):
-        corner, figures = recal.read_trim_result(self.write(self.text))
-        self.assertEqual(corner, "ss_cold")
+        die, figures = recal.read_trim_result(self.write(self.text))
+        self.assertEqual(die["corner"], "ss_cold")
         self.assertEqual(figures["code"], 17)
         self.assertEqual(figures["seed"], 4)
         self.assertAlmostEqual(figures["baseline_aux_mv"], 3.4925)
@@ -114,6 +114,14 @@ class TrimResult(unittest.TestCase):
             with self.assertRaises(recal.RecalError, msg=bad):
                 recal.read_trim_result(self.write(text))
 
+    def test_repeated_figure_fails(self):
+        with self.assertRaises(recal.RecalError):
+            recal.read_trim_result(self.write(self.text + "baseline_aux_mv = 0\n"))
+
+    def test_header_names_the_die(self):
+        die, _ = recal.read_trim_result(self.write(self.text))
+        self.assertEqual(die, {"corner": "ss_cold", "seed": 4, "mismatch": 1, "stage": "spice"})
+
     def test_missing_figure_fails(self):
         text = "\n".join(line for line in self.text.splitlines()
                          if not line.startswith("baseline_aux_mv"))
@@ -127,12 +135,13 @@ class TrimResult(unittest.TestCase):
             recal.read_trim_result(self.write("\n".join(self.text.splitlines()[1:])))
 
 
-def recalibrate(case, trim_result, seed=1, temp=-40):
+def recalibrate(case, trim_result, seed=1, temp=-40, corner="tt"):
     """Run the field recalibration on the stand-in; return exit status, figures, output."""
     work = tempfile.mkdtemp(prefix="recal_test_")
-    env = {key: value for key, value in os.environ.items() if key not in SIGNOFF_VARIABLES}
+    # Leave signoff's variables set, which the recalibration must ignore.
+    env = dict(os.environ, SIGNOFF_SEED="7", SIGNOFF_CORNER="ff_hot")
     command = [sys.executable, str(ROOT / "calibration" / "recal.py"), "--trim", str(trim_result),
-               "--corner", "tt", "--temp", str(temp), "--vdd", "1.8", "--seed", str(seed),
+               "--corner", corner, "--temp", str(temp), "--vdd", "1.8", "--seed", str(seed),
                "--dir", work, "--reltol", "1e-6", "--stage", str(CASES / "trim_fixture.sp"),
                str(CASES / case)]
     result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
@@ -177,7 +186,9 @@ class Sessions(unittest.TestCase):
                                        delta=0.003, msg=f"{case} code {code}")
 
     def test_recal_command_after_the_trim(self):
-        status, trimmed, output, _ = run_trim("trim_drift_aux.sp")
+        # Trim at 27 C and measure at -40 C, so the result's corner figures differ from the
+        # trim's, and recalibrate at -40 C.
+        status, trimmed, output, _ = run_trim_cold("trim_drift_aux.sp")
         self.assertEqual(status, 0, output)
         result = Path(output.split("trim: result in ")[1].split()[0])
         status, figures, output = recalibrate("trim_drift_aux.sp", result)
@@ -185,6 +196,37 @@ class Sessions(unittest.TestCase):
         self.check(figures, *self.DRIFTS["trim_drift_aux.sp"], output)
         self.assertAlmostEqual(figures["recalibrated_4_mv"] - trimmed["correction_4_mv"],
                                1.5 * 0.335, delta=0.003)
+        for code in range(5):
+            self.assertAlmostEqual(figures[f"recalibrated_{code}_mv"],
+                                   trimmed[f"recalibrated_{code}_mv"], delta=0.002)
+
+    def test_even_order_error_leaves_no_step(self):
+        status, figures, output, _ = run_trim("trim_even.sp")
+        self.assertEqual(status, 0, output)
+        # The intercept sits 13 uV above the zero-input residue, and the baseline is the latter.
+        self.assertAlmostEqual(figures["intercept_main_mv"] - figures["baseline_main_mv"], 0.013,
+                               delta=0.001)
+        for name in NAMES:
+            self.assertAlmostEqual(figures[f"step_recalibrated_{name}_mv"], 0.0, delta=0.001,
+                                   msg=name)
+
+    def test_failed_trim_leaves_no_result(self):
+        work = Path(tempfile.mkdtemp(prefix="trim_stale_"))
+        (work / "result.txt").write_text("# an earlier result\n")
+        status, _, output, _ = run_trim("trim_missing.sp", work=work)
+        self.assertNotEqual(status, 0, output)
+        self.assertFalse((work / "result.txt").exists())
+
+    def test_recal_of_another_corner_or_stage_fails(self):
+        status, _, output, _ = run_trim("trim_drift_aux.sp")
+        self.assertEqual(status, 0, output)
+        result = Path(output.split("trim: result in ")[1].split()[0])
+        status, figures, output = recalibrate("trim_drift_aux.sp", result, corner="ss_cold")
+        self.assertNotEqual(status, 0, output)
+        self.assertNotIn("step_recalibrated_error_mv", figures)
+        status, figures, output = recalibrate("trim_drift_main.sp", result)
+        self.assertNotEqual(status, 0, output)
+        self.assertIn("stage trim_fixture.sp trim_drift_aux.sp", output)
 
     def test_recal_of_another_die_fails(self):
         status, _, output, _ = run_trim("trim_drift_aux.sp")
@@ -193,13 +235,13 @@ class Sessions(unittest.TestCase):
         status, figures, output = recalibrate("trim_drift_aux.sp", result, seed=2)
         self.assertNotEqual(status, 0, output)
         self.assertNotIn("step_recalibrated_error_mv", figures)
-        self.assertIn("recal: error: the trim result is for corner tt and seed 1", output)
+        self.assertIn("recal: error: the trim result is for corner tt, seed 1 and stage", output)
 
     def test_garbled_field_reading_fails(self):
-        status, _, output, _ = run_trim("trim_drift_aux.sp")
+        status, _, output, _ = run_trim("trim_garbled_cold.sp")
         self.assertEqual(status, 0, output)
         result = Path(output.split("trim: result in ")[1].split()[0])
-        status, figures, output = recalibrate("trim_garbled.sp", result)
+        status, figures, output = recalibrate("trim_garbled_cold.sp", result)
         self.assertNotEqual(status, 0, output)
         self.assertNotIn("step_recalibrated_error_mv", figures)
         self.assertIn("recal: error: garbled", output)

@@ -29,9 +29,9 @@ def expected_error_pct(rb, code, ra=20e3):
     return (3 * rb / (ra + rb) * (1 + 0.001 * (code - 16)) - 1) * 100
 
 
-def run_trim(case, environment=None):
+def run_trim(case, environment=None, work=None):
     """Run one session on the stand-in; return exit status, figures, output."""
-    work = tempfile.mkdtemp(prefix="trim_test_")
+    work = str(work or tempfile.mkdtemp(prefix="trim_test_"))
     env = {key: value for key, value in os.environ.items() if key not in SIGNOFF_VARIABLES}
     env.update(environment or {})
     # Hold the stand-in at a tight reltol, so the known answers are exact to 0.002%.
@@ -311,6 +311,9 @@ class Search(unittest.TestCase):
             self.kinds.append((code, full))
             return self.errors[code]
 
+        def line_distance(self, code):
+            return 0
+
     def search(self, errors):
         curve = self.Curve(errors)
         return curve.search(), curve.asked
@@ -363,6 +366,26 @@ class Search(unittest.TestCase):
         curve.lined = set()
         self.assertEqual(curve.search(), 19)
         self.assertIn((20, True), curve.kinds)
+
+    def test_far_trial_reads_its_full_line(self):
+        # Near either end of the range a trial lies up to 15 codes from code 16's line, where
+        # the same bias reaches 0.24% and would pick a worse code.
+        class Biased(self.Curve):
+            def error_pct(self, code, full=True):
+                self.kinds.append((code, full))
+                if full or not self.lined:
+                    self.lined.add(code)
+                    return self.errors[code]
+                nearest = min(sorted(self.lined), key=lambda known: abs(known - code))
+                return self.errors[code] - 0.017 * (code - nearest)
+
+            def line_distance(self, code):
+                return min((abs(known - code) for known in self.lined), default=0)
+
+        for best, position in ((29, 29.3), (2, 1.95)):
+            curve = Biased([0.1 * (c - position) for c in range(32)])
+            curve.lined = set()
+            self.assertEqual(curve.search(), best, msg=f"best code {best}")
 
 
 class AuxiliarySlope(unittest.TestCase):

@@ -5,9 +5,9 @@
 *
 * Transfer
 *   main (force_aux low): residue = 2 vd - D Vref + fx_off_main + fx_drift_main (T - 27)
-*                         + fx_off_main_neg or _pos at D = -1 or +1
+*                         + fx_even_main (vd / 31.25 mV)^2 + fx_off_main_neg or _pos at D = -1 or +1
 *   aux (force_aux high, or codes 0 and 4): residue = 2 va (1 + fx_step (code - 16)) - D Vref + fx_off_aux
-*                         + fx_drift_aux (T - 27) + fx_off_aux_neg at D = -1,
+*                         + fx_drift_aux (T - 27) + fx_off_aux_code (code - 16) + fx_off_aux_neg at D = -1,
 *                         + fx_off_aux_pos + fx_drift_aux_pos (T - 27) at D = +1
 *   va = vd rb/(ra + rb), from the divider below
 * so the ratio's error against 1/3 is 3 rb/(ra + rb) (1 + fx_step (code - 16)) - 1.
@@ -44,9 +44,11 @@ bdecision decision vss v = v(force) > 0.5 ? v(decision_aux) : v(decision_main)
 bchannel channel vss v = v(force) > 0.5 || v(decision) < 0.5 || v(decision) > 3.5 ? 1 : 0
 bresidue residue vss v = v(channel) > 0.5
 + ? 2*v(va)*(1 + fx_step*(v(code) - 16)) - (v(decision) - 2)/2*v(vr) + fx_off_aux + fx_drift_aux*(temper - 27)
++   + fx_off_aux_code*(v(code) - 16)
 +   + (v(decision) < 1 ? fx_off_aux_neg : 0)
 +   + (v(decision) > 3 ? fx_off_aux_pos + fx_drift_aux_pos*(temper - 27) : 0)
 + : 2*v(vd) - (v(decision) - 2)*v(vr) + fx_off_main + fx_drift_main*(temper - 27)
++   + fx_even_main*(v(vd)/0.03125)**2
 +   + (v(decision) < 1.5 ? fx_off_main_neg : 0) + (v(decision) > 2.5 ? fx_off_main_pos : 0)
 * Use smooth steps on the clocked inputs, which keep the time step finite.
 bhold hold vss v = 1/(1 + exp(-(v(phi2) - v(vdd)/2)/0.02))
@@ -55,10 +57,10 @@ boutn outn_ideal vss v = 0.9 - v(hold)*v(residue)/2
 routp outp_ideal voutp 100
 routn outn_ideal voutn 100
 
-* Code outputs, cleared by rst_n; fx_garble leaves code1 at mid-supply
+* Code outputs, cleared by rst_n; fx_garble, or a temperature below fx_garble_below, leaves code1 at mid-supply
 bon on vss v = 1/(1 + exp(-(v(rst_n) - v(vdd)/2)/0.02))
 bcode2 code2 vss v = v(on)*(v(decision) > 3.5 ? v(vdd) : 0)
-bcode1 code1 vss v = fx_garble > 0 ? v(vdd)/2 : v(on)*(v(decision) > 1.5 && v(decision) < 3.5 ? v(vdd) : 0)
+bcode1 code1 vss v = fx_garble > 0 || temper < fx_garble_below ? v(vdd)/2 : v(on)*(v(decision) > 1.5 && v(decision) < 3.5 ? v(vdd) : 0)
 bcode0 code0 vss v = v(on)*((v(decision) > 0.5 && v(decision) < 1.5) || (v(decision) > 2.5 && v(decision) < 3.5) ? v(vdd) : 0)
 bflag aux_flag vss v = v(on)*(v(force) > 0.5 || v(decision) < 0.5 || v(decision) > 3.5 ? v(vdd) : 0)
 
@@ -72,5 +74,5 @@ rbroken broken vss 1k
 .param fx_ra=20k fx_rb=10k fx_tc=0 fx_step=0.001
 .param fx_shift_m1=0 fx_shift_p1=0 fx_off_main=0 fx_off_aux=0
 .param fx_off_main_neg=0 fx_off_main_pos=0 fx_off_aux_neg=0 fx_off_aux_pos=0 fx_drift_aux_pos=0
-.param fx_drift_main=0 fx_drift_aux=0
-.param fx_garble=0 fx_fail_time=1
+.param fx_drift_main=0 fx_drift_aux=0 fx_off_aux_code=0 fx_even_main=0
+.param fx_garble=0 fx_garble_below=-273 fx_fail_time=1
