@@ -360,3 +360,63 @@ After the drawn OTA, the model, the logic and the datasheet landed, a fresh clon
      - hides a settling error
      - residue_settling measured at the 200 ns period against the same input's settled residue, in both channels, and the memory found and bounded.
      - Pending (``settle_period``).
+
+Review of the field recalibration
+---------------------------------
+
+The recalibration changes the trim and the backend's arithmetic, so one reviewer who had no part in it read the specification, the plan and the change, and worked cases by hand, in Python and on the trim's stand-in. The reviewer ran no transistor simulation of the stage on purpose (one run at tt started by mistake and is the evidence for W2). The recalibration's arithmetic held: the signs, the factors 1/2 and 3/2, the codes that move and the steps that are left, and the tests caught a factor of 2, a swapped sign and swapped channels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The datasheet said what the recalibration leaves is given in Results, where neither figure stood, so a user read "you remove that drift" with no figure for what is left (+0.320 mV at ss_cold, −0.271 mV at ff_hot).
+     - misleads a user
+     - The datasheet gives the figures left and says that the row is missed, and Results holds the row.
+     - The datasheet's Recalibrating in the field and Results.
+   * - W2
+     - The trim's result named only the corner and the seed. A trim without mismatch, a result from the stand-in, a sign-off session whose header was ss_cold but whose result said tt, and a recalibration under a sign-off seed were all accepted.
+     - misleads a user
+     - The result names the corner from signoff's environment where it is set, the seed, whether the header draws mismatch and the stage's netlists. The recalibration refuses another corner, seed or stage, draws mismatch as the trim did, and ignores signoff's variables.
+     - The recalibration tests of another corner, seed and stage, and of a run with signoff's variables set.
+   * - W3
+     - A trim that failed left the previous ``result.txt``, which the recalibration then used, and a repeated figure was read silently as its last value.
+     - minor
+     - The trim removes the result when it starts and writes the new one whole at the end, and a repeated figure fails.
+     - The tests of a failed trim and of a repeated figure.
+   * - W4
+     - Mutants that read the intercepts or the corner's steps in place of the baseline and the trim's steps, dropped the corner check, or took the field readings at code 16 all passed, as the command test trimmed and recalibrated at 27 C and the stand-in's zero-input residue did not move with the code.
+     - minor
+     - The command test trims at 27 C and measures at −40 C, the stand-in's auxiliary offset moves 20 µV a code, and a test refuses another corner.
+     - ``tests/test_recal.py``. Two of the mutants were planted again by hand and failed it.
+   * - W5
+     - The search's shortcut reads far trials at +3Vref/8 alone against code 16's intercept. With the 0.017% a code seen at tt, a die best at code 29 (error 0.1·(c − 29.3)%) was trimmed to 30 and one best at 2 to 1, 200 of 3201 modelled dice at codes 1 to 8 and 28 to 31.
+     - costs a figure (up to 0.1% of ratio near the ends of the range)
+     - A trial more than 8 codes from the nearest full line reads its own, and a trial within 0.15% of zero re-reads in full.
+     - The search tests of dice best at codes 29 and 2 and of the tt sample 6 case.
+   * - W6
+     - The baseline was the intercept of the code-2 readings (the auxiliary one at the trimmed code, the main one at code 16) while the field reading is at zero input. A stand-in with a 13 µV even-order main error gave ±0.0067 mV of step at the trim's own conditions.
+     - minor
+     - The trim reads both baselines at zero input at the trimmed code.
+     - The test of a 13 µV even-order error, which must leave no step.
+   * - W7
+     - The noise of a reading was given as the auxiliary 504 µV over the square root of 1024, times 3/2, which counts the gain twice and leaves out the baseline's readings.
+     - minor
+     - About 16 µV from the auxiliary field reading, 5 µV from the main one, and about 23 µV with the baseline's readings.
+     - The design notes and the datasheet.
+   * - W8
+     - The design notes said the untrimmed error at the corner came from +3Vref/8 alone, where the trim reads a full line at code 16.
+     - minor
+     - The notes describe the full line, which the trim keeps.
+     - The design notes, Trim.
+   * - W9
+     - ``signoff/pending`` named three attempts at the trim's run time that the design notes did not hold, and the Makefile named a model script that was not committed.
+     - minor
+     - The attempts are in the design notes, Sign-off time, and the script is committed with its target.
+     - The design notes and the repository.
