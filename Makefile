@@ -51,6 +51,14 @@ layout:
 	@echo "make: drawing the OTA layout"
 	$(PYTHON_EXE) layout/ota.py
 
+# Draw the layout only where it is missing or older than its script, so that runs which start
+# side by side all read the same file.
+LAYOUT := build/layout/ota.gds
+
+$(LAYOUT): layout/ota.py
+	@echo "make: drawing the OTA layout"
+	$(PYTHON_EXE) layout/ota.py
+
 # Picture of the OTA layout for the design notes
 layout_png:
 	@echo "make: drawing the OTA layout and its picture"
@@ -64,7 +72,7 @@ unit:
 # Sign-off on every configuration
 # Run the configurations side by side, so that one's planted faults overlap the other's runs.
 # Each line carries its configuration's name, and every verdict is printed again at the end.
-signoff: rtl layout
+signoff: rtl $(LAYOUT)
 	@mkdir -p build
 	@set -o pipefail; status=0; pids=""; \
 	for config in $(SIGNOFF_CONFIGS); do \
@@ -92,7 +100,7 @@ pending:
 test: rtl unit signoff pending
 
 # Whole stage at tt on the full-scale sine
-sim: rtl venv layout
+sim: rtl venv $(LAYOUT)
 	signoff sim signoff/hoksam.toml stage_sine --corner tt
 	$(VENV_PYTHON) benches/stage_plot.py build/signoff/hoksam.sim.stage_sine/spec/stage_sine/tt/stage_sine.dat doc/stage_sine.png
 
@@ -105,7 +113,7 @@ recal: rtl
 	$(PYTHON) calibration/recal.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --seed $(SEED)
 
 # Each block's shortest bench at the crossings, outside CI
-crossings: rtl layout
+crossings: rtl $(LAYOUT)
 	$(PYTHON) benches/crossings.py
 
 # Model against the transistors at one corner, on the schematics
