@@ -163,33 +163,55 @@ def settling(run, out):
     save(picture, "settling.png", out)
 
 
-def multicarrier(run, out):
-    """SNDR and MTPR against input power, with and without the auxiliary channel."""
-    rows = read_csv(run / "spec" / "model" / "tt" / "multicarrier.csv")
+def multicarrier(folder, out):
+    """SNDR and MTPR against input level, with and without the auxiliary channel."""
+    rows = read_csv(folder / "multicarrier.csv")
     picture, axes = figure()
     for mode, color in (("dual", "tab:blue"), ("plain", "tab:green")):
-        chosen = [row for row in rows if row["mode"] == mode]
-        levels = [float(row["level_dbfs"]) for row in chosen]
-        axes.plot(levels, [float(row["sndr_db"]) for row in chosen], color=color,
-                  label=f"SNDR, {'with' if mode == 'dual' else 'without'} auxiliary channel")
-        axes.plot(levels, [float(row["mtpr_db"]) for row in chosen], color=color,
-                  linestyle="--", label=f"MTPR, {'with' if mode == 'dual' else 'without'}")
-    axes.set_xlabel("input power (dB against a 1.25 V peak sine's, rms)")
+        name = "with" if mode == "dual" else "without"
+        for frames, style in (("16", dict(linestyle="-", linewidth=0.8, marker=".")),
+                              ("64", dict(linestyle="none", marker="o", markersize=3))):
+            chosen = sorted((float(row["level_dbfs"]), float(row["sndr_db"]),
+                             float(row["mtpr_db"]))
+                            for row in rows if row["mode"] == mode and row["frames"] == frames)
+            if not chosen:
+                raise PlotError(f"{folder / 'multicarrier.csv'} has no {mode} points on {frames} "
+                                f"frames")
+            levels, sndr, mtpr = zip(*chosen)
+            axes.plot(levels, sndr, color=color, label=f"SNDR {name} auxiliary, {frames} frames",
+                      **style)
+            if frames == "16":
+                axes.plot(levels, mtpr, color=color, linestyle="--", linewidth=0.8,
+                          label=f"MTPR {name}, {frames} frames")
+    axes.set_xlabel("input level (dBFS, 0 dBFS = power of a 1.25 V peak sine)")
     axes.set_ylabel("dB")
-    axes.legend(fontsize=7)
+    axes.set_ylim(bottom=20)
+    axes.legend(fontsize=6)
     axes.grid(alpha=0.3)
     save(picture, "sndr.png", out)
+
+
+PLOTS = {"transfer": transfer, "residue": residue, "trim_steps": trim_steps,
+         "settling": settling, "multicarrier": multicarrier}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "hoksam",
                         help="sign-off output folder (default build/signoff/hoksam)")
+    parser.add_argument("--model", type=Path,
+                        help="folder of the model command's run at tt for the multi-carrier plot "
+                             "(default RUN/spec/model/tt)")
+    parser.add_argument("--only", nargs="+", choices=PLOTS, help="draw these plots alone")
     parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for the PNGs")
     arguments = parser.parse_args(argv)
     try:
-        for plot_one in (transfer, residue, trim_steps, settling, multicarrier):
-            plot_one(arguments.run, arguments.out)
+        for name in arguments.only or PLOTS:
+            if name == "multicarrier":
+                multicarrier(arguments.model or arguments.run / "spec" / "model" / "tt",
+                             arguments.out)
+            else:
+                PLOTS[name](arguments.run, arguments.out)
     except (PlotError, OSError, KeyError, ValueError) as error:
         print(f"datasheet_plots: error: {error}", file=sys.stderr, flush=True)
         return 1

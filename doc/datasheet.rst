@@ -146,12 +146,12 @@ Recalibrating in the field
 
 The channels' offsets drift from the trim conditions by up to about 1 mV of residue, at random from die to die, and the drift steps the rebuilt input at ±3Vref/4 by up to 1.4 mV. You remove that drift where the stage works by reading both offsets again. Mute the front end so that the input is at zero differential, and take two readings, each the mean of 1024 conversions.
 
-==============================  ===============  =========================================
-Reading                         ``force_aux``    Stage code
-==============================  ===============  =========================================
-main channel's residue, Rm      low              2
-auxiliary channel's residue, Ra high             2
-==============================  ===============  =========================================
+=================================  =============  ==========
+Reading                            ``force_aux``  Stage code
+=================================  =============  ==========
+main channel's residue, Rm         low            2
+auxiliary channel's residue, Ra    high           2
+=================================  =============  ==========
 
 The trim takes the same two readings at 27 C and 1.8 V, after it has set the trim code, and gives them as ``baseline_main_mv`` (Bm) and ``baseline_aux_mv`` (Ba), with the constants C0 to C4. Keep all seven for each die. Your backend then uses these constants in place of the trim's.
 
@@ -401,7 +401,9 @@ The residue's distance from its final value after a full-scale step (−0.333 V 
 Converter figures from the model
 --------------------------------
 
-With an ideal 10-bit backend after it, the model converts a multi-carrier signal of 120 QAM tones with 8 empty slots. The table gives each peak at each corner, from the same run. The input power is the signal's rms against that of a 1.25 V peak sine.
+With an ideal 10-bit backend after it, the model converts a multi-carrier record of 64 frames of 1024 samples at 5 MS/s. Each frame carries fresh 64-QAM data on 120 tones and leaves 8 tone slots empty. The source is held at the specified ±1.25 V, and its clipping counts as error. Levels are in dBFS, where 0 dBFS is the power of a sine of 1.25 V peak (0.884 V rms). Each peak is placed to 0.1 dB on the whole record, and the design notes, section Model, describe the record, the figures and the search.
+
+The first three lines of the table come from ``python3 model/parameters.py --package model/corners/CORNER.sv``, which converts the record with a corner package and runs no deck. The packages are those of the sign-off run on commit a09085b, whose block decks simulated the extracted OTA, and their comparator offsets are still the ±0.375 mV of the flash search's last window. The last line comes from the model command on the schematics of this build at tt (``python3 model/parameters.py --corner tt --jobs 2``, the command of ``make model CORNER=tt`` without writing the package), whose comparator offsets are measured (+0.51 mV, +0.17 mV, −0.17 mV and −0.51 mV from −3Vref/4 to +3Vref/4). Every figure is the model's.
 
 .. list-table::
    :header-rows: 1
@@ -410,69 +412,109 @@ With an ideal 10-bit backend after it, the model converts a multi-carrier signal
      - Peak SNDR with the auxiliary channel
      - Peak SNDR without it
      - SNDR gain
-     - MTPR at each SNDR peak, with and without
-     - Highest MTPR of the sweep, with and without
+     - MTPR at each peak, with and without
    * - tt
-     - 60.36 dB at −8.5 dB
-     - 56.98 dB at −18.0 dB
-     - 3.38 dB
-     - 78.1 dB and 69.4 dB
-     - 78.1 dB and 74.8 dB
+     - 58.30 dB at −9.8 dBFS
+     - 54.46 dB at −17.5 dBFS
+     - 3.84 dB
+     - 64.7 dB and 60.6 dB
    * - ss_cold
-     - 60.55 dB at −8.5 dB
-     - 57.50 dB at −18.0 dB
-     - 3.05 dB
-     - 74.0 dB and 70.9 dB
-     - 78.1 dB and 75.7 dB
+     - 58.72 dB at −9.8 dBFS
+     - 54.89 dB at −17.5 dBFS
+     - 3.83 dB
+     - 65.0 dB and 61.4 dB
    * - ff_hot
-     - 59.49 dB at −8.4 dB
-     - 56.28 dB at −18.0 dB
-     - 3.21 dB
-     - 72.0 dB and 71.8 dB
-     - 76.3 dB and 74.1 dB
+     - 57.53 dB at −9.7 dBFS
+     - 53.74 dB at −17.5 dBFS
+     - 3.79 dB
+     - 64.0 dB and 60.1 dB
+   * - tt, schematics of this build
+     - 58.26 dB at −9.7 dBFS
+     - 54.41 dB at −17.5 dBFS
+     - 3.86 dB
+     - 64.7 dB and 60.9 dB
 
-The printed rows are ``sndr_db``, ``sndr_gain_db`` and ``mtpr_db`` (the MTPR with the auxiliary channel at its SNDR peak), and the other columns come from the command's ``multicarrier.csv`` of each corner. MTPR rests on the noise in 8 empty slots of one record, so it moves by a few dB from level to level, as the plot shows. The model's noise is on in every run, and the stage runs at the trim code whose ratio lies nearest 1/3, with the corrections that null the model's own steps.
+The printed rows are ``sndr_db``, ``sndr_gain_db`` and ``mtpr_db`` (the MTPR with the auxiliary channel at its SNDR peak). The command also prints the plain stage's peak as ``sndr_plain_db`` and both levels as ``sndr_level_dbfs`` and ``sndr_plain_level_dbfs``, and writes every level that it converted to ``multicarrier.csv``. The top of each curve is flat within 0.15 dB over nearly 1 dB of level, and the search can end on a ripple of it, so a peak's value is good to about 0.15 dB. The model's noise is on in every run, and the stage runs at the trim code whose ratio lies nearest 1/3, with the corrections that null the model's own steps.
 
 .. image:: sndr.png
    :width: 70%
 
-SNDR and MTPR against input power at tt. Without the auxiliary channel the stage clips near −18 dB, and with it near −8.5 dB, where the auxiliary channel clips in turn. The published dual-sampling stage gains about 5 dB of SNDR and over 10 dB of MTPR against a conventional stage on a 120-tone QAM signal (Lin, Doris, Hegt and van Roermund, "An 11b pipeline ADC with dual sampling technique for converting multi-carrier signals", ISCAS 2011, Section IV). That stage divides by 2.5 with 2 Vppd, where Hoksam divides by 3, so its auxiliary channel loses less resolution. Hoksam gains 3.05 dB to 3.38 dB of SNDR, which the architecture's estimate of about 3 dB for an error-free stage with A = 3 foresaw. Its MTPR gain is 0.2 dB to 8.7 dB between the two SNDR peaks and 2.2 dB to 3.3 dB between the highest MTPRs of each sweep.
+SNDR and MTPR against the level, from the model in the same run on the schematics at tt, drawn by ``benches/datasheet_plots.py --only multicarrier --model build/model/tt``. The lines are the coarse pass over the first 16 frames, and the dots are the levels of the whole record that place each peak. The 16 frames clip about 1.5 dB later than the whole record, whose largest sample is that much larger. Without the auxiliary channel the stage's peak lies at −17.5 dBFS, where the record's largest sample reaches the plain stage's ±0.5 V, and with it at −9.7 dBFS, where that sample reaches the source's ±1.25 V.
 
-SNDR over the trim samples
---------------------------
+The published dual-sampling stage gains about 5 dB of SNDR and over 10 dB of MTPR against a conventional stage on a 120-tone QAM signal (Lin, Doris, Hegt and van Roermund, "An 11b pipeline ADC with dual sampling technique for converting multi-carrier signals", ISCAS 2011, Section IV). Hoksam's model gains 3.8 dB of SNDR and 3.6 dB to 4.1 dB of MTPR at every corner. Neither the circuit's errors nor its noise set that figure. The ideal stage of ``model/corners/nominal.sv`` gains 3.83 dB without noise (``python3 model/parameters.py --package model/corners/nominal.sv``) and 3.89 dB with the stage's noise (``make model-estimate``). At its peak the dual stage takes 7.8 dB more level than the plain stage, close to the 20·log10(2.5) = 8.0 dB of its wider range. But 19% of the record's samples then lie beyond ±3Vref/4, where the auxiliary channel's quantization and noise are both three times larger, so its error power is 2.55 times (4.1 dB) larger. That leaves about 3.7 dB, and noise cannot change it, since it scales in the two channels as their quantization does. The share beyond ±3Vref/4 falls as the record's crest factor grows, so the gain depends on the record as well: the same ideal stage gains 3.89 dB to 4.21 dB on four records of different seeds.
 
-``make model-sweep`` repeats the multi-carrier sweep for each of the 24 trim samples of the sign-off run on commit a09085b, on the model of the sample's corner. Each sample gives the model its measured ratio error at its trimmed code and its four boundary steps at the corner's conditions. The sweep runs once before the per-code correction (the steps as measured, and no constants in the backend) and once after it (the steps left after the trim's constants). The table gives the peak SNDR with the auxiliary channel and its gain over the same sample's stage without it.
+``make model-estimate`` checks the method against an estimate made outside the project, on 256 frames within ±1.25 V with the stage's noise and an ideal 10-bit backend. It plants each error in the ideal stage with the noise of ``model/corners/tt.sv`` (168 µV main, 504 µV auxiliary) and takes what it costs the peak SNDR with the auxiliary channel. An offset between the channels shifts the rebuilt input of codes 0 and 4, so it steps the rebuilt input by the same amount at ±3Vref/4. A ratio error leaves its steps in place unless the table says they are corrected. The table gives each figure in both signs. Nothing in the model was tuned to the estimate.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Peak SNDR before correction
-     - Peak SNDR after correction
-     - SNDR gain before correction
-     - SNDR gain after correction
-   * - tt
-     - 51.62 dB to 55.18 dB
-     - 60.05 dB to 60.39 dB
-     - −2.30 dB to +1.28 dB
-     - +3.07 dB to +3.41 dB
-   * - ss_cold
-     - 51.29 dB to 53.43 dB
-     - 56.03 dB to 59.99 dB
-     - −2.42 dB to −2.30 dB
-     - −1.40 dB to +2.61 dB
-   * - ff_hot
-     - 50.62 dB to 56.40 dB
-     - 57.21 dB to 59.58 dB
-     - −2.44 dB to +3.66 dB
-     - +0.93 dB to +3.32 dB
+   * - Planted error
+     - Known estimate
+     - Model, at its own peak
+     - Model, at the error-free peak's level (−9.6 dBFS)
+   * - none, gain over a plain stage
+     - about 4.5 dB
+     - 3.89 dB (3.89 dB to 4.21 dB on four records)
+     -
+   * - offset of 0.25 mV
+     - 0.3 dB
+     - 0.35 dB
+     - 0.35 dB and 0.43 dB
+   * - offset of 0.5 mV
+     - 1.1 dB
+     - 1.27 dB and 1.28 dB
+     - 1.29 dB and 1.35 dB
+   * - offset of 1.0 mV
+     - 3.4 dB
+     - 3.01 dB and 3.04 dB
+     - 3.61 dB
+   * - offset of 1.5 mV
+     - 5.6 dB
+     - 3.77 dB and 3.78 dB
+     - 5.88 dB and 5.89 dB
+   * - ratio error of 0.1%
+     - 0.6 dB
+     - 0.67 dB and 0.68 dB
+     - 0.69 dB
+   * - ratio error of 0.1%, steps corrected
+     -
+     - 0.15 dB
+     - 0.18 dB and 0.19 dB
 
-Over all 24 samples, the median gain is −2.36 dB before the correction and +3.08 dB after it. Without the correction the steps of up to ±18 mV at the outer boundaries cost more than the auxiliary channel brings, so the dual stage is worse than a plain one on most dice. With it, every sample at tt keeps the error-free model's gain, and the samples whose corrected step drifts beyond the plan's ±0.25 mV lose part of it, down to −1.40 dB at ss_cold sample 2, whose corrected steps are +1.33 mV at −3Vref/4 and −1.14 mV at +3Vref/4, the drift between the channels that the design notes describe under Channel step. No sample reaches the 4 dB of the stretch row, which lies above the error-free estimate of about 3 dB. The sweep took 10.4 minutes with four samples at a time.
+Up to 0.5 mV and for the ratio error, the model agrees with the estimate within 0.2 dB at its own peak. Its error-free gain is 0.6 dB lower on the project's record and 0.3 dB to 0.5 dB lower on the three others. From 1 mV on, the two agree within 0.3 dB only at a fixed level, because the dual stage's own peak moves down to −15.2 dBFS at 1.0 mV and −16.3 dBFS to −16.6 dBFS at 1.5 mV, where few samples reach the auxiliary channel, and it stays 0.1 dB above the plain stage's peak at 1.5 mV, where the estimate has it 1.1 dB below. The run took 16 minutes with one other simulation beside it.
+
+SNDR over the trim samples
+--------------------------
+
+``make model-sweep`` repeats the multi-carrier sweep for each trim sample of a sign-off run, on the model of the sample's corner. Each sample gives the model its measured ratio error at its trimmed code and its four boundary steps at the corner's conditions, once as the 27 C trim alone leaves them (``step_corrected_*``) and once as the field recalibration leaves them (``step_recalibrated_*``). The backend holds the constants that null the steps of the model with the sample's ratio, and the die carries the steps that the sample has left. The command prints each sample's peaks and gain in both settings, writes them to ``sweep.csv``, and prints the spread by corner. It fails on a trim log that lacks either set of steps.
+
+The table comes from ``python3 model/sweep.py --run build/signoff/hoksam.sim.trim --jobs 1`` on the 8 samples of ``signoff sim signoff/hoksam.toml trim --corner tt`` on this build, and from the same command on ss_cold sample 1 of ``signoff sim signoff/hoksam.toml trim --corner ss_cold`` on this build. The corner packages are those of the sign-off run on commit a09085b. The sweep over all 24 samples of a sign-off run was not made for this build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Samples
+     - Steps after the trim alone
+     - Gain after the trim alone
+     - Steps after the recalibration
+     - Gain after the recalibration
+   * - tt, 8 samples
+     - 0
+     - +3.73 dB to +3.84 dB, median +3.82 dB
+     - within ±0.017 mV
+     - +3.69 dB to +3.84 dB, median +3.81 dB
+   * - ss_cold sample 1
+     - +1.40, +0.13, +0.12 and −0.88 mV
+     - +0.56 dB, its peak at −16.0 dBFS
+     - +0.27, +0.13, +0.12 and +0.25 mV
+     - +3.72 dB
+
+At tt the trim's conditions are the corner's, so the trim alone leaves no step, and the recalibration only moves the constants by the readings' small differences. Every tt sample keeps the gain of the corner's own model (3.84 dB) within 0.15 dB, the precision of a peak on the flat top of the curve. At ss_cold, sample 1 shows what the recalibration is for. After the trim alone its outer steps of +1.40 mV and −0.88 mV leave the dual stage only 0.56 dB above a plain one, with its peak moved down to −16.0 dBFS, where few samples reach the auxiliary channel. After the recalibration its steps lie within 0.27 mV, and it gains 3.72 dB, 0.11 dB short of the corner's own model. No sample reaches the 4 dB of the stretch row, which lies above the 3.8 dB to 3.9 dB of the error-free model on this record. The tt sweep took 23 minutes with one sample at a time, and the sample at ss_cold 3 minutes.
 
 Trim with noise
 ---------------
 
-A silent transistor run reads each residue exactly, but a die does not. ``make model-trim`` runs the trim's search (bits from the MSB down, then the nearer of the code and its upper neighbour) on the model at tt with its noise on, over 100 dice whose ratio is shifted by a seeded normal draw with a sigma of 0.3%, once with single conversions a reading and once with the mean of 1024. It then takes each die's ratio error at its trimmed code without noise. The corner package is the tt one of the sign-off run on commit a09085b (``make model-corners``).
+A silent transistor run reads each residue exactly, but a die does not. ``make model-trim`` runs the trim's search (bits from the MSB down, then the nearer of the code and its upper neighbour) on the model at tt with its noise on, over 100 dice whose ratio is shifted by a seeded normal draw with a sigma of 0.3%, once with single conversions a reading and once with the mean of 1024. Every run of a die draws its noise from its own seed. It then takes each die's ratio error at its trimmed code without noise. The corner package is the tt one of the sign-off run on commit a09085b (``make model-corners``), and the run took 71 s.
 
 .. list-table::
    :header-rows: 1
@@ -484,19 +526,19 @@ A silent transistor run reads each residue exactly, but a die does not. ``make m
      - Largest
      - Dice beyond ±0.15%
    * - 1
-     - +0.029%
-     - 0.382%
-     - −1.136%
-     - +1.058%
-     - 71 of 100
+     - −0.038%
+     - 0.392%
+     - −0.920%
+     - +0.966%
+     - 65 of 100
    * - 1024
-     - +0.001%
-     - 0.034%
-     - −0.069%
-     - +0.076%
+     - −0.007%
+     - 0.035%
+     - −0.070%
+     - +0.068%
      - 0 of 100
 
-A single reading trims a die at random, because the auxiliary channel's 510 µV of input-referred noise moves each compared ratio by about 0.4%. The mean of 1024 conversions brings the spread to about a third of the trim's 0.1% step.
+A single reading trims a die at random, because the auxiliary channel's 504 µV of input-referred noise moves each compared ratio by about 0.4%. The mean of 1024 conversions brings the spread to about a third of the trim's 0.1% step.
 
 Layout
 ------

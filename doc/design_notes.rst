@@ -223,11 +223,11 @@ Channel gain 0.6% above its capacitor ratio at ss_cold
 Trim
 ----
 
-The trim runs in one ngspice session, so a mismatch sample keeps its draw from the first reading to the last. At the trim conditions (27 C and 1.8 V on the corner's process) it reads the main channel at ±Vref/16 with ``force_aux`` low and the auxiliary channel at ±3Vref/8 with ``force_aux`` high. Every such reading must come with code 2. The ratio is the auxiliary slope over the main slope, and its error is 3·ratio − 1. The search sets the 5 bits from the MSB down, keeping a bit while the auxiliary gain is still low, then keeps the nearer of the final code and its upper neighbour. Codes 0 and 31 are the ends of the range and are reported as such. The first trial (code 16) reads the auxiliary line at +3Vref/8 and −3Vref/8. Every later trial reads +3Vref/8 alone and takes its slope against the intercept of the nearest code with a full line, because the auxiliary residue at zero input moves with the code by at most about 10 µV a code (0.01% of slope). The code that the bits give then gets its own full line, and its upper neighbour is read against it, so the last decision compares a full line with one a code away.
+The trim runs in one ngspice session, so a mismatch sample keeps its draw from the first reading to the last. At the trim conditions (27 C and 1.8 V on the corner's process) it reads the main channel at ±Vref/16 with ``force_aux`` low and the auxiliary channel at ±3Vref/8 with ``force_aux`` high. Every such reading must come with code 2. The ratio is the auxiliary slope over the main slope, and its error is 3·ratio − 1. The search sets the 5 bits from the MSB down, keeping a bit while the auxiliary gain is still low, then keeps the nearer of the final code and its upper neighbour. Codes 0 and 31 are the ends of the range and are reported as such. The first trial (code 16) reads the auxiliary line at +3Vref/8 and −3Vref/8. Every later trial reads +3Vref/8 alone and takes its slope against the intercept of the nearest code with a full line, because the auxiliary residue at zero input moves with the code by only up to about 20 µV a code (0.017% of slope, tt sample 6). A trial more than 8 codes from the nearest full line, or whose estimate lies within 0.15% of zero, where that move could flip its sign, reads its own full line before its bit is decided. The code that the bits give then has its full line, and its upper neighbour is read against it, so the last decision compares a full line with one a code away.
 
 At the trimmed code it then reads each channel at D = −1 and +1 with the residue near zero: the main channel at ±Vref/2 (codes 1 and 3) and the auxiliary channel with ``force_aux`` at ±3Vref/2 (codes 0 and 4). Each reading gives its code's residue at zero input along its channel's slope. From these five lines the backend's rebuilt input (residue + D·Vref)/G is formed for each code, and the step at each threshold is the rebuilt input of the code above less that of the code below (``step_trim_m3_mv`` to ``step_trim_p3_mv``). The five constants that the backend adds by code (``correction_0_mv`` to ``correction_4_mv``) null the rebuilt error at zero input and every step at the nominal thresholds.
 
-At the corner's supply and temperature the session reads the same lines again, with the untrimmed error at code 16 from +3Vref/8 alone against the trimmed code's intercept. It prints the trimmed ratio error, its drift from the trim conditions (``drift_pct``), the untrimmed error, the steps at the corner (``step_m3_mv`` and so on), and the steps left after the trim's constants (``step_corrected_m3_mv`` and so on, their worst as ``step_error_mv``). At tt the corner's conditions are the trim conditions, so the corrected steps there are zero by construction and the figures come from the other corners. The field recalibration then runs in the same session (see Field recalibration).
+At the corner's supply and temperature the session reads the same lines again, with a full line at code 16 for the untrimmed error. It prints the trimmed ratio error, its drift from the trim conditions (``drift_pct``), the untrimmed error, the steps at the corner (``step_m3_mv`` and so on), and the steps left after the trim's constants (``step_corrected_m3_mv`` and so on, their worst as ``step_error_mv``). At tt the corner's conditions are the trim conditions, so the corrected steps there are zero by construction and the figures come from the other corners. The field recalibration then runs in the same session (see Field recalibration).
 
 A step follows from three parts. The OTA's offset reaches the channels with gains of 2 and 2/3, each channel's Cs/Cf mismatch scales the reference it subtracts, and a ratio error ε moves the outer steps by ε times 375 mV. After the correction only their drift from the trim conditions is left, so a ratio drift of 0.067% alone uses the ±0.25 mV budget.
 
@@ -274,11 +274,11 @@ Test stand-in stopping on a small time step
 Field recalibration
 -------------------
 
-The trim keeps each channel's residue at zero input at 27 C and 1.8 V as the baseline of the recalibration, the intercept of its code-2 readings (``baseline_main_mv`` and ``baseline_aux_mv``). Where the stage works, the recalibration holds the input at zero differential and reads the main channel's residue with ``force_aux`` low and the auxiliary one's with ``force_aux`` high, both at code 2 (``zero_main_mv`` and ``zero_aux_mv``). A residue offset reaches the rebuilt input divided by its channel's gain, so the constants of codes 1 to 3 move by −1/2 of the main channel's change and those of codes 0 and 4 by −3/2 of the auxiliary one's (``recalibrated_0_mv`` to ``recalibrated_4_mv``). An inner step has the main channel on both sides and does not move. The step at −3Vref/4 moves by 3/2 of the auxiliary change less 1/2 of the main one, and the step at +3Vref/4 by the opposite. The steps left after the recalibration are ``step_recalibrated_m3_mv`` to ``step_recalibrated_p3_mv``, and their worst, ``step_recalibrated_error_mv``, is the project's row ``channel_step_recalibrated``.
+The trim reads each channel's residue at zero input at 27 C and 1.8 V and keeps it as the baseline of the recalibration (``baseline_main_mv`` and ``baseline_aux_mv``). Where the stage works, the recalibration holds the input at zero differential and reads the main channel's residue with ``force_aux`` low and the auxiliary one's with ``force_aux`` high, both at code 2 (``zero_main_mv`` and ``zero_aux_mv``). A residue offset reaches the rebuilt input divided by its channel's gain, so the constants of codes 1 to 3 move by −1/2 of the main channel's change and those of codes 0 and 4 by −3/2 of the auxiliary one's (``recalibrated_0_mv`` to ``recalibrated_4_mv``). An inner step has the main channel on both sides and does not move. The step at −3Vref/4 moves by 3/2 of the auxiliary change less 1/2 of the main one, and the step at +3Vref/4 by the opposite. The steps left after the recalibration are ``step_recalibrated_m3_mv`` to ``step_recalibrated_p3_mv``, and their worst, ``step_recalibrated_error_mv``, is the project's row ``channel_step_recalibrated``.
 
-``calibration/recal.py`` is the field procedure on its own (``make recal``, after ``make trim`` on the same corner and seed). It reads the trim's result from ``build/trim/result.txt``, refuses a result for another corner or seed, starts a session at ``TEMP`` and ``VDD``, takes the two readings, and prints the new constants. It then reads the channels' lines at the same conditions and prints the steps left, which a die in the field cannot see but a simulation can. In the sign-off's ``trim`` bench the same two readings and the same arithmetic follow the corner's lines in the trim's own session. On a die each reading is the mean of 1024 conversions, and the reading's own noise is then about 25 µV of step (the auxiliary channel's 504 µV over the square root of 1024, times 3/2).
+``calibration/recal.py`` is the field procedure on its own (``make recal``, after ``make trim`` on the same corner and seed). It reads the trim's result from ``build/trim/result.txt``, refuses a result for another corner or seed, starts a session at ``TEMP`` and ``VDD``, takes the two readings, and prints the new constants. It then reads the channels' lines at the same conditions and prints the steps left, which a die in the field cannot see but a simulation can. In the sign-off's ``trim`` bench the same two readings and the same arithmetic follow the corner's lines in the trim's own session. On a die each reading is the mean of 1024 conversions. The auxiliary channel's 504 µV of input-referred noise is then 16 µV of rebuilt input at an outer boundary, the main channel's 168 µV adds 5 µV, and the baseline's own readings bring the step's σ to about 23 µV.
 
-The baseline is an intercept, the mean of the readings at +Vref/16 and −Vref/16, while the field reading is taken at zero input. The two differ by the channels' even-order error, which the trim's session at ss_cold's process and 27 C put at about 13 µV for the main channel and 3 µV for the auxiliary one (sample 4), a few microvolts of step.
+The baseline was first the intercept of the code-2 readings, the mean of the readings at +Vref/16 and −Vref/16, while the field reading is taken at zero input. The two differ by the channels' even-order error, which the trim's session at ss_cold's process and 27 C put at about 13 µV for the main channel and 3 µV for the auxiliary one (sample 4), and the auxiliary intercept was read at code 16 on the first trial. The trim now reads both baselines at zero input at the trimmed code, as the field does, for two more readings a session, and the tests hold a stand-in with a 13 µV even-order error to no step at the trim conditions.
 
 Reference multiplexer
 ---------------------
@@ -289,7 +289,7 @@ Switch resistance of 2.9 kΩ at ss_cold
 Model
 -----
 
-``model/hoksam_model.sv`` is the stage as its equations read, in SystemVerilog real numbers, with the decoder's RTL inside it. At the falling edge of ``phi1`` the pins take the source less the input loading, the main channel holds the pin voltage, and the auxiliary channel holds a third of it times the trim table's ratio at the trim code, sampled late by the channels' lag through the input's slope. The flash compares the pins, late by its own lag, with ±Vref/4 and ±3Vref/4 plus each comparator's offset. During ``phi2`` the chosen channel gives G·v + offset − D·Vref·(reference gain), where each channel has its own gain at each D, and G is the capacitor gain less the loop's finite gain and the two-pole settling left at the end of hold. The residue clips at the OTA's swing, and each channel adds its input-referred noise when noise is on. ``model/hoksam_backend.sv`` quantizes the residue to 10 bits over ±Vref and rebuilds the input with the trim's correction for the code.
+``model/hoksam_model.sv`` is the stage as its equations read, in SystemVerilog real numbers, with the decoder's RTL inside it. At the falling edge of ``phi1`` the pins take the source less the input loading, the main channel holds the pin voltage, and the auxiliary channel holds a third of it times the trim table's ratio at the trim code, sampled late by the channels' lag through the input's slope. The flash compares the pins, late by its own lag, with ±Vref/4 and ±3Vref/4 plus each comparator's offset. During ``phi2`` the chosen channel gives G·v + offset − D·Vref·(reference gain), where each channel has its own gain at each D, and G is the capacitor gain less the loop's finite gain and the two-pole settling left at the end of hold. The residue clips at the OTA's swing, and the chosen channel adds its input-referred noise, one draw a conversion from the run's own seed, when the run has one. ``model/hoksam_backend.sv`` quantizes the residue to 10 bits over ±Vref and rebuilds the input with the trim's correction for the code.
 
 The parameters of a corner form one package, ``hoksam_corner``, which the ``model`` command writes from block decks run at that corner, never from the whole stage.
 
@@ -298,15 +298,17 @@ Parameter                          Block deck
 =================================  ==============================================================
 input loading, trim table          ``scaler``: pins against source at code 16, ratio at every code
 channels' and flash's lag          ``lag`` at code 16
-comparator offsets                 ``flash``
+comparator offsets                 ``flash``, its search refined to 12 µV in the command's copy
 gains, offsets, reference gains    ``mdac``: both channels in hold with D forced, flash on the references
 loop gain, β·GBW, phase margin     ``ota_loop``
 input-referred noise               ``noise``
 =================================  ==============================================================
 
-The command then runs the whole stage at 33 DC inputs (the ``stage_dc`` deck) and the model at the same source voltages, and prints the largest difference of residue as ``residue_error_mv``. In the sign-off run on commit a09085b it was 0.280 mV at tt, 0.180 mV at ss_cold and 0.329 mV at ff_hot, each at −1.25 V, and every code agreed. It fails at every corner when the ``lag`` deck finds the channels more than 50 ps apart at code 0, 16 or 31, or prints no lag. All decks get signoff's header and netlist, so the OTA is its extracted layout.
+The command then runs the whole stage at 33 DC inputs (the ``stage_dc`` deck) and the model at the same source voltages, and prints the largest difference of residue as ``residue_error_mv``. In the sign-off run on commit a09085b it was 0.280 mV at tt, 0.180 mV at ss_cold and 0.329 mV at ff_hot, each at −1.25 V, and every code agreed. The command on the schematics of this build at tt (``python3 model/parameters.py --corner tt --jobs 2``) gave 0.080 mV, also at −1.25 V. It fails at every corner when the ``lag`` deck finds the channels more than 50 ps apart at code 0, 16 or 31, or prints no lag. All decks get signoff's header and netlist, so the OTA is its extracted layout.
 
-On the multi-carrier signal the model converts 8192 samples at 5 MS/s of 120 tones, each a 64-QAM symbol from a fixed seed, on a grid of 128 slots 24 bins apart, with every sixteenth slot left empty. The input power steps in 1 dB from −36 dB to −4 dB against the power of a 1.25 V peak sine, and each peak is then placed in 0.1 dB steps. The stage runs at the trim code whose ratio is nearest 1/3, with the corrections that null its own steps and its noise on, and once more with the auxiliary channel disabled, a plain 1.5-bit stage whose outer comparators never pass. SNDR takes the rebuilt record against its input, scaled by the gain that fits best. MTPR takes a loaded slot's mean power against an empty slot's.
+The model converts a multi-carrier record of 64 frames of 1024 samples at 5 MS/s, 65536 samples in all. Each frame carries fresh 64-QAM data from a fixed seed on 120 of 128 tone slots at bins 5 + 3k of the frame, with every sixteenth slot left empty. A frame is periodic in its 1024 samples, so each tone sits on a bin of the frame's own spectrum, and the slope that the model takes for its lags is each frame's own derivative. The bench holds the source at the specified ±1.25 V, flat, as the front end would clip it. SNDR takes the rebuilt record over all 64 frames against the unclipped input, scaled by the gain that fits best, so that clipping and distortion count as error. MTPR takes each frame's own 1024-point spectrum and sets the mean power of the loaded slots over all frames against that of the empty ones. Levels are in dBFS, where 0 dBFS is the power of a sine of 1.25 V peak (0.884 V rms). The record's crest factor is 4.31.
+
+The stage runs at the trim code whose ratio is nearest 1/3, with the corrections that null its own steps and its noise on, and once more with the auxiliary channel disabled, a plain 1.5-bit stage whose outer comparators never pass. Every run draws its noise from the same seed, so that two levels differ by their level alone. A coarse pass on the first 16 frames steps the level by 2 dB from −26 dBFS to −2 dBFS and finds each mode's peak. A Fibonacci search on the whole record then places the peak on a 0.1 dB grid within 1.7 dB either side of a start that lies below the coarse peak by the ratio of the two records' largest samples (1.5 dB), because the longer record clips that much sooner. A search that ends at the edge of its bracket starts again about that edge. Each search takes about 7 levels of the whole record, and each run of the bench converts the levels of both modes together. The command fails when a coarse peak lies at either end of the coarse pass. Every figure that the command prints comes from the whole record. In the command's run on the schematics at tt the model's Icarus runs (the 33 points, the ramp, 26 coarse runs and 14 on the whole record) took 65 s with all eight cores of the machine busy. The sweep alone, ``python3 model/parameters.py --package model/corners/tt.sv``, took 78 s to 90 s in three later runs on the same machine, 75 s of it in the simulator, so a level of the whole record costs 3 s to 5 s there as the machine's load changes. The command prints both times. With ``--package FILE`` it converts the record with a corner package alone and runs no deck.
 
 Hold bench without the flash
    The first ``mdac`` deck held the channels without the flash and gave a reference gain of 0.9987 at tt, where the stage subtracts 0.9973 of Vref. The flash's ladder and its sampled reference inputs load ``vrefp`` and ``vrefn`` through their 10 Ω, and the model missed the stage by about 0.7 mV at every code with D = ±1 (0.764 mV at tt, schematic OTA, ``python3 model/parameters.py --corner tt``). With the whole flash on the references in ``mdac``, the same run gave 0.287 mV.
@@ -334,6 +336,24 @@ Faults found in review
 
 SNDR peak on a 1 dB grid
    The plain stage's peak lies at its clipping edge, where one dB moves its SNDR by up to 18 dB, so two runs of the same model whose parameters differed by tenths of a millivolt gave ``sndr_gain_db`` of 3.2 dB and 4.9 dB. Each peak is now placed in 0.1 dB steps.
+
+One frame repeated
+   The first record was one 1024-sample frame repeated eight times (8192 samples, bins 40 + 24k, all multiples of 8). Its crest factor was 3.18, an ideal stage's SNDR gain on it moved from 2.9 dB to 4.1 dB with the frame's seed, and its MTPR bins lay an eighth of the subcarrier spacing apart, about 9 dB above a figure per subcarrier. The record now holds 64 frames of fresh data, and MTPR is taken frame by frame.
+
+Inputs beyond the specified range
+   The dual stage's SNDR peak used source voltages up to 1.49 V, where the backend clips, beyond the specified ±1.25 V and beyond every transistor run. The bench now holds the source at ±1.25 V, and SNDR counts the clipping against the unclipped input.
+
+Level in rms against a peak sine
+   The sweep scaled the record to 1.25 V rms at 0 dB, while the datasheet called 0 dB the power of a 1.25 V peak sine, 3 dB lower. The command now scales to 0.884 V rms at 0 dBFS, and a test holds a full-scale sine at 0 dBFS.
+
+Flash offsets at the centre of the last window
+   The ``flash`` deck stops its search at a 0.75 mV window, so the model took ±0.375 mV at every corner, the centre of that window and not a measured offset. The command's own copy of the deck now halves the window fourteen times, to 12 µV, and fails when the deck no longer holds the lines that it changes. On the schematics at tt it gave +0.510 mV, +0.170 mV, −0.170 mV and −0.510 mV at −3Vref/4, −Vref/4, +Vref/4 and +3Vref/4, and the deck took 24.6 s against 18.7 s for the search of the rows.
+
+Conversions too slow for 64 frames
+   The first 64-frame run took 8.9 s in Icarus for one level, reading its inputs included. The model's own xorshift generator, two 64-bit draws for each channel's noise in every conversion, cost about as much as the rest of the model, and each conversion wrote seven columns. The model now draws once a conversion with ``$dist_normal``, for the chosen channel alone, works out its closed-loop share and its auxiliary division once, updates the four flash outputs in one assignment, and the sweep's runs write the rebuilt input alone. A level of the whole record now takes 3 s to 5 s on a busy machine.
+
+Coarse pass that clips later
+   The first coarse pass on 16 frames put both peaks 1.5 dB to 1.8 dB above those of the whole record, whose largest sample is 1.5 dB larger, so each search ran past the edge of its bracket and took 13 levels in place of 7. The search now starts lower by the ratio of the two records' largest samples.
 
 Decoder flow
 ------------

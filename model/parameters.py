@@ -2,10 +2,12 @@
 """Stage model against its transistors, and the converter figures of the model."""
 
 import argparse
+import collections
 import concurrent.futures
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -44,19 +46,43 @@ STAGE_DECK = "benches/stage_dc.sp"
 MODEL_SOURCES = ("model/hoksam_backend.sv", "model/hoksam_model.sv", "rtl/decoder.sv",
                  "tb/model_tb.sv")
 
-# Multi-carrier signal
-# 128 tone slots 24 bins apart in 8192 samples at 5 MS/s, every sixteenth left empty for MTPR,
-# each loaded slot a 64-QAM symbol from a fixed seed.
-SAMPLES = 8192
+# Finer flash search
+# The flash deck halves a 192 mV window eight times, which its rows need, and prints the
+# centre of the last 0.75 mV window. The command's own copy of the deck halves it fourteen
+# times, to 12 uV, so that the model takes measured comparator offsets.
+FLASH_SEARCH = (("while step < 8\n", "while step < 14\n"), ("let step = 8\n", "let step = 14\n"))
+DECK_CHANGES = {"flash": FLASH_SEARCH}
+
+# Multi-carrier record
+# 64 frames of 1024 samples at 5 MS/s. Each frame carries fresh 64-QAM data on 120 of 128 tone
+# slots, bins 5 + 3k of the frame, with every sixteenth slot left empty for MTPR.
+FRAME = 1024
+FRAMES = 64
 SAMPLE_RATE = 5e6
-FIRST_BIN = 40
-SPACING = 24
+FIRST_BIN = 5
+SPACING = 3
 SLOTS = 128
 EMPTY_EVERY = 16
 SIGNAL_SEED = 2026
 NOISE_SEED = 1
-FULL_SCALE = 1.25
-LEVELS_DB = [float(level) for level in range(-36, -3)]
+
+# Levels
+# The source is held to the specified ±1.25 V, and 0 dBFS is the power of a sine of that peak.
+SOURCE_LIMIT = 1.25
+FULL_SCALE_RMS = SOURCE_LIMIT / math.sqrt(2)
+
+# Sweep
+# A coarse pass over the first 16 frames finds each peak in 2 dB steps from -26 dBFS to
+# -2 dBFS, and a Fibonacci search on the whole record places it on a 0.1 dB grid, 1.7 dB either
+# side of its start.
+MODES = ("dual", "plain")
+COARSE_FRAMES = 16
+COARSE_LEVELS_DB = tuple(-26.0 + 2.0 * k for k in range(13))
+FINE_STEP_DB = 0.1
+FINE_REACH = 17
+FIBONACCI = (1, 2, 3, 5, 8, 13, 21, 34, 55, 89)
+
+# Transfer over a slow ramp
 RAMP_POINTS = 520
 
 
@@ -267,44 +293,60 @@ def trimmed_code(parameters):
     return min(range(32), key=lambda code: abs(ratio_error_pct(parameters, code)))
 
 
-# Multi-carrier signal and its spectrum
+# Multi-carrier record and its figures
 
 def tone_slots():
-    """Bins of the loaded and the empty tones."""
+    """Bins of the loaded and the empty tones within a frame."""
     slots = [FIRST_BIN + SPACING * index for index in range(SLOTS)]
     empty = slots[EMPTY_EVERY // 2::EMPTY_EVERY]
     loaded = [slot for slot in slots if slot not in empty]
     return loaded, empty
 
 
-def multicarrier(seed=SIGNAL_SEED):
-    """Samples and slopes of the QAM signal at 1 V rms, with its loaded and empty bins."""
+Record = collections.namedtuple("Record", "signal slope loaded empty")
+
+
+def multicarrier(frames=FRAMES, seed=SIGNAL_SEED):
+    """Samples and slopes of the QAM record at 1 V rms, with its loaded and empty bins.
+
+    Each frame draws its own 64-QAM symbols, so no two frames repeat. A tone a cos(wt + p)
+    is written as I cos(wt) - Q sin(wt) from the symbol I + jQ, and the slope is its
+    derivative at each sample, which the model needs for its lags.
+    """
     loaded, empty = tone_slots()
     generator = numpy.random.default_rng(seed)
     axis = numpy.arange(-7, 8, 2)
-    symbols = generator.choice(axis, len(loaded)) + 1j * generator.choice(axis, len(loaded))
-    phases = numpy.angle(symbols)
-    amplitudes = numpy.abs(symbols)
-    t = numpy.arange(SAMPLES) / SAMPLE_RATE
-    frequencies = numpy.array(loaded) * SAMPLE_RATE / SAMPLES
-    angle = 2 * numpy.pi * numpy.outer(t, frequencies) + phases
-    signal = numpy.cos(angle) @ amplitudes
-    slope = -(numpy.sin(angle) * (2 * numpy.pi * frequencies)) @ amplitudes
+    in_phase = generator.choice(axis, (frames, len(loaded)))
+    quadrature = generator.choice(axis, (frames, len(loaded)))
+    t = numpy.arange(FRAME) / SAMPLE_RATE
+    omega = 2 * numpy.pi * numpy.array(loaded) * SAMPLE_RATE / FRAME
+    cosine = numpy.cos(numpy.outer(t, omega))
+    sine = numpy.sin(numpy.outer(t, omega))
+    signal = (cosine @ in_phase.T - sine @ quadrature.T).T.reshape(-1)
+    slope = -(sine @ (omega * in_phase).T + cosine @ (omega * quadrature).T).T.reshape(-1)
     norm = math.sqrt(numpy.mean(signal ** 2))
-    return signal / norm, slope / norm, loaded, empty
+    return Record(signal / norm, slope / norm, loaded, empty)
 
 
-def spectrum_figures(samples, reference, loaded, empty):
-    """SNDR and MTPR in dB of a coherent record.
+def level_scale(level_dbfs):
+    """Source volts for each volt rms of the record at a level in dBFS."""
+    return FULL_SCALE_RMS * 10 ** (level_dbfs / 20)
 
-    SNDR takes the record against its input, scaled by the gain that fits best, so that
-    distortion landing on the loaded bins counts as error. MTPR takes the mean power of a
-    loaded bin against the mean power of an empty one.
+
+def spectrum_figures(samples, reference, loaded, empty, frame=FRAME):
+    """SNDR and MTPR in dB of a record of whole frames.
+
+    SNDR takes the whole record against its unclipped input, scaled by the gain that fits
+    best, so that clipping and distortion on the loaded bins count as error. MTPR takes each
+    frame's own spectrum, and sets the mean power of the loaded bins over all frames against
+    that of the empty ones.
     """
     samples = numpy.asarray(samples, dtype=float)
     reference = numpy.asarray(reference, dtype=float)
-    if samples.ndim != 1 or len(samples) < 2 * (max(loaded + empty) + 1):
-        raise ModelError("the record is too short for its tones")
+    if samples.ndim != 1 or len(samples) < frame or len(samples) % frame:
+        raise ModelError(f"a record of {len(samples)} samples is not whole frames of {frame}")
+    if 2 * (max(loaded + empty) + 1) > frame:
+        raise ModelError("the frame is too short for its tones")
     if reference.shape != samples.shape:
         raise ModelError(f"{len(reference)} input samples against {len(samples)} in the record")
     if not numpy.all(numpy.isfinite(samples)) or not numpy.all(numpy.isfinite(reference)):
@@ -313,20 +355,12 @@ def spectrum_figures(samples, reference, loaded, empty):
     applied = reference - numpy.mean(reference)
     gain = numpy.dot(record, applied) / numpy.dot(applied, applied)
     error = record - gain * applied
-    power = numpy.abs(numpy.fft.rfft(record)) ** 2
-    empty_power = power[empty].mean()
+    power = numpy.abs(numpy.fft.rfft(record.reshape(-1, frame), axis=1)) ** 2
+    empty_power = power[:, empty].mean()
     if numpy.dot(error, error) <= 0 or empty_power <= 0:
         raise ModelError("the record has no error power, so its SNDR is unbounded")
     sndr = 10 * math.log10(gain ** 2 * numpy.dot(applied, applied) / numpy.dot(error, error))
-    return sndr, 10 * math.log10(power[loaded].mean() / empty_power)
-
-
-def peak(levels, values):
-    """The level and value where values is largest."""
-    if not levels or len(levels) != len(values):
-        raise ModelError("no sweep to take a peak of")
-    index = max(range(len(values)), key=lambda k: values[k])
-    return levels[index], values[index]
+    return sndr, 10 * math.log10(power[:, loaded].mean() / empty_power)
 
 
 # Simulations
@@ -354,9 +388,20 @@ def inline(text, depth=0):
     return "\n".join(lines)
 
 
-def compose_deck(deck, header, netlist, folder):
-    """A signoff-style deck with the corner's header and the blocks' netlist."""
-    lines = inline((ROOT / deck).read_text()).splitlines()
+def change_deck(text, changes, deck):
+    """The deck's text with each change made, every one at exactly one place."""
+    for old, new in changes:
+        count = text.count(old)
+        if count != 1:
+            raise ModelError(f"{deck} holds '{old.strip()}' {count} times, so the command "
+                             f"cannot change it to '{new.strip()}'")
+        text = text.replace(old, new)
+    return text
+
+
+def compose_deck(deck, header, netlist, folder, changes=()):
+    """A signoff-style deck with the corner's header, the blocks' netlist and any changes."""
+    lines = change_deck(inline((ROOT / deck).read_text()), changes, deck).splitlines()
     body = "\n".join(lines[1:]) + "\n"
     parts = [lines[0], header, netlist]
     # Add the kit cells that the deck uses and nothing defines.
@@ -399,25 +444,57 @@ def compile_model(corner_file, folder):
     return binary
 
 
-def convert(binary, folder, inputs, rates, plan, tag, seed=1):
+def write_inputs(path, inputs, rates):
+    """Write the bench's inputs file, one source voltage and slope a line."""
+    Path(path).write_text("".join(f"{float(value)!r} {float(rate)!r}\n"
+                                  for value, rate in zip(inputs, rates)))
+    return Path(path)
+
+
+def convert(binary, folder, inputs, rates, plan, tag):
     """Run the model over the inputs once for each plan line, and return its conversions."""
-    inputs_path = folder / f"{tag}.inputs"
+    inputs_path = write_inputs(folder / f"{tag}.inputs", inputs, rates)
     plan_path = folder / f"{tag}.plan"
-    inputs_path.write_text("".join(f"{float(value)!r} {float(rate)!r}\n"
-                                   for value, rate in zip(inputs, rates)))
-    plan_path.write_text("".join(" ".join(str(field) for field in line) + "\n" for line in plan))
+    plan_path.write_text(plan_text(plan))
     return run_bench(binary, inputs_path, plan_path, folder / f"{tag}.conversions", len(plan),
-                     len(inputs), tag, seed)
+                     len(inputs), tag)
 
 
-def run_bench(binary, inputs_path, plan_path, output_path, runs, samples, tag, seed=1):
-    """Run the conversion bench on its files, and fail unless it finished every run."""
-    result = subprocess.run(["vvp", "-n", str(binary), f"+inputs={inputs_path}",
-                             f"+plan={plan_path}", f"+output={output_path}", f"+seed={seed}"],
+def plan_text(plan):
+    """The plan file's text, one run a line."""
+    return "".join(" ".join(str(field) for field in line) + "\n" for line in plan)
+
+
+def run_bench(binary, inputs_path, plan_path, output_path, runs, samples, tag,
+              rebuilt_only=False):
+    """Run the conversion bench on its files, and fail unless it finished every run.
+
+    With rebuilt_only the bench writes the rebuilt input alone, and the runs come back as an
+    array of one row a run.
+    """
+    command = ["vvp", "-n", str(binary), f"+inputs={inputs_path}", f"+plan={plan_path}",
+               f"+output={output_path}"]
+    result = subprocess.run(command + (["+rebuilt_only"] if rebuilt_only else []),
                             capture_output=True, text=True)
     if result.returncode != 0 or f"model_tb: {runs} runs" not in result.stdout:
         raise ModelError(f"the model's {tag} runs failed: {(result.stdout + result.stderr).strip()}")
+    if rebuilt_only:
+        return read_rebuilt(output_path, runs, samples)
     return read_conversions(output_path, runs, samples)
+
+
+def read_rebuilt(path, runs, samples):
+    """Rebuilt inputs of each run, one number a line, every one present and finite."""
+    try:
+        values = numpy.loadtxt(path, dtype=float, ndmin=1)
+    except ValueError as error:
+        raise ModelError(f"{path} holds a line that is not one number ({error})")
+    if values.ndim != 1 or len(values) != runs * samples:
+        raise ModelError(f"{path} holds {values.size} rebuilt inputs, not {runs} runs of "
+                         f"{samples}")
+    if not numpy.all(numpy.isfinite(values)):
+        raise ModelError(f"{path} holds a rebuilt input that is not finite")
+    return values.reshape(runs, samples)
 
 
 def read_conversions(path, runs, samples):
@@ -440,10 +517,10 @@ def read_conversions(path, runs, samples):
     return table
 
 
-def plan_line(scale=1.0, aux_enable=1, force_aux=0, trim_code=STAGE_CODE, noise=0,
-              corrections=(0.0,) * 5, die=(0.0,) * 7):
-    """One run of the conversion bench."""
-    return [scale, aux_enable, force_aux, trim_code, noise, *corrections, *die]
+def plan_line(scale=1.0, limit=0.0, aux_enable=1, force_aux=0, trim_code=STAGE_CODE,
+              noise_seed=0, corrections=(0.0,) * 5, die=(0.0,) * 7):
+    """One run of the conversion bench, without noise or a source limit unless given."""
+    return [scale, limit, aux_enable, force_aux, trim_code, noise_seed, *corrections, *die]
 
 
 def residue_error(model_rows, stage_rows):
@@ -470,11 +547,16 @@ def parse_arguments(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=("tt", "ss_cold", "ff_hot"),
                         help="corner for the own header when signoff gives none (default tt)")
-    parser.add_argument("--dir", type=Path, help="working folder (default build/model/CORNER)")
+    parser.add_argument("--dir", type=Path,
+                        help="working folder (default build/model/CORNER, or "
+                             "build/model/package_NAME with --package)")
     parser.add_argument("--write-corner", type=Path,
                         help="also write the corner package here, for model/corners/")
     parser.add_argument("--jobs", type=int, default=3,
                         help="block decks run at once (default 3)")
+    parser.add_argument("--package", type=Path,
+                        help="convert the multi-carrier record alone, with this corner package "
+                             "and no decks")
     return parser.parse_args(argv)
 
 
@@ -484,13 +566,20 @@ OWN_CORNERS = {"tt": (27.0, 1.8), "ss_cold": (-40.0, 1.62), "ff_hot": (85.0, 1.9
 def run(arguments):
     environment = os.environ
     corner = environment.get("SIGNOFF_CORNER") or arguments.corner
+    own = (f"package_{arguments.package.stem}" if arguments.package else corner)
     folder = Path(environment["SIGNOFF_DIR"]) if environment.get("SIGNOFF_DIR") else (
-        arguments.dir or ROOT / "build" / "model" / corner)
+        arguments.dir or ROOT / "build" / "model" / own)
     folder.mkdir(parents=True, exist_ok=True)
-    say(f"corner {corner}, working in {folder}")
-    for tool in ("ngspice", "iverilog", "vvp"):
+    for tool in ("iverilog", "vvp") + (() if arguments.package else ("ngspice",)):
         if not shutil.which(tool):
             raise ModelError(f"{tool} is not on PATH")
+    if arguments.package:
+        say(f"package {arguments.package}, working in {folder}")
+        start, cpu = time.monotonic(), children_seconds()
+        converter(compile_model(arguments.package, folder), folder,
+                  read_corner_package(arguments.package), start, cpu)
+        return
+    say(f"corner {corner}, working in {folder}")
 
     # Header and blocks
     if environment.get("SIGNOFF_HEADER"):
@@ -509,7 +598,7 @@ def run(arguments):
                                             " on the schematics"))
 
     # Block decks and the whole stage, side by side
-    decks = {name: compose_deck(deck, header, netlist, folder / name)
+    decks = {name: compose_deck(deck, header, netlist, folder / name, DECK_CHANGES.get(name, ()))
              for name, (deck, _) in BLOCK_DECKS.items()}
     decks["stage"] = compose_deck(STAGE_DECK, header, netlist, folder / "stage")
     order = ["stage"] + list(BLOCK_DECKS)
@@ -540,6 +629,7 @@ def run(arguments):
         raise ModelError(str(error))
     if len(stage_rows) != 33:
         raise ModelError(f"the stage deck recorded {len(stage_rows)} points, not 33")
+    icarus_start, icarus_cpu = time.monotonic(), children_seconds()
     binary = compile_model(corner_file, folder)
     applied = [row["applied"] for row in stage_rows]
     model_rows = convert(binary, folder, applied, [0.0] * len(applied), [plan_line()], "dc")[0]
@@ -565,64 +655,192 @@ def run(arguments):
         for vin, (code, flag, residue, _) in zip(ramp, rows):
             handle.write(f"{vin!r},{code},{flag},{residue!r}\n")
 
-    # Converter on the multi-carrier signal
+    # Converter on the multi-carrier record
+    converter(binary, folder, parameters, icarus_start, icarus_cpu)
+
+
+def children_seconds():
+    """Processor seconds that the command's finished simulations have taken."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def converter(binary, folder, parameters, icarus_start, icarus_cpu):
+    """Sweep the multi-carrier record with and without the auxiliary channel, and print."""
     code = trimmed_code(parameters)
     constants = trim.corrections(code_lines(parameters, code))
     corrections = tuple(constants[stage_code] for stage_code in range(5))
-    say(f"multi-carrier at trim code {code}")
-    signal, slope, loaded, empty = multicarrier()
-    curves = sweep(binary, folder, signal, slope, loaded, empty, code, corrections)
-    with open(folder / "multicarrier.csv", "w") as handle:
-        handle.write("mode,level_dbfs,sndr_db,mtpr_db\n")
-        for mode, points in curves.items():
-            for level in sorted(points):
-                sndr, mtpr = points[level]
-                handle.write(f"{mode},{level:.3f},{sndr:.4f},{mtpr:.4f}\n")
-    peaks = {}
-    for mode, points in curves.items():
-        levels = sorted(points)
-        peaks[mode] = peak(levels, [points[level][0] for level in levels])
-    mtpr = curves["dual"][peaks["dual"][0]][1]
-    say(f"peaks at {peaks['dual'][0]:+.1f} dBFS (dual) and {peaks['plain'][0]:+.1f} dBFS (plain)")
-    print(f"sndr_db = {peaks['dual'][1]:.6g}")
-    print(f"sndr_plain_db = {peaks['plain'][1]:.6g}")
-    print(f"sndr_gain_db = {peaks['dual'][1] - peaks['plain'][1]:.6g}")
-    print(f"mtpr_db = {mtpr:.6g}", flush=True)
+    say(f"multi-carrier record at trim code {code}")
+    curves = sweep(binary, folder, multicarrier(), code, corrections)
+    write_curves(folder / "multicarrier.csv", curves)
+    dual, plain = curves["dual"]["peak"], curves["plain"]["peak"]
+    say(f"peaks at {dual[0]:+.1f} dBFS with the auxiliary channel and {plain[0]:+.1f} dBFS "
+        f"without it")
+    say(f"the model's Icarus runs took {time.monotonic() - icarus_start:.0f} s, "
+        f"{children_seconds() - icarus_cpu:.0f} s of it in the simulator")
+    print(f"sndr_db = {dual[1]:.6g}")
+    print(f"sndr_plain_db = {plain[1]:.6g}")
+    print(f"sndr_gain_db = {dual[1] - plain[1]:.6g}")
+    print(f"sndr_level_dbfs = {dual[0]:.6g}")
+    print(f"sndr_plain_level_dbfs = {plain[0]:.6g}")
+    print(f"mtpr_db = {dual[2]:.6g}", flush=True)
 
 
-def sweep(binary, folder, signal, slope, loaded, empty, code, corrections, die=(0.0,) * 7,
-          tag="multicarrier", report=True, seed=NOISE_SEED):
+class PeakSearch:
+    """Fibonacci search for the largest value on a grid of levels.
+
+    Ask it for the levels that it wants, tell it their values, and repeat until it is done.
+    Each round after the first wants one level, as the search keeps an inner point of the
+    last bracket. A peak at the edge of its bracket starts a new bracket about that edge.
+    """
+
+    def __init__(self, centre, step=FINE_STEP_DB, reach=FINE_REACH, extensions=2):
+        if 2 * reach not in FIBONACCI:
+            raise ModelError(f"a bracket of {2 * reach} steps is not a Fibonacci number")
+        self.centre, self.step, self.reach, self.extensions = centre, step, reach, extensions
+        self.values = {}
+        self.bracket(0)
+
+    def bracket(self, middle):
+        self.edges = (middle - self.reach, middle + self.reach)
+        self.low, self.high = self.edges
+
+    def level(self, index):
+        return round(self.centre + index * self.step, 6)
+
+    def inner(self):
+        """The two inner points of the bracket, or its three last points."""
+        length = self.high - self.low
+        if length <= 2:
+            return list(range(self.low, self.high + 1))
+        shorter = FIBONACCI[FIBONACCI.index(length) - 2]
+        return [self.low + shorter, self.high - shorter]
+
+    def wanted(self):
+        """Levels whose values the search needs next, none once it is done."""
+        while True:
+            points = self.inner()
+            missing = [index for index in points if index not in self.values]
+            if missing:
+                return [self.level(index) for index in missing]
+            if len(points) == 2:
+                first, second = points
+                if self.values[first] >= self.values[second]:
+                    self.high = second
+                else:
+                    self.low = first
+                continue
+            best = self.best_index()
+            if best in self.edges and self.extensions > 0:
+                self.extensions -= 1
+                self.bracket(best)
+                continue
+            return []
+
+    def tell(self, level, value):
+        self.values[round((level - self.centre) / self.step)] = value
+
+    def best_index(self):
+        return max(self.values, key=lambda index: self.values[index])
+
+    def best(self):
+        """The level and value of the largest value found."""
+        index = self.best_index()
+        return self.level(index), self.values[index]
+
+
+def measure(binary, folder, inputs, record, points, code, corrections, die=(0.0,) * 7,
+            tag="multicarrier", noise_seed=NOISE_SEED):
+    """SNDR and MTPR of the record at each (mode, level) point, in one run of the bench.
+
+    The inputs file must hold the record. Every run draws its noise from the same seed, so
+    that the points differ by their level and mode alone.
+    """
+    plan = [plan_line(scale=level_scale(level), limit=SOURCE_LIMIT,
+                      aux_enable=1 if mode == "dual" else 0, trim_code=code,
+                      noise_seed=noise_seed, corrections=corrections, die=die)
+            for mode, level in points]
+    plan_path = folder / f"{tag}.plan"
+    plan_path.write_text(plan_text(plan))
+    output = folder / f"{tag}.conversions"
+    runs = run_bench(binary, inputs, plan_path, output, len(plan), len(record.signal), tag,
+                     rebuilt_only=True)
+    output.unlink()
+    return {(mode, level): spectrum_figures(rebuilt, level_scale(level) * record.signal,
+                                            record.loaded, record.empty)
+            for (mode, level), rebuilt in zip(points, runs)}
+
+
+def sweep(binary, folder, record, code, corrections, die=(0.0,) * 7, tag="multicarrier",
+          report=True, modes=MODES, noise_seed=NOISE_SEED):
     """SNDR and MTPR by level for the stage with and without its auxiliary channel.
 
-    A coarse sweep in 1 dB steps finds each peak, and a fine one in 0.1 dB steps within 1 dB
-    of it places the peak, which sits at the edge where clipping sets in.
+    The coarse pass finds each peak on the first frames, and the search on the whole record
+    places it. Returns each mode's points by level, for the coarse pass and the whole record,
+    and its peak with the MTPR there.
     """
-    curves = {"dual": {}, "plain": {}}
+    folder.mkdir(parents=True, exist_ok=True)
+    coarse = Record(record.signal[:COARSE_FRAMES * FRAME], record.slope[:COARSE_FRAMES * FRAME],
+                    record.loaded, record.empty)
+    records = {"coarse": coarse, "whole": record}
+    curves = {mode: {"coarse": {}, "whole": {}} for mode in modes}
 
-    def run_levels(levels_by_mode, stage):
-        plan, keys = [], []
-        for mode, levels in levels_by_mode.items():
-            for level in levels:
-                plan.append(plan_line(scale=FULL_SCALE * 10 ** (level / 20),
-                                      aux_enable=1 if mode == "dual" else 0, trim_code=code,
-                                      noise=1, corrections=corrections, die=die))
-                keys.append((mode, level))
-        runs = convert(binary, folder, signal, slope, plan, f"{tag}_{stage}", seed=seed)
-        for (mode, level), rows in zip(keys, runs):
-            curves[mode][level] = spectrum_figures([row[3] for row in rows], signal, loaded,
-                                                    empty)
+    def run_levels(levels_by_mode, part):
+        points = [(mode, level) for mode, levels in levels_by_mode.items() for level in levels]
+        found = measure(binary, folder, inputs[part], records[part], points, code, corrections,
+                        die, tag, noise_seed)
+        for (mode, level), figures in found.items():
+            curves[mode][part][level] = figures
             if report:
-                say(f"{mode} at {level:+.1f} dBFS: SNDR {curves[mode][level][0]:.2f} dB, "
-                    f"MTPR {curves[mode][level][1]:.2f} dB")
+                say(f"{mode} at {level:+.1f} dBFS on {len(records[part].signal) // FRAME} "
+                    f"frames: SNDR {figures[0]:.2f} dB, MTPR {figures[1]:.2f} dB")
 
-    run_levels({mode: LEVELS_DB for mode in curves}, "coarse")
-    fine = {}
-    for mode, points in curves.items():
-        best = max(points, key=lambda level: points[level][0])
-        fine[mode] = [round(best + step / 10, 1) for step in range(-10, 11)
-                      if step != 0 and round(best + step / 10, 1) not in points]
-    run_levels(fine, "fine")
+    inputs = {part: write_inputs(folder / f"{tag}_{part}.inputs", signal.signal, signal.slope)
+              for part, signal in records.items()}
+    try:
+        # Find each peak on the coarse grid
+        run_levels({mode: COARSE_LEVELS_DB for mode in modes}, "coarse")
+
+        # Start each search lower by the ratio of the two records' largest peaks, as the whole
+        # record clips that much sooner.
+        shift = 20 * math.log10(numpy.max(numpy.abs(coarse.signal))
+                                / numpy.max(numpy.abs(record.signal)))
+        searches = {}
+        for mode in modes:
+            points = curves[mode]["coarse"]
+            start = max(points, key=lambda level: points[level][0])
+            if start in (COARSE_LEVELS_DB[0], COARSE_LEVELS_DB[-1]):
+                raise ModelError(f"the {mode} stage's SNDR peaks at {start:+.0f} dBFS, the end of "
+                                 f"the coarse sweep")
+            searches[mode] = PeakSearch(round(start + shift, 1))
+
+        # Place each peak on the whole record
+        while True:
+            wanted = {mode: search.wanted() for mode, search in searches.items()}
+            if not any(wanted.values()):
+                break
+            run_levels(wanted, "whole")
+            for mode, levels in wanted.items():
+                for level in levels:
+                    searches[mode].tell(level, curves[mode]["whole"][level][0])
+    finally:
+        for path in inputs.values():
+            path.unlink(missing_ok=True)
+    for mode, search in searches.items():
+        level, sndr = search.best()
+        curves[mode]["peak"] = (level, sndr, curves[mode]["whole"][level][1])
     return curves
+
+
+def write_curves(path, curves):
+    """Write every point of the sweep, with the frames that it took."""
+    with open(path, "w") as handle:
+        handle.write("mode,frames,level_dbfs,sndr_db,mtpr_db\n")
+        for mode, curve in curves.items():
+            for part, frames in (("coarse", COARSE_FRAMES), ("whole", FRAMES)):
+                for level in sorted(curve[part]):
+                    sndr, mtpr = curve[part][level]
+                    handle.write(f"{mode},{frames},{level:.2f},{sndr:.4f},{mtpr:.4f}\n")
 
 
 def main(argv=None):

@@ -48,13 +48,14 @@ class Search:
     def slopes(self, vin, force_aux, codes):
         """Each die's slope from averaged readings at +vin and -vin."""
         inputs = [1.0] * self.average + [-1.0] * self.average
-        plan = [model.plan_line(scale=vin, force_aux=force_aux, trim_code=code, noise=1,
-                                die=(ratio, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0))
-                for code, ratio in zip(codes, self.dice_ratio)]
-        # Give each run its own noise seed, as each reading of a die has its own noise.
+        # Give each die's run its own noise seed, as each reading of a die has its own noise.
         self.calls += 1
+        plan = [model.plan_line(scale=vin, force_aux=force_aux, trim_code=code,
+                                noise_seed=(1000 * self.average + self.calls) * 1000 + die + 1,
+                                die=(ratio, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0))
+                for die, (code, ratio) in enumerate(zip(codes, self.dice_ratio))]
         runs = model.convert(self.binary, self.folder, inputs, [0.0] * len(inputs), plan,
-                             f"trim_{self.average}", seed=100000 * self.average + self.calls)
+                             f"trim_{self.average}")
         slopes = []
         for rows in runs:
             if any(row[0] != 2 for row in rows):

@@ -31,25 +31,27 @@ module model_tb;
 
   // Inputs and runs
   // The inputs file holds one sample a line (source volts, slope in volts a second). Each line
-  // of the plan file is one run over all of them: scale, aux_enable, force_aux, trim, noise,
-  // the five corrections in volts, the die's ratio shift in percent and its six levels in volts.
+  // of the plan file is one run over all of them: scale, the source's limit in volts (0 for
+  // none), aux_enable, force_aux, trim, the noise seed (0 for no noise), the five corrections
+  // in volts, the die's ratio shift in percent and its six levels in volts. With
+  // +rebuilt_only each conversion writes its rebuilt input alone, which keeps long records lean.
   localparam int MOST = 65536;
   real inputs[0:MOST-1], rates[0:MOST-1];
   int count = 0;
   string inputs_name, plan_name, output_name;
   int inputs_file, plan_file, output_file, fields, run = 0;
-  real scale, corrections[0:4], die_ratio, die_levels[0:5];
-  int enable, forced, trim_code, noise, level, sample;
-  real held_residue;
+  real scale, limit, corrections[0:4], die_ratio, die_levels[0:5];
+  int enable, forced, trim_code, noise_seed, level, sample;
+  real held_residue, rebuilt;
+  bit rebuilt_only;
 
   string line, extra;
-  int unsigned seed = 1;
 
   initial begin
     if (!$value$plusargs("inputs=%s", inputs_name) || !$value$plusargs("plan=%s", plan_name) ||
         !$value$plusargs("output=%s", output_name))
       $fatal(1, "model_tb: error: give +inputs=, +plan= and +output=");
-    if ($value$plusargs("seed=%d", seed)) stage.set_seed(seed);
+    rebuilt_only = $test$plusargs("rebuilt_only");
 
     // Read the inputs
     // Take one sample a line, and refuse a line that does not hold exactly two numbers.
@@ -74,17 +76,21 @@ module model_tb;
 
     // Run each plan line
     while (!$feof(plan_file)) begin
-      fields = $fscanf(plan_file, "%f %d %d %d %d %f %f %f %f %f %f %f %f %f %f %f %f\n",
-                       scale, enable, forced, trim_code, noise, corrections[0], corrections[1],
-                       corrections[2], corrections[3], corrections[4], die_ratio, die_levels[0],
-                       die_levels[1], die_levels[2], die_levels[3], die_levels[4], die_levels[5]);
+      fields = $fscanf(plan_file, "%f %f %d %d %d %d %f %f %f %f %f %f %f %f %f %f %f %f\n",
+                       scale, limit, enable, forced, trim_code, noise_seed, corrections[0],
+                       corrections[1], corrections[2], corrections[3], corrections[4], die_ratio,
+                       die_levels[0], die_levels[1], die_levels[2], die_levels[3], die_levels[4],
+                       die_levels[5]);
       if (fields <= 0 && $feof(plan_file)) break;
-      if (fields != 17)
-        $fatal(1, "model_tb: error: plan line %0d holds %0d of 17 fields", run + 1, fields);
+      if (fields != 18)
+        $fatal(1, "model_tb: error: plan line %0d holds %0d of 18 fields", run + 1, fields);
       aux_enable = enable[0];
       force_aux = forced[0];
-      noise_enable = noise[0];
       trim = trim_code[4:0];
+
+      // Seed the noise for this run alone
+      noise_enable = noise_seed != 0;
+      stage.set_seed(noise_seed);
       stage.set_die(die_ratio, die_levels[0], die_levels[1], die_levels[2], die_levels[3],
                     die_levels[4], die_levels[5]);
 
@@ -100,13 +106,22 @@ module model_tb;
       for (sample = 0; sample < count; sample++) begin
         #9 vin = scale * inputs[sample];
         vin_rate = scale * rates[sample];
+
+        // Hold the source flat at its limit, as the front end clips it
+        if (limit > 0.0 && (vin > limit || vin < -limit)) begin
+          vin = vin > 0.0 ? limit : -limit;
+          vin_rate = 0.0;
+        end
+
         @(negedge phi2);
         #1 held_residue = residue;
         @(posedge phi1);
         #1 level = quantize(held_residue);
-        $fdisplay(output_file, "%0d %0d %0d %0d %.9e %0d %.9e", run, sample, code, aux_flag,
-                  held_residue, level,
-                  level < 0 ? held_residue : rebuild(code, aux_flag, level, corrections[code]));
+        rebuilt = level < 0 ? held_residue : rebuild(code, aux_flag, level, corrections[code]);
+        if (rebuilt_only) $fdisplay(output_file, "%.9e", rebuilt);
+        else
+          $fdisplay(output_file, "%0d %0d %0d %0d %.9e %0d %.9e", run, sample, code, aux_flag,
+                    held_residue, level, rebuilt);
       end
       $display("model_tb: run %0d done, %0d conversions", run, count);
       run++;
