@@ -102,12 +102,13 @@ The stage's real-number model is `model/hoksam_model.sv`. Its parameters at a co
 
     make model
 
-runs those decks on the schematics at `CORNER`, compares the model with the whole stage at 33 DC inputs, converts the 120-tone QAM signal with and without the auxiliary channel, and writes the corner's package to `model/corners/`. The sign-off's `model` bench does the same on the extracted OTA at each corner, and `make model-corners` copies its three packages from the last sign-off run. The packages in `model/corners/` for tt, ss_cold and ff_hot come from the sign-off run on commit a09085b. Two longer records run on those packages outside CI:
+runs those decks on the schematics at `CORNER`, compares the model with the whole stage at 33 DC inputs, converts the 120-tone QAM signal with and without the auxiliary channel, and writes the corner's package to `model/corners/`. The signal is 64 independent frames of 1024 samples, each with fresh 64-QAM data, clipped at the specified ±1.25 V at the source, and its level is given against a full-scale sine of 1.25 V peak (0 dBFS). The sign-off's `model` bench does the same on the extracted OTA at each corner, and `make model-corners` copies its three packages from the last sign-off run. The packages in `model/corners/` for tt, ss_cold and ff_hot come from the sign-off run on commit a09085b. Three longer records run on those packages outside CI:
 
     make model-sweep
     make model-trim
+    make model-estimate
 
-The first repeats the SNDR sweep with each trim sample's ratio error and boundary steps from the last sign-off run, before and after the per-code correction. The second runs the trim's search on the model with its noise on, with 1 and with 1024 conversions a reading, over 100 seeded dice. `make datasheet` redraws the datasheet's plots from the last sign-off run. The datasheet, `doc/datasheet.rst`, gives the figures of all three.
+The first repeats the SNDR sweep with each trim sample's ratio error and boundary steps from the last sign-off run, once after the 27 C trim alone and once after the field recalibration. The second runs the trim's search on the model with its noise on, with 1 and with 1024 conversions a reading, over 100 seeded dice. The third converts the signal on an error-free corner with the stage's noise, then with planted offsets between the channels and ratio errors, and prints what each costs, as a check of the method. `make datasheet` redraws the datasheet's plots from the last sign-off run. The datasheet, `doc/datasheet.rst`, gives their figures.
 
 ## Ports
 
