@@ -488,28 +488,33 @@ SNDR over the trim samples
 
 ``make model-sweep`` repeats the multi-carrier sweep for each trim sample of a sign-off run, on the model of the sample's corner. Each sample gives the model its measured ratio error at its trimmed code and its four boundary steps at the corner's conditions, once as the 27 C trim alone leaves them (``step_corrected_*``) and once as the field recalibration leaves them (``step_recalibrated_*``). The backend holds the constants that null the steps of the model with the sample's ratio, and the die carries the steps that the sample has left. The command prints each sample's peaks and gain in both settings, writes them to ``sweep.csv``, and prints the spread by corner. It fails on a trim log that lacks either set of steps.
 
-The table comes from ``python3 model/sweep.py --run build/signoff/hoksam.sim.trim --jobs 1`` on the 8 samples of ``signoff sim signoff/hoksam.toml trim --corner tt`` on this build, and from the same command on ss_cold sample 1 of ``signoff sim signoff/hoksam.toml trim --corner ss_cold`` on this build. The corner packages are those of the sign-off run on commit a09085b. The sweep over all 24 samples of a sign-off run was not made for this build.
+The table comes from ``python3 model/sweep.py --run RUN --jobs 4`` over all 24 samples, where RUN gathers the trim samples of three ``signoff sim signoff/hoksam.toml trim`` runs on this build's trim (``--corner tt`` on commit 8d99077, ``--corner ss_cold`` and ``--corner ff_hot`` on the same trim before its last search rule, which gave the same codes). Those runs still took the recalibration's baseline from the intercept of the code-2 readings, which the trim now reads at zero input, a change of a few microvolts of step. The corner packages are those of the sign-off run on commit a09085b. Every figure is the model's, with the samples' steps and ratios from the transistors (schematic with the extracted OTA), and the sweep took 20 minutes with four samples at a time.
 
 .. list-table::
    :header-rows: 1
 
-   * - Samples
-     - Steps after the trim alone
-     - Gain after the trim alone
-     - Steps after the recalibration
-     - Gain after the recalibration
-   * - tt, 8 samples
+   * - Corner
+     - Worst step after the trim alone
+     - Gain after the trim alone, least, median and largest
+     - Worst step after the recalibration
+     - Gain after the recalibration, least, median and largest
+   * - tt
      - 0
-     - +3.73 dB to +3.84 dB, median +3.82 dB
-     - within ±0.017 mV
-     - +3.69 dB to +3.84 dB, median +3.81 dB
-   * - ss_cold sample 1
-     - +1.40, +0.13, +0.12 and −0.88 mV
-     - +0.56 dB, its peak at −16.0 dBFS
-     - +0.27, +0.13, +0.12 and +0.25 mV
-     - +3.72 dB
+     - +3.73 dB, +3.82 dB, +3.84 dB
+     - 0.017 mV
+     - +3.69 dB, +3.81 dB, +3.84 dB
+   * - ss_cold
+     - 1.40 mV
+     - +0.41 dB, +0.88 dB, +3.31 dB
+     - 0.32 mV
+     - +3.61 dB, +3.85 dB, +3.90 dB
+   * - ff_hot
+     - 1.08 mV
+     - +1.06 dB, +3.61 dB, +3.83 dB
+     - 0.27 mV
+     - +3.66 dB, +3.77 dB, +3.87 dB
 
-At tt the trim's conditions are the corner's, so the trim alone leaves no step, and the recalibration only moves the constants by the readings' small differences. Every tt sample keeps the gain of the corner's own model (3.84 dB) within 0.15 dB, the precision of a peak on the flat top of the curve. At ss_cold, sample 1 shows what the recalibration is for. After the trim alone its outer steps of +1.40 mV and −0.88 mV leave the dual stage only 0.56 dB above a plain one, with its peak moved down to −16.0 dBFS, where few samples reach the auxiliary channel. After the recalibration its steps lie within 0.27 mV, and it gains 3.72 dB, 0.11 dB short of the corner's own model. No sample reaches the 4 dB of the stretch row, which lies above the 3.8 dB to 3.9 dB of the error-free model on this record. The tt sweep took 23 minutes with one sample at a time, and the sample at ss_cold 3 minutes.
+At tt the trim's conditions are the corner's, so the trim alone leaves no step, and the recalibration only moves the constants by the readings' small differences. At ss_cold the trim alone leaves outer steps of 0.5 mV to 1.4 mV in every sample, and the median die gains only 0.88 dB over a plain stage, its peak moved down to about −16 dBFS, where few samples reach the auxiliary channel. After the recalibration every ss_cold sample gains 3.61 dB or more, within 0.25 dB of the corner's own model (3.83 dB), although four of them still step by 0.27 mV to 0.32 mV. At ff_hot the worst sample, whose outer step of −1.08 mV left it 1.06 dB, gains 3.66 dB after the recalibration. No sample reaches the 4 dB of the stretch row, which lies above the 3.8 dB to 3.9 dB of the error-free model on this record.
 
 Trim with noise
 ---------------
