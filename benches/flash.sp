@@ -41,6 +41,9 @@ xload_m1 out_m1 0 0 vdd vdd load_m1 sky130_fd_sc_hd__buf_2
 xload_p1 out_p1 0 0 vdd vdd load_p1 sky130_fd_sc_hd__buf_2
 xload_p3 out_p3 0 0 vdd vdd load_p3 sky130_fd_sc_hd__buf_2
 
+* Solver
+.options klu
+
 .control
 set num_threads=1
 option noinit

@@ -85,11 +85,16 @@ xfc vdd vss inpc innc vrefp vrefn strobe f_m3c f_m1c f_p1c f_p3c flash
 .save v(a31_cspc) v(a31_cfpc) v(a31_csnc) v(a31_cfnc) v(a31_sumpc) v(a31_sumnc)
 .save v(xfs.sense_p1_p) v(xfs.sense_p1_n) v(xfc.sense_p1_p) v(xfc.sense_p1_n)
 
+* Solver
+.options klu
+
 .control
 set num_threads=1
 * Resolve 1 ps, which is 20 uV at the zero crossing.
 option reltol=1e-6
-tran 0.05n 90n
+* Cap the step at 0.5 ns. Without a cap ngspice takes TSTEP, 1800 steps of 0.05 ns, while
+* the sine needs no finer step and reltol refines the clock edges by itself.
+tran 0.05n 90n 0 0.5n
 * Put the record on a 0.05 ns grid: 89.25 ns is point 1785, 89.9 ns point 1798.
 linearize
 let w = 2*pi*2.5e6

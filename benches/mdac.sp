@@ -68,6 +68,9 @@ xdrive_ref_pos ref_pos_source 0 0 vdd vdd ref_pos sky130_fd_sc_hd__buf_2
 xdrive_ref_zero ref_zero_source 0 0 vdd vdd ref_zero sky130_fd_sc_hd__buf_2
 xdrive_ref_neg ref_neg_source 0 0 vdd vdd ref_neg sky130_fd_sc_hd__buf_2
 
+* Solver
+.options klu
+
 .control
 set num_threads=1
 save v(voutp) v(voutn) v(main_inp) v(main_inn) v(aux_inp) v(aux_inn) v(vinp) v(vinn)

@@ -92,6 +92,11 @@ rhold_aux_csn aux_csn vcm 1e9 noisy=0
 rhold_aux_cfp aux_cfp vcm 1e9 noisy=0
 rhold_aux_cfn aux_cfn vcm 1e9 noisy=0
 
+* Solver
+* Solve the clocked transient with KLU. The deck goes back to the default solver before the
+* operating point, because KLU breaks .noise.
+.options klu
+
 .control
 set num_threads=1
 save voutp voutn main_sump main_sumn xamp.cmfb vdd
@@ -114,6 +119,8 @@ set level_outn = "$&level_outn"
 * Hold operating point
 * Lower gmin, as its 1e-12 S on every junction would rival the 1 GOhm holds.
 option gmin=1e-18
+* Return to the default solver for the operating point and the noise analyses.
+option sparse
 let shift = $level_cmfb - ($level_outp + $level_outn)/2
 alter vhold_cmfb dc = shift
 * Hold the summing nodes at the measured vectors, not at their six-digit strings:

@@ -74,6 +74,7 @@ c_bottom_cf_b cf_b 0 12.5f
 xdut vdd 0 inp inn outp outn vcm phi1 phi1_b phi2 phi2_b ota
 
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13
+.options klu
 .control
 set num_threads=1
 save outp outn inp inn vsupply#branch

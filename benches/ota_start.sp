@@ -129,8 +129,9 @@ xhold_p xdut_h.pbias hold_b vdd_h vdd_h sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.
 .control
 set num_threads=1
 save outp_r outn_r outp_h outn_h vsupply_r#branch vsupply_h#branch
-* Cap the step at 2 ns, as TSTEP alone would force 70000 steps.
-tran 0.2n 14u 0 2n
+* Cap the step at 5 ns, as TSTEP alone would force 70000 steps. The clock edges and the
+* ramp's corners are breakpoints, and reltol refines the steps around them.
+tran 0.2n 14u 0 5n
 let ocm_r = (v(outp_r)+v(outn_r))/2
 let ocm_h = (v(outp_h)+v(outn_h))/2
 let isupply_r = -i(vsupply_r)

@@ -14,7 +14,9 @@ set num_threads=1
 * Tighten reltol, because the error sought is 250 uV on a 333 mV step.
 option reltol=1e-5
 save v(voutp) v(voutn)
-tran 0.1n 4.4u 0 1n
+* Cap the step at 10 ns for the long flat holds. Through the first 90 ns of each hold
+* reltol sets the step, well under the cap.
+tran 0.1n 4.4u 0 10n
 
 * Compare 89 ns into each hold with its end
 let residue_output = v(voutp) - v(voutn)

@@ -1,5 +1,10 @@
 * Stage under test
 
+* Solver
+* KLU takes about half the default solver's time on the whole stage with the same records.
+* No stage deck runs .noise, which KLU breaks.
+.options klu
+
 * Stage and the levels above its leaf blocks
 .include $ROOT/spice/flash.spice
 .include $ROOT/spice/decoder_io.spice

@@ -500,3 +500,14 @@ Sign-off time
 The model command at ss_cold took 488 s of wall time within that run, with three decks at a time. Its seven decks ran for 1140 s in all: the whole stage at 33 inputs 431 s, ``lag`` 287 s, ``mdac`` 219 s, ``noise`` 107 s, ``ota_loop`` 39 s, ``scaler`` 31 s and ``flash`` 26 s. The model's own runs in Icarus (the 33 points, the ramp and the multi-carrier sweep) took about 60 s after the last deck. The commands at tt and ff_hot took 518 s and 477 s. The planted fault on ``model_agreement`` runs the command again at every corner, which with the decoder's fault makes up most of the 5 min 46 s of faults.
 
 The 24 trim sessions still take the largest share, with the longest at ss_cold samples 1 and 2 (431 s and 401 s). The whole-stage decks ``stage_sine`` at tt and ``stage_dc`` at each corner took 456 s to 495 s, as the model's lag, hold and stage decks shared the machine with them.
+
+Trim sessions over their 50 run-minutes
+   The plan gives the 24 trim sessions 50 run-minutes on this machine, against about 178 in the sign-off run of a09085b. Three attempts are recorded, each with ``signoff sim signoff/hoksam.toml trim --corner CORNER`` running the corner's 8 sessions side by side on the extracted OTA, with other simulations on the machine.
+
+   Attempt 1, KLU. The trim's session deck solves its transients with KLU (``.options klu`` in ``calibration/trim_start.sp``). On one ss_cold session deck at 27 C and 1.8 V, seven readings took 92 s against 173 s with the default solver, and the readings agreed within 8 µV on the first one after the warm-up and within 1 µV on the others. The first reading differs most because the warm-up's tail is still decaying there (see below).
+
+   Attempt 2, fewer readings. Search trials far from the answer read +3Vref/8 alone against the nearest full line, which saves three readings a session, and the recalibration adds two zero-input readings at each set of conditions. ss_cold then took 6 min 23 s of wall time and 37.6 CPU-minutes for its 8 sessions, against 11 min 25 s and 74.1 CPU-minutes before attempt 1, with the same trimmed codes in every sample and ratio errors within 0.006%. ff_hot took 41.0 CPU-minutes and tt 27.8, about 106 CPU-minutes for the 24 sessions.
+
+   Attempt 3, a shorter start or a coarser step. With the decoder walk alone as the warm-up (3 periods in place of 5), a main reading at +Vref/16 still fell by 84 µV over the next six periods at ss_cold's conditions and by 98 µV at ff_hot's (sample 4, KLU), while the CMFB node moved by only 1.1 mV and 1.0 mV, so the warm-up stays at 5 periods. A 10 ns largest step in place of 2 ns took 5% to 10% less time and moved auxiliary readings by up to 12 µV, and reltol 2e-3 moved them by 300 µV. Neither was kept.
+
+   A trim session now reads about 25 conversions at ss_cold and ff_hot and 16 at tt, and each new transient costs 5 periods of start. The best figure stands in ``signoff/pending`` as ``trim_run_minutes``.
