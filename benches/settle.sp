@@ -14,9 +14,9 @@ set num_threads=1
 * Tighten reltol, because the error sought is 250 uV on a 333 mV step.
 option reltol=1e-5
 save v(voutp) v(voutn)
-* Cap the step at 10 ns for the long flat holds. Through the first 90 ns of each hold
-* reltol sets the step, well under the cap.
-tran 0.1n 4.4u 0 10n
+* Cap the step at 5 ns. With 1 ns most of the run went to the flat end of each long hold.
+* Near 89 ns the slow corner still settles by about 4 uV a ns, which 5 ns steps follow within 5 uV.
+tran 0.1n 4.4u 0 5n
 
 * Compare 89 ns into each hold with its end
 let residue_output = v(voutp) - v(voutn)

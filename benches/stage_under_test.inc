@@ -1,7 +1,8 @@
 * Stage under test
 
 * Solver
-* KLU takes about half the default solver's time on the whole stage with the same records.
+* KLU takes about 40% less time than the default solver on the whole stage, and the records
+* agree within 10 uV.
 * No stage deck runs .noise, which KLU breaks.
 .options klu
 

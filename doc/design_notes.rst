@@ -16,7 +16,7 @@ Held input off by up to 7 mV
    The record first read the main sampler's held input as the voltage across Cs at the falling edge of ``phi1d``. Between the ``phi1e`` and ``phi1d`` edges the floating top plates follow the bottom plates through their parasitic (about 74 fF differential), so the voltage across Cs moves while the charge does not. At a zero crossing of the full-scale sine that read 83 mV for a held 77 mV. The record now reads the mean of the Cs and Cf bottom plates at the falling edge of ``phi1e``, where the top plates are still at vcm and the voltage equals the held charge over Cs + Cf.
 
 Whole-stage transient too slow for CI
-   A 200 ns period took about 20 s. ngspice cuts the truncation tolerance to 1 whenever XSPICE devices are present, which here means the decoder's bridges. The stage fixture restores it with ``.option xtrtol=7``, and the stage decks raise the largest time step from 0.5 ns to 2 ns (1 ns in ``settle``). A period now takes about 7.5 s at tt.
+   A 200 ns period took about 20 s. ngspice cuts the truncation tolerance to 1 whenever XSPICE devices are present, which here means the decoder's bridges. The stage fixture restores it with ``.option xtrtol=7``, and the stage decks raise the largest time step from 0.5 ns to 2 ns (5 ns in ``settle``, see Benches). A period now takes about 7.5 s at tt, and about 4.7 s with KLU.
 
 Decoder library not found
    ``d_cosim`` looked for ``$ROOT/build/decoder/decoder.so`` literally. signoff substitutes ``$ROOT`` in decks and in the files that they include, but not in the cells that the configuration lists. ``decoder_io`` is therefore included by the whole-stage decks and is not listed as a cell.
@@ -430,10 +430,18 @@ No reading from ``meas`` on a node pair
    ``meas tran ... find v(voutp,voutn)`` fails with "no such vector" in ngspice 45. The stage decks form each differential signal with ``let`` first and measure that vector.
 
 OTA benches taking minutes a run
-   Without a largest step, ngspice limits the transient step to the smaller of TSTEP and a fiftieth of the span, so ``tran 0.05n 4000n`` forced 80000 steps. Each OTA bench now gives an explicit largest step, and its figures moved by less than 0.01 dB, 0.01 degree and 0.01 µs at tt (ota_dc 118 s to 20 s, ota_start 380 s to 64 s a run).
+   Without a largest step, ngspice limits the transient step to the smaller of TSTEP and a fiftieth of the span, so ``tran 0.05n 4000n`` forced 80000 steps. Each OTA bench now gives an explicit largest step, and its figures moved by less than 0.01 dB, 0.01 degree and 0.01 µs at tt (ota_dc 118 s to 20 s, ota_start 380 s to 64 s a run). ``ota_start`` now caps its step at 5 ns (see Benches).
 
 Shared fixture refused by signoff and by ngspice
    The first shared fixture gave each deck its part through ``.lib`` sections, which signoff refuses in a deck. ngspice's ``.if`` blocks then made the kit's parameters undefined (``rrdl``, ``cp1f`` and more) as soon as the deck held one. The fixture now holds the supply, references, clocks, input legs and static pins at the top level, where the trim procedure alters them by name, and the next-stage network and the register loads as the subcircuits ``next_stage`` and ``register_loads``. Each deck instantiates the stage and then those loads, so that a mismatch sample draws its devices in the same order as before. Before and after the change, ``python3 calibration/trim.py --corner tt --seed 1 --mismatch`` gave the same code 13, ratio error +0.0360% and untrimmed error +0.3385%, and ``settle`` at tt the same 44 µV.
+
+Decks made lean for the sign-off's time
+   The stage decks (``stage_sine``, ``stage_dc``, ``settle`` and ``power``, through ``benches/stage_under_test.inc``) and the block decks ``lag``, ``mdac``, ``flash``, ``ota_dc`` and ``noise`` solve their transients with KLU. ``noise`` switches back with ``option sparse`` before its operating point, because ngspice refuses ``.noise`` under KLU ("Noise simulation is not (yet) supported with 'option KLU'"), and its log then shows the default solver before each analysis. ``lag`` caps its step at 0.5 ns (it took the 0.05 ns TSTEP for 1800 steps), ``settle`` at 5 ns and ``ota_start`` at 5 ns. Each deck ran before and after the change with ``signoff sim`` at tt, and at ss_cold and ff_hot where its margin is smallest, and no row's figure moved by more than a tenth of its margin. Run alone at tt, ``stage_sine`` went from 426 s to 330 s, ``stage_dc`` from 431 s to 316 s (the same record at tt and ss_cold, residues within 4 µV at ff_hot), ``settle`` from about 350 s to 196 s (44.9 µV, 5.3 µV and 42.5 µV against 45.3 µV, 9.7 µV and 41.8 µV), ``power`` from 196 s to 122 s (0.880419 mW both), ``noise`` from 135 s to 116 s (168.211 µV against 168.21 µV), ``lag`` from 183 s to 46 s (lags within 0.025 ps), ``mdac`` from 188 s to 132 s (figures equal to six digits) and ``ota_start`` from 163 s to 116 s. A flash sample took 24.4 s against 29.0 s with the same offsets and timings. ``ota_loop`` and ``scaler`` keep the default solver, as KLU made ``ota_loop`` slower and moved its hold operating point by 0.3 mV, and gave ``scaler`` nothing.
+
+   Three settings were tried and dropped. Device bypass (``bypass=1``) saved about 30% on ``stage_sine`` but moved end-of-hold residues by up to 1.16 mV. A 10 ns step in ``settle`` moved its ss_cold figure from 9.7 µV to 4.0 µV, as the residue still settles by about 4 µV a ns near 89 ns there, so the deck keeps 5 ns. Reading ``settle`` from its first two periods, to shorten it to 3.3 µs, gave 50.9 µV at ff_hot against 41.9 µV from the third, as start-up is not over by then. The sign-off run of ``.ci/run`` on commit a09b974 ran ``settle`` with the 10 ns step.
+
+Deck experiments without signoff's start-up file
+   Copies of signoff's decks run with plain ``ngspice -b`` skip the start-up file that signoff writes (``ngbehavior=hsa``, ``ng_nomodcheck`` and more). Without it the lag deck gave −41.75 ps of flash lag against −48.83 ps, KLU seemed to move ``mdac``'s residues by 121 µV, and netlist expansion took 91 s in place of 11 s. Experiments now run with ``SPICE_USERINIT_DIR`` on a copy of that file, under which KLU moved none of those figures. ``make model`` ran its decks the same way outside signoff, so ``model/parameters.py`` now writes the same settings into each deck's folder when signoff has given none.
 
 Noise deck with ideal clocks
    The noise deck drove its switches from ideal sources, unlike every other bench. It now takes its clocks through the fixture's 100 Ω, with hold-phase dc values for ``.op`` and ``.noise``. The transient's summing-node level moved from 0.8959 V to 0.9040 V and the main-channel noise at tt from 169.787 µV to 169.821 µV (auxiliary 509.003 µV to 509.103 µV).

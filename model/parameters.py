@@ -415,11 +415,30 @@ def compose_deck(deck, header, netlist, folder, changes=()):
     return path
 
 
+# Start-up settings of every deck, as signoff gives them to its own runs
+SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+              "set ngbehavior=hsa")
+
+
+def deck_environment(folder):
+    """The environment for a deck: signoff's start-up file where signoff runs the command.
+
+    Run by hand, the command writes the same settings to the deck's folder. Without
+    ngbehavior=hsa the kit's models read differently, and the lag deck gave -41.75 ps of
+    flash lag where the sign-off gives -48.83 ps.
+    """
+    environment = dict(os.environ)
+    if not environment.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    return environment
+
+
 def run_deck(name, path):
     """Run one deck in its folder with ngspice, and fail on any error."""
     start = time.monotonic()
     result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True,
-                            text=True)
+                            text=True, env=deck_environment(path.parent))
     text = result.stdout + result.stderr
     (path.parent / "run.log").write_text(text)
     errors = [line for line in text.splitlines()

@@ -1,10 +1,12 @@
 """Tests of the model command's measurements and of the model itself."""
 
 import math
+import os
 import shutil
 import sys
 import tempfile
 import unittest
+from unittest import mock
 from pathlib import Path
 
 import numpy
@@ -537,3 +539,22 @@ class Model(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class DeckStartUp(unittest.TestCase):
+    """Decks run by hand get the start-up settings that signoff gives its own runs."""
+
+    def test_writes_settings_outside_signoff(self):
+        folder = Path(tempfile.mkdtemp(prefix="model_init_"))
+        with mock.patch.dict(os.environ, {}, clear=False):
+            os.environ.pop("SPICE_USERINIT_DIR", None)
+            environment = model.deck_environment(folder)
+        self.assertEqual(environment["SPICE_USERINIT_DIR"], str(folder))
+        self.assertIn("set ngbehavior=hsa", (folder / ".spiceinit").read_text().splitlines())
+
+    def test_keeps_signoffs_own(self):
+        folder = Path(tempfile.mkdtemp(prefix="model_init_"))
+        with mock.patch.dict(os.environ, {"SPICE_USERINIT_DIR": "/elsewhere"}):
+            environment = model.deck_environment(folder)
+        self.assertEqual(environment["SPICE_USERINIT_DIR"], "/elsewhere")
+        self.assertFalse((folder / ".spiceinit").exists())
