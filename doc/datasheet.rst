@@ -53,7 +53,7 @@ Your backend rebuilds the input as (residue + D·Vref)/G plus the trim's correct
 .. image:: transfer.png
    :width: 70%
 
-The plot shows the stage code against the input at tt, from the model over a ramp of 521 points and from the whole stage (schematic with the extracted OTA) at the 33 points of the model's agreement run, with the auxiliary channel's range shaded. Both come from the ``model`` bench of the sign-off run on commit a09085b.
+The plot shows the stage code against the input at tt, from the model over a ramp of 521 points and from the whole stage (schematic with the extracted OTA) at the 33 points of the model's agreement run, with the auxiliary channel's range shaded. Both come from the ``model`` bench of the sign-off run on commit a09b974.
 
 Ports
 -----
@@ -139,7 +139,7 @@ The trim also reads each channel at D = −1 and +1 (the main channel at ±Vref/
 .. image:: trim_steps.png
    :width: 70%
 
-Each boundary's step of the rebuilt input at the corner's conditions for the 24 mismatch samples of the sign-off run on commit a09085b (schematic with the extracted OTA), before the correction (circles) and after it (squares). Before the correction the outer steps reach ±18 mV. After it, tt is zero by construction, as it is the trim's own condition, and what is left at ss_cold and ff_hot is the drift of the offset between the channels, up to +1.40 mV, against the plan's ±0.25 mV.
+Each boundary's step of the rebuilt input at the corner's conditions for the 24 mismatch samples of the sign-off run on commit a09b974 (schematic with the extracted OTA), before the correction (circles) and after it (squares). Before the correction the outer steps reach ±18 mV. After it, tt is zero by construction, as it is the trim's own condition, and what is left at ss_cold and ff_hot is the drift of the offset between the channels, up to +1.41 mV, against the plan's ±0.25 mV.
 
 Recalibrating in the field
 --------------------------
@@ -162,12 +162,12 @@ Stage code             Constant after recalibration
 1, 2 and 3             Ck − 1/2 · (Rm − Bm)
 =====================  ==============================
 
-A residue offset reaches the rebuilt input divided by the channel's gain, 2 for the main channel and 2/3 for the auxiliary one, which gives the two factors. The inner boundaries have the main channel on both sides, so their steps do not move. With 1024 conversions a reading, the noise of the four readings leaves about 23 µV of step (1σ). ``make recal`` runs the procedure on the transistors after ``make trim``, with the same ``CORNER`` and ``SEED`` and the ``TEMP`` and ``VDD`` where the stage works, and prints the new constants (``recalibrated_0_mv`` to ``recalibrated_4_mv``) and the steps that they leave. What the recalibration leaves is the ratio's drift and a reference term that moves apart from the signal gain. On this build they still step the rebuilt input by up to +0.32 mV at ss_cold and −0.27 mV at ff_hot, against the ±0.25 mV that the design aims at (the project's row ``channel_step_recalibrated`` in Results, missed in 4 of 8 samples at ss_cold and 1 of 8 at ff_hot).
+A residue offset reaches the rebuilt input divided by the channel's gain, 2 for the main channel and 2/3 for the auxiliary one, which gives the two factors. The inner boundaries have the main channel on both sides, so their steps do not move. With 1024 conversions a reading, the noise of the four readings leaves about 23 µV of step (1σ). ``make recal`` runs the procedure on the transistors after ``make trim``, with the same ``CORNER`` and ``SEED`` and the ``TEMP`` and ``VDD`` where the stage works, and prints the new constants (``recalibrated_0_mv`` to ``recalibrated_4_mv``) and the steps that they leave. What the recalibration leaves is the ratio's drift and a reference term that moves apart from the signal gain. On this build they still step the rebuilt input by up to +0.31 mV at ss_cold and −0.26 mV at ff_hot, against the ±0.25 mV that the design aims at (the project's row ``channel_step_recalibrated`` in Results, missed in 4 of 8 samples at ss_cold and 1 of 8 at ff_hot).
 
 Results
 -------
 
-Every figure in the table comes from the sign-off run of ``.ci/run`` on commit a09085b (``signoff run signoff/hoksam.toml``, 2026-12-21, 8 cores), the same command that CI runs. The OTA's own rows simulate its extracted layout. The stage's rows simulate the extracted OTA in every bench that holds it, and the other blocks from their schematics with junction areas and estimated wire loads. The model's rows take the model's parameters from block decks at the same corner on the same netlists, and the agreement row compares the model with the whole stage at 33 DC inputs. The logic rows run the decoder's RTL in Icarus Verilog, and the flow rows come from the routed decoder. Mismatch rows use fixed seeds, 8 samples for the trim and 30 for the flash. Rows marked stretch are printed and gate nothing. The last row is the project's own budget for the channel step after the trim's correction.
+Every figure in the table comes from the sign-off run of ``.ci/run`` on commit a09b974 (``signoff run signoff/hoksam.toml``, 2026-12-21, 8 cores), the same command that CI runs. The OTA's own rows simulate its extracted layout. The stage's rows simulate the extracted OTA in every bench that holds it, and the other blocks from their schematics with junction areas and estimated wire loads. The model's rows take the model's parameters from block decks at the same corner on the same netlists, and the agreement row compares the model with the whole stage at 33 DC inputs. The logic rows run the decoder's RTL in Icarus Verilog, and the flow rows come from the routed decoder. Mismatch rows use fixed seeds, 8 samples for the trim and 30 for the flash. Rows marked stretch are printed and gate nothing. The last two rows are the project's own budget for the channel step, after the 27 C trim's correction alone and after the field recalibration. That run capped ``settle``'s time step at 10 ns, and the deck now caps it at 5 ns, which gave 44.9 µV, 5.3 µV and 42.5 µV at tt, ss_cold and ff_hot (``signoff sim``).
 
 .. list-table::
    :header-rows: 1
@@ -217,130 +217,130 @@ Every figure in the table comes from the sign-off run of ``.ci/run`` on commit a
      - met
    * - Full-scale residue step, differential error at the end of the 90 ns hold phase, whole stage with the extracted OTA
      - at most 250
-     - 45.3
+     - 44.7
      - uV
      - tt
      - schematic stage, extracted OTA
-     - met
+     - met on the schematic
    * - Aux-to-main gain ratio against 1/3 after one trim at 27 C and 1.8 V, every mismatch sample
      - at least -0.15, at most 0.15
-     - -0.082243
+     - -0.083388
      - %
      - ss_cold sample 8
      - schematic stage, extracted OTA
-     - met
+     - met on the schematic
    * - Aux-to-main gain ratio against 1/3 at the middle trim code, printed
      - no limit
-     - 0.32365
+     - 0.32366
      - %
      - tt sample 1
      - schematic stage, extracted OTA
-     - printed
+     - measured on the schematic (stretch)
    * - Flash threshold at -3Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic
      - at least -60, at most 60
      - 23.419
      - mV
      - ss_cold, 3sigma of 30 samples
      - schematic
-     - met
+     - met on the schematic
    * - Flash threshold at -Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic
      - at least -60, at most 60
      - 17.574
      - mV
      - ff_hot, 3sigma of 30 samples
      - schematic
-     - met
+     - met on the schematic
    * - Flash threshold at +Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic
      - at least -60, at most 60
      - -15.044
      - mV
      - ff_hot, 3sigma of 30 samples
      - schematic
-     - met
+     - met on the schematic
    * - Flash threshold at +3Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic
      - at least -60, at most 60
      - -26.83
      - mV
      - ss_cold, 3sigma of 30 samples
      - schematic
-     - met
+     - met on the schematic
    * - Main-channel input-referred noise, rms differential, sampled kT/C plus ladder and OTA noise estimated with .noise
      - at most 200
      - 168.21
      - uV
      - tt
      - schematic with the extracted OTA
-     - met
+     - met on the schematic
    * - Auxiliary-channel input-referred noise, rms differential, estimated with .noise, printed
      - no limit
      - 504.27
      - uV
      - tt
      - schematic with the extracted OTA
-     - printed
+     - measured on the schematic (stretch)
    * - Supply power of the whole stage while converting, on transistors
      - at most 3
      - 0.88042
      - mW
      - tt
      - schematic stage, extracted OTA
-     - met
+     - met on the schematic
    * - Samples of a full-scale sine whose rebuilt input misses the sampled input by more than Vref/16
      - at most 0
      - 0
      - 
      - tt
      - schematic stage, extracted OTA
-     - met
+     - met on the schematic
    * - Residue margin inside plus and minus Vref over a full-scale sine
      - at least 100
      - 172.7
      - mV
      - tt
      - schematic stage, extracted OTA
-     - met
+     - met on the schematic
    * - DC inputs of a 33-step full-range staircase whose rebuilt input misses the applied input by more than Vref/16
      - at most 0
      - 0
      - 
      - tt
      - schematic stage, extracted OTA
-     - met
+     - met on the schematic
    * - Residue margin inside plus and minus Vref over a 33-step full-range staircase
      - at least 100
      - 169.66
      - mV
      - ss_cold
      - schematic stage, extracted OTA
-     - met
+     - met on the schematic
    * - Largest difference between the model's and the transistors' residue over 33 DC inputs
      - at most 1
      - 0.32898
      - mV
      - ff_hot
      - model against the schematic stage, extracted OTA
-     - met
+     - met on the schematic
    * - Model peak SNDR on the 120-tone QAM signal, with the auxiliary channel against without it
      - at least 4
-     - 3.0533
+     - 3.7854
      - dB
-     - ss_cold
+     - ff_hot
      - model
-     - missed (stretch)
+     - missed on the schematic (stretch)
    * - Model peak SNDR on the 120-tone QAM signal, ideal 10-bit backend, printed
      - no limit
-     - 60.365
+     - 58.299
      - dB
      - tt
      - model
-     - printed
+     - measured on the schematic (stretch)
    * - Model MTPR at the SNDR peak on the 120-tone QAM signal, printed
      - no limit
-     - 78.065
+     - 64.738
      - dB
      - tt
      - model
-     - printed
+     - measured on the schematic (stretch)
    * - Failed checks of the decoder's self-checking bench around the model
      - at most 0
      - 0
@@ -378,15 +378,22 @@ Every figure in the table comes from the sign-off run of ``.ci/run`` on commit a
      - met
    * - Step of the rebuilt input at the worst channel or reference boundary after the trim's per-code correction, every mismatch sample
      - at least -0.25, at most 0.25
-     - 1.4041
+     - 1.4133
      - mV
      - ss_cold sample 4
      - schematic stage, extracted OTA
-     - missed
+     - missed on the schematic
+   * - Step of the rebuilt input at the worst channel or reference boundary after the field recalibration of the channel offsets, every mismatch sample
+     - at least -0.25, at most 0.25
+     - 0.30942
+     - mV
+     - ss_cold sample 5
+     - schematic stage, extracted OTA
+     - missed on the schematic
 
-The drawn OTA's own configuration, ``signoff/ota.toml``, ended in SIGNOFF PASS in the same run: DRC clean in KLayout and Magic, LVS matched, a DC gain of 84.83 dB to 86.54 dB on the extracted layout, and both of its planted faults caught. The stage's two planted faults, the auxiliary channel's legs crossed at the top level and a decoder that ignores ``force_aux``, failed ``model_agreement`` and ``logic_failures`` as they must.
+The drawn OTA's own configuration, ``signoff/ota.toml``, ended in SIGNOFF PASS in the same run: DRC clean in KLayout and Magic, LVS matched, a DC gain of 84.84 dB to 86.55 dB on the extracted layout, and both of its planted faults caught. The stage's two planted faults, the auxiliary channel's legs crossed at the top level and a decoder that ignores ``force_aux``, failed ``model_agreement`` and ``logic_failures`` as they must.
 
-Two figures are missed. The channel step after the per-code correction misses the plan's ±0.25 mV at ss_cold and ff_hot, as the offset between the two channels drifts from the trim conditions (three attempts in the design notes, Channel step). The model's SNDR gain of 3.05 dB to 3.38 dB lies below the 4 dB stretch row, as the plan's estimate of about 3 dB for an error-free stage foresaw.
+Three figures are missed. The channel step after the 27 C trim's correction alone misses the plan's ±0.25 mV at ss_cold (up to +1.41 mV) and ff_hot (up to −1.03 mV), as the two channels' offsets drift at random from the trim conditions (the analysis and three attempts are in the design notes, Channel step). The field recalibration brings every sample within +0.31 mV at ss_cold and −0.26 mV at ff_hot, still outside ±0.25 mV in 4 of 8 samples at ss_cold and 1 of 8 at ff_hot, where the ratio's drift and a reference term are left. The model's SNDR gain of 3.79 dB to 3.84 dB lies below the 4 dB stretch row, close to the 3.83 dB to 3.89 dB of an error-free stage on the same record (see Converter figures from the model).
 
 .. image:: residue.png
    :width: 70%
@@ -403,7 +410,7 @@ Converter figures from the model
 
 With an ideal 10-bit backend after it, the model converts a multi-carrier record of 64 frames of 1024 samples at 5 MS/s. Each frame carries fresh 64-QAM data on 120 tones and leaves 8 tone slots empty. The source is held at the specified ±1.25 V, and its clipping counts as error. Levels are in dBFS, where 0 dBFS is the power of a sine of 1.25 V peak (0.884 V rms). Each peak is placed to 0.1 dB on the whole record, and the design notes, section Model, describe the record, the figures and the search.
 
-The first three lines of the table come from ``python3 model/parameters.py --package model/corners/CORNER.sv``, which converts the record with a corner package and runs no deck. The packages are those of the sign-off run on commit a09085b, whose block decks simulated the extracted OTA, and their comparator offsets are still the ±0.375 mV of the flash search's last window. The last line comes from the model command on the schematics of this build at tt (``python3 model/parameters.py --corner tt --jobs 2``, the command of ``make model CORNER=tt`` without writing the package), whose comparator offsets are measured (+0.51 mV, +0.17 mV, −0.17 mV and −0.51 mV from −3Vref/4 to +3Vref/4). Every figure is the model's.
+The first three lines of the table come from the ``model`` bench of the sign-off run of ``.ci/run`` on commit a09b974, whose block decks simulated the extracted OTA at each corner and measured the comparator offsets (+0.51 mV, +0.17 mV, −0.17 mV and −0.51 mV from −3Vref/4 to +3Vref/4 at tt). The last line comes from the model command on the schematics at tt (``python3 model/parameters.py --corner tt --jobs 2``, the command of ``make model CORNER=tt`` without writing the package). Every figure is the model's.
 
 .. list-table::
    :header-rows: 1
@@ -417,14 +424,14 @@ The first three lines of the table come from ``python3 model/parameters.py --pac
      - 58.30 dB at −9.8 dBFS
      - 54.46 dB at −17.5 dBFS
      - 3.84 dB
-     - 64.7 dB and 60.6 dB
+     - 64.7 dB and 60.7 dB
    * - ss_cold
      - 58.72 dB at −9.8 dBFS
-     - 54.89 dB at −17.5 dBFS
+     - 54.88 dB at −17.5 dBFS
      - 3.83 dB
      - 65.0 dB and 61.4 dB
    * - ff_hot
-     - 57.53 dB at −9.7 dBFS
+     - 57.52 dB at −9.7 dBFS
      - 53.74 dB at −17.5 dBFS
      - 3.79 dB
      - 64.0 dB and 60.1 dB
@@ -439,7 +446,7 @@ The printed rows are ``sndr_db``, ``sndr_gain_db`` and ``mtpr_db`` (the MTPR wit
 .. image:: sndr.png
    :width: 70%
 
-SNDR and MTPR against the level, from the model in the same run on the schematics at tt, drawn by ``benches/datasheet_plots.py --only multicarrier --model build/model/tt``. The lines are the coarse pass over the first 16 frames, and the dots are the levels of the whole record that place each peak. The 16 frames clip about 1.5 dB later than the whole record, whose largest sample is that much larger. Without the auxiliary channel the stage's peak lies at −17.5 dBFS, where the record's largest sample reaches the plain stage's ±0.5 V, and with it at −9.7 dBFS, where that sample reaches the source's ±1.25 V.
+SNDR and MTPR against the level, from the model in the ``model`` bench of the same sign-off run at tt, drawn by ``make datasheet``. The lines are the coarse pass over the first 16 frames, and the dots are the levels of the whole record that place each peak. The 16 frames clip about 1.5 dB later than the whole record, whose largest sample is that much larger. Without the auxiliary channel the stage's peak lies at −17.5 dBFS, where the record's largest sample reaches the plain stage's ±0.5 V, and with it at −9.7 dBFS, where that sample reaches the source's ±1.25 V.
 
 The published dual-sampling stage gains about 5 dB of SNDR and over 10 dB of MTPR against a conventional stage on a 120-tone QAM signal (Lin, Doris, Hegt and van Roermund, "An 11b pipeline ADC with dual sampling technique for converting multi-carrier signals", ISCAS 2011, Section IV). Hoksam's model gains 3.8 dB of SNDR and 3.6 dB to 4.1 dB of MTPR at every corner. Neither the circuit's errors nor its noise set that figure. The ideal stage of ``model/corners/nominal.sv`` gains 3.83 dB without noise (``python3 model/parameters.py --package model/corners/nominal.sv``) and 3.89 dB with the stage's noise (``make model-estimate``). At its peak the dual stage takes 7.8 dB more level than the plain stage, close to the 20·log10(2.5) = 8.0 dB of its wider range. But 19% of the record's samples then lie beyond ±3Vref/4, where the auxiliary channel's quantization and noise are both three times larger, so its error power is 2.55 times (4.1 dB) larger. That leaves about 3.7 dB, and noise cannot change it, since it scales in the two channels as their quantization does. The share beyond ±3Vref/4 falls as the record's crest factor grows, so the gain depends on the record as well: the same ideal stage gains 3.89 dB to 4.21 dB on four records of different seeds.
 
@@ -488,7 +495,7 @@ SNDR over the trim samples
 
 ``make model-sweep`` repeats the multi-carrier sweep for each trim sample of a sign-off run, on the model of the sample's corner. Each sample gives the model its measured ratio error at its trimmed code and its four boundary steps at the corner's conditions, once as the 27 C trim alone leaves them (``step_corrected_*``) and once as the field recalibration leaves them (``step_recalibrated_*``). The backend holds the constants that null the steps of the model with the sample's ratio, and the die carries the steps that the sample has left. The command prints each sample's peaks and gain in both settings, writes them to ``sweep.csv``, and prints the spread by corner. It fails on a trim log that lacks either set of steps.
 
-The table comes from ``python3 model/sweep.py --run RUN --jobs 4`` over all 24 samples, where RUN gathers the trim samples of three ``signoff sim signoff/hoksam.toml trim`` runs on this build's trim (``--corner tt`` on commit 8d99077, ``--corner ss_cold`` and ``--corner ff_hot`` on the same trim before its last search rule, which gave the same codes). Those runs still took the recalibration's baseline from the intercept of the code-2 readings, which the trim now reads at zero input, a change of a few microvolts of step. The corner packages are those of the sign-off run on commit a09085b. Every figure is the model's, with the samples' steps and ratios from the transistors (schematic with the extracted OTA), and the sweep took 20 minutes with four samples at a time.
+The table comes from ``python3 model/sweep.py --run RUN --jobs 4`` over all 24 samples, where RUN gathers the trim samples of three ``signoff sim signoff/hoksam.toml trim`` runs on this build's trim (``--corner tt`` on commit 8d99077, ``--corner ss_cold`` and ``--corner ff_hot`` on the same trim before its last search rule, which gave the same codes). Those runs still took the recalibration's baseline from the intercept of the code-2 readings, which the trim now reads at zero input, a change of a few microvolts of step. The corner packages were those of the sign-off run on commit a09085b, with the comparator offsets of the flash search's last window. Every figure is the model's, with the samples' steps and ratios from the transistors (schematic with the extracted OTA), and the sweep took 20 minutes with four samples at a time.
 
 .. list-table::
    :header-rows: 1

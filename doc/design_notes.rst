@@ -500,6 +500,9 @@ What the step is made of
 
    The offsets are therefore read again where the stage works (see Field recalibration), and the 27 C step stays printed as unmet.
 
+The field recalibration
+   In the sign-off run of ``.ci/run`` on commit a09b974 (extracted OTA, 8 samples a corner) the steps after the 27 C trim alone reach +0.52 mV to +1.41 mV at ss_cold (all 8 samples outside ±0.25 mV) and −1.03 mV to −0.09 mV at ff_hot (4 outside). After the recalibration they lie within +0.07 mV to +0.31 mV at ss_cold (4 outside) and −0.26 mV to −0.04 mV at ff_hot (1 outside), and at tt they are zero by construction. At ss_cold both outer steps are positive in every sample and the inner steps are about +0.1 mV, the reference term of Q13 with one sign, and the ratio's drift (−0.040% to +0.017% at ss_cold) adds its part. The row ``channel_step_recalibrated`` stands in ``signoff/pending`` with +0.309 mV at ss_cold sample 5 until the reference term's circuit work removes that part.
+
 Sign-off time
 -------------
 
@@ -508,6 +511,31 @@ Sign-off time
 The model command at ss_cold took 488 s of wall time within that run, with three decks at a time. Its seven decks ran for 1140 s in all: the whole stage at 33 inputs 431 s, ``lag`` 287 s, ``mdac`` 219 s, ``noise`` 107 s, ``ota_loop`` 39 s, ``scaler`` 31 s and ``flash`` 26 s. The model's own runs in Icarus (the 33 points, the ramp and the multi-carrier sweep) took about 60 s after the last deck. The commands at tt and ff_hot took 518 s and 477 s. The planted fault on ``model_agreement`` runs the command again at every corner, which with the decoder's fault makes up most of the 5 min 46 s of faults.
 
 The 24 trim sessions still take the largest share, with the longest at ss_cold samples 1 and 2 (431 s and 401 s). The whole-stage decks ``stage_sine`` at tt and ``stage_dc`` at each corner took 456 s to 495 s, as the model's lag, hold and stage decks shared the machine with them.
+
+``.ci/run`` on commit a09b974, in a fresh clone with an empty home and ``../shared`` beside it, took 54 min 27 s of wall time and passed. It now runs ``make sim`` beside ``make test``. ``signoff/hoksam.toml`` took 52 min 31 s (45.3 min of spec rows and 7.1 min of planted faults), and ``signoff/ota.toml`` 4 min 50 s beside it. One further simulation outside CI shared the machine for most of the run. The table gives each bench's run-minutes, each run's wall time added up from the run folders' file times, and its place in the run.
+
+==============  ======  ===========  =============  ==================
+Bench           Runs    Run-minutes  Longest run    Minutes in the run
+==============  ======  ===========  =============  ==================
+trim            24      178.5        9.2            2.1 to 29.3
+flash           90      45.6         0.7            25.6 to 33.4
+model           3       29.8         10.6           33.3 to 45.3
+stage_dc        3       28.3         9.5            33.1 to 42.7
+settle          3       16.0         5.5            2.0 to 7.6
+ota_start       3       12.6         4.5            0.0 to 5.9
+stage_sine      1       9.9          9.9            33.1 to 43.0
+ota_loop        3       6.3          2.1            0.0 to 2.1
+ota_dc          3       6.0          2.1            0.0 to 2.1
+flow            1       4.1          4.1            37.2 to 41.3
+power           1       4.0          4.0            33.0 to 37.1
+noise           1       3.8          3.8            32.9 to 36.6
+logic           1       0.1          0.1            37.1 to 37.2
+==============  ======  ===========  =============  ==================
+
+The spec rows came to 345 run-minutes, against 256 in the run of a09085b, and the faults took 7.1 minutes of wall time, most of it the model command again at three corners. The model command runs its decks three at a time, so its three corners and the run's other jobs held more simulations than the machine has cores, and its decks ran up to seven times slower than alone (``scaler`` 94 s against 13 s at ss_cold). The trim holds the run for its first 29 minutes: each of its 24 sessions takes about 5 CPU-minutes at ss_cold and ff_hot, so three rounds of 8 sessions need about 15 minutes on 8 cores even when nothing else runs. The 30 minutes that CI aims at is therefore missed by the trim alone, and every run-minute budget of the plan but the faults' stands in ``signoff/pending`` with its figure (``trim_run_minutes``, ``model_run_minutes``, ``stage_transient_minutes`` and ``ci_wall_time``).
+
+Model command over its 40 run-minutes
+   The plan gives the model command and its planted fault 40 run-minutes. Its decks ran for 1140 s a corner in the run of a09085b. With KLU and capped steps in its block decks and stage deck (see Benches) they come to about 690 s alone at tt, and the model's own Icarus runs on the 64-frame record take about 80 s with one noise draw a conversion and only the rebuilt input written. In the run of a09b974 the command took 29.8 run-minutes at its three corners and about as much again for the fault, as the machine was oversubscribed.
 
 Trim sessions over their 50 run-minutes
    The plan gives the 24 trim sessions 50 run-minutes on this machine, against about 178 in the sign-off run of a09085b. Three attempts are recorded, each with ``signoff sim signoff/hoksam.toml trim --corner CORNER`` running the corner's 8 sessions side by side on the extracted OTA, with other simulations on the machine.

@@ -6,12 +6,12 @@ package hoksam_corner;
   localparam string CORNER = "ff_hot";
 
   localparam real INPUT_LOADING = 0.991751;
-  localparam real LAG_AUX = -7.37318e-12;
-  localparam real LAG_FLASH = -8.25618e-11;
-  localparam real THRESHOLD_OFFSET_M3 = 0.000375;
-  localparam real THRESHOLD_OFFSET_M1 = 0.000375;
-  localparam real THRESHOLD_OFFSET_P1 = -0.000375;
-  localparam real THRESHOLD_OFFSET_P3 = -0.000375;
+  localparam real LAG_AUX = -7.375110000000001e-12;
+  localparam real LAG_FLASH = -8.25385e-11;
+  localparam real THRESHOLD_OFFSET_M3 = 0.000626953;
+  localparam real THRESHOLD_OFFSET_M1 = 0.000181641;
+  localparam real THRESHOLD_OFFSET_P1 = -0.000181641;
+  localparam real THRESHOLD_OFFSET_P3 = -0.0005566410000000001;
   localparam real CAPACITOR_GAIN_MAIN = 1.9991778180460684;
   localparam real CAPACITOR_GAIN_AUX = 2.000427872957332;
   localparam real CAPACITOR_GAIN_MAIN_NEG = 1.9994678307854814;

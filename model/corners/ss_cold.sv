@@ -6,12 +6,12 @@ package hoksam_corner;
   localparam string CORNER = "ss_cold";
 
   localparam real INPUT_LOADING = 0.993434;
-  localparam real LAG_AUX = 3.2802399999999995e-11;
-  localparam real LAG_FLASH = 1.1469499999999998e-10;
-  localparam real THRESHOLD_OFFSET_M3 = 0.000375;
-  localparam real THRESHOLD_OFFSET_M1 = 0.000375;
-  localparam real THRESHOLD_OFFSET_P1 = -0.000375;
-  localparam real THRESHOLD_OFFSET_P3 = -0.000375;
+  localparam real LAG_AUX = 3.28119e-11;
+  localparam real LAG_FLASH = 1.1471e-10;
+  localparam real THRESHOLD_OFFSET_M3 = 0.00065625;
+  localparam real THRESHOLD_OFFSET_M1 = 0.000263672;
+  localparam real THRESHOLD_OFFSET_P1 = -5.27344e-05;
+  localparam real THRESHOLD_OFFSET_P3 = -0.000275391;
   localparam real CAPACITOR_GAIN_MAIN = 2.002133744707257;
   localparam real CAPACITOR_GAIN_AUX = 2.0026837759554907;
   localparam real CAPACITOR_GAIN_MAIN_NEG = 2.002983792999982;
@@ -28,8 +28,8 @@ package hoksam_corner;
   localparam real BETA_GBW_HZ = 30084900.0;
   localparam real PHASE_MARGIN_DEG = 86.7201;
   localparam real OUTPUT_SWING = 1.0;
-  localparam real NOISE_MAIN = 0.00015441999999999998;
-  localparam real NOISE_AUX = 0.00046130799999999995;
+  localparam real NOISE_MAIN = 0.00015452399999999999;
+  localparam real NOISE_AUX = 0.000461624;
 
   // Trim table
   // Give the auxiliary ratio's error by code, in percent.

@@ -6,12 +6,12 @@ package hoksam_corner;
   localparam string CORNER = "tt";
 
   localparam real INPUT_LOADING = 0.992719;
-  localparam real LAG_AUX = 6.76085e-12;
-  localparam real LAG_FLASH = -4.8827199999999994e-11;
-  localparam real THRESHOLD_OFFSET_M3 = 0.000375;
-  localparam real THRESHOLD_OFFSET_M1 = 0.000375;
-  localparam real THRESHOLD_OFFSET_P1 = -0.000375;
-  localparam real THRESHOLD_OFFSET_P3 = -0.000375;
+  localparam real LAG_AUX = 6.752469999999999e-12;
+  localparam real LAG_FLASH = -4.88397e-11;
+  localparam real THRESHOLD_OFFSET_M3 = 0.000509766;
+  localparam real THRESHOLD_OFFSET_M1 = 0.000169922;
+  localparam real THRESHOLD_OFFSET_P1 = -0.000169922;
+  localparam real THRESHOLD_OFFSET_P3 = -0.000509766;
   localparam real CAPACITOR_GAIN_MAIN = 2.0018815387333673;
   localparam real CAPACITOR_GAIN_AUX = 2.0025015670849995;
   localparam real CAPACITOR_GAIN_MAIN_NEG = 2.0008314907185056;
@@ -28,8 +28,8 @@ package hoksam_corner;
   localparam real BETA_GBW_HZ = 33658600.0;
   localparam real PHASE_MARGIN_DEG = 82.2597;
   localparam real OUTPUT_SWING = 1.0;
-  localparam real NOISE_MAIN = 0.00016821;
-  localparam real NOISE_AUX = 0.000504268;
+  localparam real NOISE_MAIN = 0.000168211;
+  localparam real NOISE_AUX = 0.000504269;
 
   // Trim table
   // Give the auxiliary ratio's error by code, in percent.
