@@ -350,41 +350,36 @@ class Search(unittest.TestCase):
                                        (22, False), (22, True), (21, False), (21, True),
                                        (20, True), (21, False)])
 
-    def test_near_trial_decides_on_its_full_line(self):
-        # An estimate from +V alone errs by -0.017% a code from the nearest full line, so at
-        # code 20 it reads -0.004% where the full line reads +0.064% (a die seen at tt).
-        class Biased(self.Curve):
-            def error_pct(self, code, full=True):
-                self.kinds.append((code, full))
-                if full or not self.lined:
-                    self.lined.add(code)
-                    return self.errors[code]
-                nearest = min(sorted(self.lined), key=lambda known: abs(known - code))
-                return self.errors[code] - 0.017 * (code - nearest)
+    class Biased(Curve):
+        """An estimate from +V alone errs by -0.017% a code from the nearest full line."""
 
-        curve = Biased([0.1 * (c - 19) - 0.036 for c in range(32)])
-        curve.lined = set()
+        def __init__(self, errors):
+            super().__init__(errors)
+            self.lined = set()
+
+        def error_pct(self, code, full=True):
+            self.kinds.append((code, full))
+            if full or not self.lined:
+                self.lined.add(code)
+                return self.errors[code]
+            nearest = min(sorted(self.lined), key=lambda known: abs(known - code))
+            return self.errors[code] - 0.017 * (code - nearest)
+
+        def line_distance(self, code):
+            return min((abs(known - code) for known in self.lined), default=0)
+
+    def test_near_trial_decides_on_its_full_line(self):
+        # At code 20 the estimate reads -0.004% where the full line reads +0.064% (a die seen
+        # at tt).
+        curve = self.Biased([0.1 * (c - 19) - 0.036 for c in range(32)])
         self.assertEqual(curve.search(), 19)
         self.assertIn((20, True), curve.kinds)
 
     def test_far_trial_reads_its_full_line(self):
         # Near either end of the range a trial lies up to 15 codes from code 16's line, where
-        # the same bias reaches 0.24% and would pick a worse code.
-        class Biased(self.Curve):
-            def error_pct(self, code, full=True):
-                self.kinds.append((code, full))
-                if full or not self.lined:
-                    self.lined.add(code)
-                    return self.errors[code]
-                nearest = min(sorted(self.lined), key=lambda known: abs(known - code))
-                return self.errors[code] - 0.017 * (code - nearest)
-
-            def line_distance(self, code):
-                return min((abs(known - code) for known in self.lined), default=0)
-
+        # the bias reaches 0.24% and would pick a worse code.
         for best, position in ((29, 29.3), (2, 1.95)):
-            curve = Biased([0.1 * (c - position) for c in range(32)])
-            curve.lined = set()
+            curve = self.Biased([0.1 * (c - position) for c in range(32)])
             self.assertEqual(curve.search(), best, msg=f"best code {best}")
 
 
