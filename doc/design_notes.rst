@@ -262,6 +262,12 @@ Residue at a third in ff_hot samples 6 and 7
 
    Figures come from schematic runs of the trim's own session deck (main channel at +31.25 mV, code 16) through libngspice, with one or two transients as the trim runs them, read at the end of the sixth hold. With the ``phi1e_b`` drivers sized for their load (see Channels), samples 6 and 7 pass (``ref_zero`` happens to toggle at the first strobe), but the cause remains.
 
+Search shortcut picking a worse code at tt
+   With every search trial after the first read at +3Vref/8 alone against code 16's intercept, tt sample 6 read −0.004% at code 20 where its full line gave +0.064%, kept that bit, and ended at code 20 (+0.064%) where code 19 gave −0.037%. The auxiliary residue at zero input moved by about 20 µV a code in that sample. A trial whose estimate lies within 0.15% of zero now reads its full line before its bit is decided, and the review added the same for a trial more than 8 codes from a full line (W5). ``signoff sim signoff/hoksam.toml trim --corner tt`` then trimmed sample 6 to code 19.
+
+Test stand-in stopping under KLU
+   With ``.options klu`` in the trim's bench deck, the tests' behavioural stand-in stopped on "Timestep too small" at the first zero-input reading. The option now sits in ``calibration/trim_start.sp``, which only the transistor stage loads, and the stand-in keeps the default solver.
+
 Own header at ss and ff simulating tt
    ``make trim CORNER=ss`` (and ``ff``, ``sf``, ``fs``) wrote its own header with ``corner_factor=0``, which leaves the kit at its typical models, so those runs gave tt's gains to six digits. The header now sets the factor to 1 for every named process, and a test checks it.
 
