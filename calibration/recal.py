@@ -18,8 +18,8 @@ AUX_CODES = (0, 4)
 MAIN_GAIN = 2.0
 AUX_GAIN = 2.0 / 3.0
 
-# Boundaries: name, code below, code above
-BOUNDARIES = (("m3", 0, 1), ("m1", 1, 2), ("p1", 2, 3), ("p3", 3, 4))
+# Boundaries: name, code below, code above, as the trim names them
+BOUNDARIES = tuple((name, below, above) for name, _, below, above in trim.BOUNDARIES)
 
 # Figures of the trim's result that the recalibration needs
 TRIM_FIGURES = (("code", "seed", "trim_temp", "trim_vdd", "baseline_main_mv", "baseline_aux_mv")

@@ -570,19 +570,21 @@ class Trim:
         intercept of the nearest code with a full line at these conditions, as the residue at
         zero input moves with the code by up to about 20 uV a code (0.017% of slope).
         """
-        lined = [key[3] for key in self.lines
-                 if len(key) == 4 and key[:3] == (self.conditions, VIN_AUX, 1)]
+        lined = self.full_lines()
         if full or code in lined or not lined:
             return self.line(VIN_AUX, 1, code)[0]
         nearest = min(lined, key=lambda known: (abs(known - code), known))
         intercept = self.lines[(self.conditions, VIN_AUX, 1, nearest)][1]
         return (self.point(VIN_AUX, 1, code, 2) - intercept) / VIN_AUX
 
+    def full_lines(self):
+        """Trim codes with a full auxiliary line at these conditions."""
+        return [key[3] for key in self.lines
+                if len(key) == 4 and key[:3] == (self.conditions, VIN_AUX, 1)]
+
     def line_distance(self, code):
         """Codes from a trim code to the nearest full auxiliary line at these conditions."""
-        lined = [key[3] for key in self.lines
-                 if len(key) == 4 and key[:3] == (self.conditions, VIN_AUX, 1)]
-        return min((abs(known - code) for known in lined), default=0)
+        return min((abs(known - code) for known in self.full_lines()), default=0)
 
     def error_pct(self, code, full=True):
         """Ratio error against 1/3 at one code, in %."""
