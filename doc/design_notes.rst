@@ -54,27 +54,50 @@ OTA layout
    :width: 60%
 
 Floorplan
-   The OTA is 201 µm by 234 µm. Its devices stand in eight rows, and the rows stand in pairs that face one routing channel between them, the upper row drawn mirrored. From the bottom up the pairs are the CMFB switches' PMOS and NMOS, then the MIM capacitors alone, then the core NMOS (tail, input pair, NMOS cascodes, sinks, and the boosters' NMOS) with the core PMOS (fold sources, PMOS cascodes, and the boosters' PMOS), then the bias PMOS with the bias NMOS, and last the three poly resistors alone. The fold nodes, the sinks and the boosters' inputs thus stay inside one channel.
+   The OTA is 198 µm by 261 µm (51752 µm² in LVS). Its devices stand in eight rows, and the rows stand in pairs that face one routing channel between them, the upper row drawn mirrored. From the bottom up the pairs are the CMFB switches' PMOS and NMOS, then the MIM capacitors alone, then the core NMOS (input pair, tail, NMOS cascodes, sinks, and the boosters' NMOS) with the core PMOS (fold sources, PMOS cascodes, and the boosters' PMOS), then the bias PMOS with the bias NMOS, and last the three poly resistors alone. The fold nodes, the sinks and the boosters' inputs thus stay inside one channel. The input pair stands first in its row, next to the left edge, so its gates reach their tracks in 7 µm.
 
-   Each row is a set of strips, runs of equal fingers on one diffusion. The source and drain columns of a strip gather on met2 bars on one side of it and its gates on met2 bars on the other, with a shared source's bar between the two drain bars. A met4 riser takes each bar to a met3 track in the row's channel. The risers of the two rows of a pair stand on alternate 0.7 µm places, so they never meet. Met2 spines at the left join a net's tracks across channels and carry the port labels. The spines stand 1.2 µm apart, those of the output, fold, sink and cascode-gate nets nearest the rows, and those of signals alternate with those of quiet nets (supplies and bias lines). Every NMOS row sits in a p-tap ring on ``vss``, every PMOS row in an n-well with an n-tap ring on ``vdd``, and the resistor row in a p-tap ring as well.
+   Each row is a set of strips, runs of equal fingers on one diffusion. The source and drain columns of a strip gather on met2 bars on one side of it and its gates on met2 bars on the other, with a shared source's bar between the two drain bars. A met4 riser takes each bar to a met3 track in the row's channel. The risers of the two rows of a pair stand on alternate 0.7 µm places, so they never meet. Met2 spines at the left join a net's tracks across channels and carry the port labels of ``vdd``, ``vss``, ``outp`` and ``outn``. The other ports have their labels on their own tracks. Every NMOS row sits in a p-tap ring on ``vss``, every PMOS row in an n-well with an n-tap ring on ``vdd``, and the resistor row in a p-tap ring as well.
+
+Routing
+   The script writes the order of each channel's tracks by hand (``CHANNELS``), and the order of the spines (``SPINES``). Each differential pair stands about a quiet track, a supply or a bias line, and both of its members have the same net beyond them, so they see the same neighbours: in the core channel ``vss``, ``outp``, ``vdd``, ``outn``, ``vss``, for example. ``vss`` and ``vdd`` come more than once in a channel and among the spines, as shields joined at their own spines. A row's risers go to the nearest track of their net. The two tracks of a pair run to the same length, and a quiet track runs as far as its neighbours. The four boosters share one track for each of their inner nodes, as they stand apart. Nets whose channels do not overlap share a spine column (the CMFB capacitors' nodes below, the boosters' tails above). The script stops with a message when a pair stands about no quiet track, has other neighbours, or when tracks sharing a place would meet.
+
+   The input tracks have ``vss`` on both sides, and the input pair's gate bars alternate with ``vss`` bars (``vss``, ``inp``, ``vss``, ``inn``, ``vss``, then the dummies' ``tail``), each running the full strip. The pair's gate risers come first, so neither input track meets another net's riser. ``inp`` and ``inn`` each reach their track through a riser and 1.0 µm of track, and the script lengthens the ``inp`` track to 1.6 µm, as its riser is 0.6 µm shorter. Both routes are 7.06 µm, against tracks of 68.2 µm and 72.0 µm in the drawing of commit 06328aa.
+
+   Where a strip's bars hold both members of a pair, the nearer member's straps run on across the bars that the other's straps cross, so both cross the same bars.
 
 Matching
    The input pair is one strip of 32 fingers of 9 µm in two-finger units, ``xin_p`` and ``xin_n`` in the order ABBA ABBA ABBA ABBA on a shared tail source, so both centroids fall at the strip's middle, with a dummy finger at each end. The fold sources are one strip in the same order with a dummy at each end. The fixed sinks stand on two strips of two fingers, ``xsink_p`` then ``xsink_n`` on the first and the reverse on the second, and the controlled sinks ``xctl_p`` and ``xctl_n`` likewise, so each pair has a common centroid and each drain sits on two end columns. The tail diode is a finger at the end of the tail strip, the copies of the NMOS and PMOS bias units share strips in pairs, and each booster's pair is an ABBA strip of two fingers a side.
 
-Wiring capacitance
-   The extraction (``signoff extract signoff/ota.toml ota``, capacitance only) gives these totals per net, coupling included. They are well above the estimates that the schematic carried. About 70 fF of each fold node lies inside the fold and input strips, between the drain columns and their neighbours.
+Fold-source supply
+   The fold sources' ``vdd`` bar carries 320 µA along 78.9 µm of met2. It is 2.0 µm wide and has four risers within its first 10 µm, next to the ``vdd`` spines. From met2's 0.125 Ω per square (the kit's Magic technology file), the bar is 4.9 Ω end to end, and the farthest finger's source sits 0.59 mV below the risers (the current of each source column summed along the bar). The four via2 and via3 stacks in parallel, at 4.5 Ω and 3.41 Ω each from the same file, add 0.63 mV. The drawing of commit 06328aa had a bar of 0.32 µm with one riser: 30.8 Ω, 4.71 mV along the bar and 2.5 mV in its one via stack. Capacitance-only extraction sees none of these drops. The ``vdd`` and ``vss`` spines, 0.37 µm of met2 that carry the whole supply current to the port labels, are not sized for current either and have not been estimated.
 
-   ========================  ===============  ===============
-   Net                       Extracted (fF)   Estimate (fF)
-   ========================  ===============  ===============
-   ``outp``, ``outn``        100, 107         32.5 each
-   ``fold_p``, ``fold_n``    118, 114         15 each
-   ``sink_p``, ``sink_n``    52, 51           8 each
-   ``gate_pp``, ``gate_np``  78, 64           5 each
-   ``cmfb``                  77               10
-   ``tail``                  86               10
-   ``inp``, ``inn``          30, 29           10 each
-   ========================  ===============  ===============
+Wiring capacitance
+   The extraction (``signoff extract signoff/ota.toml ota``, capacitance only) gives these totals per net, coupling included, on the drawing of this routing (``make layout``) and on that of commit 06328aa. The shields turn coupling between signals into capacitance to a supply, so the totals change little, and the longer channels and spine columns add 5 fF to 16 fF to the spined nets. The input routes lost 11 fF a side. About 70 fF of each fold node lies inside the fold and input strips, between the drain columns and their neighbours.
+
+   ========================  ===============  ===============  ===============
+   Net                       Extracted (fF)   Commit 06328aa   Estimate (fF)
+   ========================  ===============  ===============  ===============
+   ``outp``, ``outn``        112.9, 112.4     100.2, 106.5     32.5 each
+   ``fold_p``, ``fold_n``    126.0, 125.5     117.7, 113.9     15 each
+   ``sink_p``, ``sink_n``    50.0, 50.8       51.8, 51.0       8 each
+   ``gate_pp``, ``gate_pn``  94.1, 93.3       77.8, 82.4       5 each
+   ``gate_np``, ``gate_nn``  75.4, 75.5       64.2, 64.5       5 each
+   ``cmfb``                  94.4             77.3             10
+   ``tail``                  84.2             86.2             10
+   ``inp``, ``inn``          18.8, 18.8       29.9, 29.0       10 each
+   ========================  ===============  ===============  ===============
+
+   The same extractions give the coupling of each pair of nets below, on the ``p`` side and the ``n`` side. A difference between the two sides turns a common-mode move into a differential one. In commit 06328aa the CMFB node reached ``inn`` alone.
+
+   ======================================================  ============  ================
+   Coupling (fF)                                           Extracted     Commit 06328aa
+   ======================================================  ============  ================
+   ``cmfb`` to ``inp``, to ``inn``                         under 0.01    0.06, 5.48
+   ``outp`` to ``gate_pn``, ``outn`` to ``gate_pp``        0.34, 0.34    0.36, 13.16
+   ``fold_n`` to ``gate_np``, ``fold_p`` to ``gate_nn``    0.13, 0.13    0.25, 10.38
+   ``inp`` to ``inn``                                      2.29          9.27
+   ``fold_p`` to ``fold_n``                                2.84          13.05
+   ======================================================  ============  ================
 
 Dummies counted as an extra input device
    The first extraction failed LVS with 20 low-Vt NMOS against 19. The input pair's end dummies had their gates on ``vss`` and both sides on ``tail``, so they were not shorted devices, and LVS merged the two into one more device on the tail net. The dummies now have every terminal on ``tail``, so LVS drops them, and they stay off with no gate-source voltage.
@@ -102,44 +125,58 @@ Hold operating points off by up to 14 mV in the loop and noise decks
 Start-up bench reading a device by name
    ``ota_start`` read the tail current as ``@m.xdut_r.xtail...[id]``, which the extracted netlist, with its devices renumbered, does not have. It now reads each copy's supply current at the end of every hold phase, which covers every bias branch.
 
-Results
-   The table comes from ``signoff run -j 2 signoff/ota.toml`` on the drawing described above (2026-12-20, 123 s with two cores, SIGNOFF PASS). The gain is simulated on the extracted layout.
+Pair members with other neighbours
+   The first routing ordered each channel's tracks by net name, the lower row's own nets first. Each member of a differential pair then had another neighbour: ``cmfb`` coupled 5.48 fF to ``inn`` and 0.06 fF to ``inp``, ``outn`` 13.16 fF to ``gate_pp`` against 0.36 fF from ``outp`` to ``gate_pn``, and ``fold_p`` 10.38 fF to ``gate_nn`` against 0.25 fF from ``fold_n`` to ``gate_np``. The input tracks ran 68.2 µm and 72.0 µm beside other signals, as their spines stood at different places. The tracks now stand in the order that the script writes by hand, each pair about a quiet track, and the input pair stands at the row's left edge (see Routing).
 
-   ============================================  ==============================
+Fold-source supply bar dropping 4.7 mV
+   The fold sources' ``vdd`` bar was 78.9 µm of 0.32 µm met2 with one riser at its left end, so the farthest finger's source sat 4.71 mV low at 320 µA, which capacitance-only extraction does not show. The bar is now 2.0 µm wide with four risers, and the drop is 0.59 mV (see Fold-source supply).
+
+One fold node crossing more supply than the other
+   The 2.0 µm ``vdd`` bar gave ``fold_n`` 28.3 fF to ``vdd`` against 24.0 fF on ``fold_p``, as only the farther drain's straps crossed it. Where a strip's bars hold both members of a pair, the nearer member's straps now run on across the bars that the other's cross. The fold nodes now have 27.4 fF and 28.2 fF to ``vdd``.
+
+Pair totals 5 fF apart
+   The n side's cascodes, sinks and boosters stand right of the p side's, so with every pair mirrored the n side's tracks still ran further, and ``gate_nn`` had 75.3 fF against 70.0 fF on ``gate_np``, ``outn`` 111.0 fF against 105.6 fF. Both tracks of a pair now run to the same length, and the totals of each pair agree within 0.9 fF.
+
+Planted fault named for a check it did not make
+   The fault ``centroid_pair`` wires the gate of one finger of ``xin_p`` to ``inn``, which LVS catches. A pair drawn without a common centroid passes every check, so the name promised a test that no check makes. The fault is now ``input_finger_on_other_input``. No check covers the common centroid of the pairs, which stands only in the drawing.
+
+Results
+   The table comes from ``signoff run -j 2 --out build/signoff/ota_layout signoff/ota.toml`` on the drawing described above (2026-12-21, 287 s with two cores, SIGNOFF PASS). The gain is simulated on the extracted layout.
+
+   ============================================  ===========================================
    Check                                         Result
-   ============================================  ==============================
+   ============================================  ===========================================
    DRC, KLayout deck and Magic's full rules      no violation
    LVS, Magic and netgen                         100 devices and 11 ports match
-   Area                                          46899 µm²
-   ``ota_dc_gain`` at tt                         86.54 dB (schematic 86.3 dB)
-   ``ota_dc_gain`` at ss_cold                    84.83 dB (schematic 84.36 dB)
-   ``ota_dc_gain`` at ff_hot                     85.37 dB
-   Fault ``reversed_booster``                    caught by the gain, −10.1 dB to 58.9 dB
-   Fault ``centroid_pair``                       caught by LVS
-   ============================================  ==============================
+   Area                                          51752 µm² (46899 µm² in commit 06328aa)
+   ``ota_dc_gain`` at tt                         86.57 dB (schematic 86.3 dB)
+   ``ota_dc_gain`` at ss_cold                    84.84 dB (schematic 84.36 dB)
+   ``ota_dc_gain`` at ff_hot                     85.64 dB
+   Fault ``reversed_booster``                    caught by the gain, −6.9 dB to 58.8 dB
+   Fault ``input_finger_on_other_input``         caught by LVS, 20 low-Vt NMOS against 19
+   ============================================  ===========================================
 
-   The whole-stage configuration now simulates the extracted OTA in every deck. These runs of ``signoff sim signoff/hoksam.toml BENCH --corner CORNER`` used the same drawing.
+   The whole-stage configuration simulates the extracted OTA in every deck. These runs of ``signoff sim signoff/hoksam.toml BENCH --corner tt,ss_cold,ff_hot -j 2`` (``settle`` at tt alone) used this drawing, and the same commands on the drawing of commit 06328aa give the middle column.
 
-   ====================  ========  ==================  ==================
-   Row                   Corner    Extracted layout    Schematic
-   ====================  ========  ==================  ==================
-   ``ota_dc_gain``       tt        86.54 dB            86.3 dB
-   ``residue_settling``  tt        44.1 µV             44 µV
-   ``noise_main``        tt        168.0 µV            169.8 µV
-   ``power``             tt        0.878 mW            0.877 mW
-   ``ota_loop_pm``       tt        82.3 degrees
-   ``ota_loop_pm``       ss_cold   86.7 degrees
-   ``ota_loop_pm``       ff_hot    80.0 degrees        81.4 degrees
-   ``ota_cm_pm``         tt        69.2 degrees
-   ``ota_cm_pm``         ss_cold   67.4 degrees        64.8 degrees
-   ``ota_cm_pm``         ff_hot    70.9 degrees
-   ``ota_boost_pm``      tt        63.2 degrees
-   ``ota_boost_pm``      ss_cold   63.3 degrees
-   ``ota_boost_pm``      ff_hot    59.9 degrees        57.9 degrees
-   ``ota_startup``       tt        2.388 µs
-   ====================  ========  ==================  ==================
+   ====================  ========  ==============  ==============  ==================
+   Row                   Corner    This drawing    Commit 06328aa  Schematic
+   ====================  ========  ==============  ==============  ==================
+   ``ota_dc_gain``       tt        86.57 dB        86.55 dB        86.3 dB
+   ``ota_dc_gain``       ss_cold   84.84 dB        84.84 dB        84.36 dB
+   ``ota_dc_gain``       ff_hot    85.64 dB        85.36 dB
+   ``residue_settling``  tt        42.9 µV         44.9 µV         44 µV
+   ``ota_loop_pm``       tt        82.2 degrees    82.3 degrees
+   ``ota_loop_pm``       ss_cold   86.9 degrees    86.7 degrees
+   ``ota_loop_pm``       ff_hot    79.9 degrees    80.0 degrees    81.4 degrees
+   ``ota_cm_pm``         tt        70.2 degrees    69.2 degrees
+   ``ota_cm_pm``         ss_cold   68.2 degrees    67.4 degrees    64.8 degrees
+   ``ota_cm_pm``         ff_hot    71.9 degrees    70.9 degrees
+   ``ota_boost_pm``      tt        63.2 degrees    63.2 degrees
+   ``ota_boost_pm``      ss_cold   63.3 degrees    63.3 degrees
+   ``ota_boost_pm``      ff_hot    59.8 degrees    59.9 degrees    57.9 degrees
+   ====================  ========  ==============  ==============  ==================
 
-   The schematic column gives the schematic's figure at that corner from the sign-off run of 2026-12-20, where it is known. The start-up figure now follows the supply current rather than the tail current, so it has no schematic figure to compare with.
+   The feedback factor in ``ota_loop`` rose from 0.293 to 0.299 at tt with the shorter input routes, and the output common mode in ``ota_dc`` moved by −2.0 mV at tt, −4.5 mV at ss_cold and +2.3 mV at ff_hot. The schematic column gives the schematic's figure at that corner from the sign-off run of 2026-12-20, where it is known. ``noise_main``, ``power`` and ``ota_startup`` were not run on this drawing. On that of commit 06328aa they gave 168.0 µV, 0.878 mW and 2.388 µs at tt.
 
 Decision path
 -------------

@@ -4,9 +4,10 @@ Draws the Hoksam OTA with klayout.db and writes build/layout/ota.gds (top cell o
 Devices stand in rows of strips. Each strip is a run of gate fingers on one
 diffusion, whose source, drain and gate nets gather on local met2 bars. Rows
 stand in pairs around a channel, the upper one mirrored, and a met4 riser takes
-each bar to a met3 track in that channel. Met2 spines on the left join the
-tracks of a net across channels. NMOS rows sit in a p-tap ring on vss, PMOS
-rows in an n-well with an n-tap ring on vdd.
+each bar to a met3 track in that channel. The tracks of each channel stand in
+the order written in CHANNELS, and met2 spines on the left, in the order written
+in SPINES, join the tracks of a net across channels. NMOS rows sit in a p-tap
+ring on vss, PMOS rows in an n-well with an n-tap ring on vdd.
 
 Run with --png FILE to write a picture of the layout as well.
 """
@@ -25,6 +26,7 @@ CAS_N_W, CAS_N_L, CAS_N_FINGERS = 10.0, 0.5, 4         # xcas_np, xcas_nn 40/0.5
 CAS_P_W, CAS_P_L, CAS_P_FINGERS = 10.0, 0.5, 8         # xcas_pp, xcas_pn 80/0.5
 FOLD_W, FOLD_L = 12.5, 2.0                             # xfold_p, xfold_n 200/2, 16 fingers each
 FOLD_PATTERN = "ABBAABBAABBAABBA"                      # two-finger units, common centroid
+FOLD_SUPPLY_W, FOLD_SUPPLY_RISERS = 2.0, 4             # vdd bar of the fold strip, 320 uA along 78 um
 SINK_W, SINK_L = 3.5, 2.0                              # xsink_p, xsink_n 7/2, two fingers each, one a strip
 CTL_W, CTL_L = 4.5, 2.0                                # xctl_p, xctl_n 9/2, two fingers each, one a strip
 SENSE_SIDE = 8.66                                      # xsense_p, xsense_n
@@ -55,11 +57,51 @@ REFN_R_L, REFN_R_SEGMENTS = 140.0, 4
 REFP_R_L, REFP_R_SEGMENTS = 90.0, 3
 RES_W = 1.0
 
-# Quiet nets, whose spines stand between those of signals
-QUIET = ["vss", "vdd", "pbias", "nbias", "ncas", "pcas", "vref_n", "vref_p", "nsink", "ncm", "ntail", "pfold", "vcm"]
-# Signals whose spines stand nearest the rows, for the shortest tracks
-CRITICAL = ["fold_p", "fold_n", "sink_p", "sink_n", "gate_pp", "gate_pn", "gate_np", "gate_nn",
-            "outp", "outn", "cmfb", "inp", "inn", "tail"]
+# Quiet nets: supplies and bias lines, which may shield signals
+QUIET = ["vss", "vdd", "pbias", "nbias", "ncas", "pcas", "vref_n", "vref_p", "nsink", "ncm", "ntail", "pfold", "vcm",
+         "ref_src", "sink_ref", "cm_ref", "fold_ref"]
+
+# Differential pairs, each mirrored about a quiet track in every channel and spine column it uses
+PAIRS = [("inp", "inn"), ("outp", "outn"), ("fold_p", "fold_n"), ("sink_p", "sink_n"),
+         ("gate_pp", "gate_pn"), ("gate_np", "gate_nn"), ("cm_top_p", "cm_top_n"), ("cm_bot_p", "cm_bot_n"),
+         ("boost_np_tail", "boost_nn_tail"), ("boost_pp_tail", "boost_pn_tail")]
+# Pairs whose routes are drawn to one length
+MATCHED = [("inp", "inn")]
+
+
+def boosters(node):
+    """One track shared by the same node of the four boosters, which stand apart."""
+    return tuple(f"boost_{b}_{node}" for b in ("np", "nn", "pp", "pn"))
+
+
+# Tracks of each channel, bottom to top. A quiet net may come more than once, as a
+# shield that joins its spines; a row's risers go to its nearest track of their net.
+CHANNELS = [
+    # CMFB switches, PMOS below and NMOS above
+    ["vdd", "phi1_b", "vdd", "phi2_b", "vdd", "cm_bot_p", "vcm", "cm_bot_n", "vdd", "cm_top_p", "ncm", "cm_top_n",
+     "vdd", "outp", "vss", "outn", "vdd", "cmfb", "vss", "phi1", "vss", "phi2", "vss"],
+    # MIM capacitors
+    ["vss", "gate_np", "vdd", "gate_nn", "vss", "gate_pp", "vdd", "gate_pn", "vss", "outp", "vdd", "outn",
+     "vss", "cm_top_p", "vdd", "cm_top_n", "vss", "cm_bot_p", "vdd", "cm_bot_n", "vss", "cmfb", "vss"],
+    # Core NMOS below, core PMOS above
+    ["vss", "inp", "vss", "inn", "vss", "tail", "ntail", "cmfb", "vss", "boost_pp_tail", "vref_p", "boost_pn_tail",
+     "vss", "sink_p", "nsink", "sink_n", "vss", "gate_np", "vdd", "gate_nn", "vss", "outp", "vdd", "outn",
+     "vss", "fold_p", "pfold", "fold_n", "vss", "gate_pp", "vdd", "gate_pn", "vss",
+     boosters("d_in"), boosters("d_ref"), boosters("turn"),
+     "vdd", "boost_np_tail", "vref_n", "boost_nn_tail", "vdd"],
+    # Bias PMOS below, bias NMOS above
+    ["vdd", "boost_np_tail", "ntail", "boost_nn_tail", "vdd", "fold_ref", "vref_p", "nbias", "pbias", "ncas",
+     "ncm", "nsink", "start", "pcas", "pfold", "vss", "boost_pp_tail", "vref_n", "boost_pn_tail", "vss",
+     "ref_src", "sink_ref", "cm_ref", "vss"],
+    # Resistors
+    ["vss", "ref_src", "vref_n", "vref_p", "vdd"],
+]
+
+# Spine columns, nearest the rows first. Nets whose channels do not overlap share a column.
+SPINES = ["vss", "outp", "vdd", "outn", "vss", "gate_pp", "vdd", "gate_pn", "vss", "gate_np", "vdd", "gate_nn",
+          "vss", "cmfb", "vdd", ("cm_top_p", "boost_np_tail"), "ncm", ("cm_top_n", "boost_nn_tail"), "vdd",
+          ("cm_bot_p", "boost_pp_tail"), "vss", ("cm_bot_n", "boost_pn_tail"), "vdd",
+          "nsink", "ntail", "pfold", "vref_n", "vref_p", "ref_src"]
 
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "phi1", "phi1_b", "phi2", "phi2_b"]
 
@@ -77,6 +119,8 @@ BAR_PITCH = 600        # met2 bars, 320 wide
 RISER_PITCH = 700      # met4 risers, 330 wide, on 380 by 660 met3 pads; facing rows alternate
 TRACK_PITCH = 900      # met3 tracks, 380 wide
 SPINE_PITCH = 1200     # met2 spines, 370 wide, far apart as they run the full height
+BAR_GAP = 280          # met2 between bars
+LABEL_ROOM = 500       # met3 left of a port's first riser for its label
 STRIP_GAP = 1000
 RING_MARGIN = 600
 RING_W = 410
@@ -113,30 +157,66 @@ class Drawing:
 
 # Device strips
 class Strip:
-    """Gate fingers on one diffusion: cols[i] and cols[i+1] flank gates[i]."""
+    """Gate fingers on one diffusion: cols[i] and cols[i+1] flank gates[i].
 
-    def __init__(self, kind, w, l, cols, gates, lvt=False):
+    gate_bars may add shield bars, of quiet nets, to the gates' side. wide gives the
+    width of a column bar by net, in um, and risers the number of risers of the
+    source bar. gates_first puts the gate bars' risers first, and even draws every
+    bar the full length of the strip.
+    """
+
+    def __init__(self, kind, w, l, cols, gates, lvt=False, gate_bars=None, wide=None, risers=1,
+                 gates_first=False, even=False):
         assert len(cols) == len(gates) + 1
         self.kind, self.w, self.l, self.lvt = kind, nm(w), nm(l), lvt
         self.cols, self.gates = cols, gates
         self.col_nets = sorted(set(cols), key=cols.index)
         # Put the shared source's bar between the two drain bars, as a shield
+        self.source = max(self.col_nets, key=cols.count)
         if len(self.col_nets) == 3:
-            source = max(self.col_nets, key=cols.count)
-            drains = [n for n in self.col_nets if n != source]
-            self.col_nets = [drains[0], source, drains[1]]
-        self.gate_nets = sorted(set(gates), key=gates.index)
+            drains = [n for n in self.col_nets if n != self.source]
+            self.col_nets = [drains[0], self.source, drains[1]]
+        self.gate_nets = gate_bars or sorted(set(gates), key=gates.index)
+        assert set(gates) <= set(self.gate_nets)
+        self.wide = {net: nm(width) for net, width in (wide or {}).items()}
+        self.source_risers, self.gates_first, self.even = risers, gates_first, even
+        # Bar centres from the diffusion's edge
+        self.col_offsets = self.offsets(self.col_nets, 600)
+        self.gate_offsets = self.offsets(self.gate_nets, 900)
         end, mid = 290, 310
         self.diff_width = 2 * end + mid * (len(cols) - 2) + self.l * len(gates)
-        self.width = max(self.diff_width, 2 * RISER_PITCH * (len(self.col_nets) + len(self.gate_nets)) - RISER_PITCH)
-        self.below = 600 + BAR_PITCH * (len(self.col_nets) - 1) + 160
-        self.above = self.w + 900 + BAR_PITCH * (len(self.gate_nets) - 1) + 160
+        bars = len(self.col_nets) + len(self.gate_nets) + risers - 1
+        self.width = max(self.diff_width, 2 * RISER_PITCH * bars - RISER_PITCH)
+        self.below = self.col_offsets[-1] + self.bar_width(self.col_nets[-1]) // 2
+        self.above = self.w + self.gate_offsets[-1] + 160
+
+    def bar_width(self, net):
+        return self.wide.get(net, 320)
+
+    def offsets(self, nets, first):
+        out = [first]
+        for a, b in zip(nets, nets[1:]):
+            out.append(out[-1] + self.bar_width(a) // 2 + BAR_GAP + self.bar_width(b) // 2)
+        return out
 
     def draw(self, d, x0, yd):
         """Draw at diffusion corner (x0, yd) and return risers (net, x, y)."""
         w, l = self.w, self.l
-        col_bar = {n: yd - 600 - BAR_PITCH * i for i, n in enumerate(self.col_nets)}
-        gate_bar = {n: yd + w + 900 + BAR_PITCH * i for i, n in enumerate(self.gate_nets)}
+        col_bars = [(n, yd - o) for n, o in zip(self.col_nets, self.col_offsets)]
+        gate_bars = [(n, yd + w + o) for n, o in zip(self.gate_nets, self.gate_offsets)]
+        # Terminals go to the first bar of their net; the others are shields
+        col_bar = {n: y for n, y in reversed(col_bars)}
+        gate_bar = {n: y for n, y in reversed(gate_bars)}
+        # Run the straps of a pair's nearer member across the bars that the other's cross
+        reach = {}
+        for bars, sign in ((col_bars, -1), (gate_bars, 1)):
+            nets = [n for n, _ in bars]
+            for pair in PAIRS:
+                if all(n in nets for n in pair):
+                    near, far = sorted(pair, key=nets.index)
+                    net, y = bars[nets.index(far) - 1]
+                    edge = self.bar_width(net) // 2 if sign < 0 else 160
+                    reach[(sign, near)] = y + sign * edge
         vias = {}
         # Diffusion and implants
         d.box("diff", x0, yd, x0 + self.diff_width, yd + w)
@@ -149,30 +229,40 @@ class Strip:
         gate_centres = []
         for i, net in enumerate(self.cols):
             cw = 290 if i in (0, len(self.cols) - 1) else 310
-            self.draw_column(d, x + cw // 2, yd, col_bar[net])
-            vias.setdefault(net, []).append(x + cw // 2)
+            self.draw_column(d, x + cw // 2, yd, col_bar[net], reach.get((-1, net), col_bar[net]))
+            vias.setdefault((col_bar[net], net), []).append(x + cw // 2)
             x += cw
             if i < len(self.gates):
                 gate = self.gates[i]
                 gc = x + l // 2
-                self.draw_gate(d, x, gc, yd, gate_bar[gate])
-                vias.setdefault(("g", gate), []).append(gc)
+                self.draw_gate(d, x, gc, yd, gate_bar[gate], reach.get((1, gate), gate_bar[gate]))
+                vias.setdefault((gate_bar[gate], gate), []).append(gc)
                 gate_centres.append(gc)
                 x += l
         # Nitride cut over the gate contacts
         d.box("npc", gate_centres[0] - 185, yd + w + 200, gate_centres[-1] + 185, yd + w + 570)
-        # Bars, each with a via stack to its riser
+        # Bars, each with a via stack to its riser, and the source's with more
+        bars = gate_bars + col_bars if self.gates_first else col_bars + gate_bars
+        places = [[k] for k in range(len(bars))]
+        source = bars.index((self.source, col_bar[self.source]))
+        places[source] += list(range(len(bars), len(bars) + self.source_risers - 1))
+        spans = {}
+        for k, (net, y) in enumerate(bars):
+            xs = vias.get((y, net), []) + [x0 + 350 + 2 * RISER_PITCH * p for p in places[k]]
+            spans[k] = (min(xs) - 200, max(xs) + 200)
+        if self.even:
+            spans = {k: (min(a for a, _ in spans.values()), max(b for _, b in spans.values())) for k in spans}
         risers = []
-        bars = [(n, col_bar[n], vias[n]) for n in self.col_nets]
-        bars += [(n, gate_bar[n], vias[("g", n)]) for n in self.gate_nets]
-        for k, (net, y, xs) in enumerate(bars):
-            rx = x0 + 350 + 2 * RISER_PITCH * k
-            d.box("met2", min(xs + [rx]) - 200, y - 160, max(xs + [rx]) + 200, y + 160)
-            stack_to_met4(d, rx, y, from_met1=False)
-            risers.append((net, rx, y))
+        for k, (net, y) in enumerate(bars):
+            h = self.bar_width(net) // 2 if (net, y) in col_bars else 160
+            d.box("met2", spans[k][0], y - h, spans[k][1], y + h)
+            for p in places[k]:
+                rx = x0 + 350 + 2 * RISER_PITCH * p
+                stack_to_met4(d, rx, y, from_met1=False)
+                risers.append((net, rx, y))
         return risers
 
-    def draw_column(self, d, xc, yd, bar_y):
+    def draw_column(self, d, xc, yd, bar_y, reach):
         w = self.w
         n = max(1, (w - 120 + 170) // 340)
         span = 340 * n - 170
@@ -186,11 +276,11 @@ class Strip:
         m0 = li_bottom + (li_top - li_bottom - mspan) // 2 // 5 * 5
         for i in range(m):
             d.square("mcon", xc, m0 + 85 + 360 * i, 170)
-        d.box("met1", xc - 115, bar_y, xc + 115, m0 + mspan + 60)
+        d.box("met1", xc - 115, min(bar_y, reach), xc + 115, m0 + mspan + 60)
         d.square("met1", xc, bar_y, 320)
         d.square("via1", xc, bar_y, 150)
 
-    def draw_gate(self, d, x, gc, yd, bar_y):
+    def draw_gate(self, d, x, gc, yd, bar_y, reach):
         w, l = self.w, self.l
         top = yd + w
         d.box("poly", x, yd - 130, x + l, top + 550)
@@ -199,7 +289,7 @@ class Strip:
         d.box("licon", gc - 85, top + 300, gc + 85, top + 470)
         d.box("li", gc - 85, top + 215, gc + 85, top + 555)
         d.box("mcon", gc - 85, top + 300, gc + 85, top + 470)
-        d.box("met1", gc - 115, top + 240, gc + 115, bar_y)
+        d.box("met1", gc - 115, top + 240, gc + 115, max(bar_y, reach))
         d.square("met1", gc, bar_y, 320)
         d.square("via1", gc, bar_y, 150)
 
@@ -348,9 +438,12 @@ def circuit():
     # Core NMOS row
     tail_cols = ["ntail"] + alternate("vss", "tail", TAIL_FINGERS)
     pair_cols, pair_gates = centroid(PAIR_PATTERN, "tail", "fold_n", "fold_p", "inp", "inn", "tail")
+    # The input pair stands first, for the shortest input routes, with vss bars between
+    # its gate bars; its gates' risers come first and every bar runs its full length.
     core_n = [
+        Strip("n", PAIR_W, PAIR_L, pair_cols, pair_gates, lvt=True,
+              gate_bars=["vss", "inp", "vss", "inn", "vss", "tail"], gates_first=True, even=True),
         Strip("n", TAIL_W, TAIL_L, tail_cols, ["ntail"] * (TAIL_FINGERS + 1)),
-        Strip("n", PAIR_W, PAIR_L, pair_cols, pair_gates, lvt=True),
         Strip("n", CAS_N_W, CAS_N_L, alternate("sink_p", "outp", CAS_N_FINGERS), ["gate_np"] * CAS_N_FINGERS, lvt=True),
         Strip("n", CAS_N_W, CAS_N_L, alternate("sink_n", "outn", CAS_N_FINGERS), ["gate_nn"] * CAS_N_FINGERS, lvt=True),
         # Sinks in the order AB BA over two strips, each drain on two end columns
@@ -386,7 +479,7 @@ def circuit():
     # Core PMOS row
     fold_cols, fold_gates = centroid(FOLD_PATTERN, "vdd", "fold_p", "fold_n", "pfold", "pfold", "vdd")
     core_p = [
-        Strip("p", FOLD_W, FOLD_L, fold_cols, fold_gates),
+        Strip("p", FOLD_W, FOLD_L, fold_cols, fold_gates, wide={"vdd": FOLD_SUPPLY_W}, risers=FOLD_SUPPLY_RISERS),
         Strip("p", CAS_P_W, CAS_P_L, alternate("fold_p", "outp", CAS_P_FINGERS), ["gate_pp"] * CAS_P_FINGERS, lvt=True),
         Strip("p", CAS_P_W, CAS_P_L, alternate("fold_n", "outn", CAS_P_FINGERS), ["gate_pn"] * CAS_P_FINGERS, lvt=True),
     ]
@@ -468,14 +561,6 @@ def draw_ring(d, kind, ix0, iy0, ix1, iy1):
     return ("vss" if kind == "n" else "vdd", x, y)
 
 
-def row_nets(kind, blocks):
-    """Nets that a row lifts into its channel, its ring's supply included."""
-    nets = {"vss" if kind == "n" else "vdd"}
-    for block in blocks:
-        nets.update(block.col_nets + block.gate_nets)
-    return nets
-
-
 def draw_row(d, kind, blocks, y, phase, ring_x0):
     """One row of strips in its ring, ring bottom at y; returns its risers and its top."""
     below = max(b.below for b in blocks)
@@ -498,15 +583,44 @@ def row_height(blocks):
     return 2 * RING_W + 2 * RING_MARGIN + max(b.below for b in blocks) + max(b.above for b in blocks)
 
 
+def entry_nets(entry):
+    return entry if isinstance(entry, tuple) else (entry,)
+
+
+def check_symmetry():
+    """Each pair stands two places apart about a quiet track, with the same outer neighbours."""
+    plans = [(f"channel {i}", plan) for i, plan in enumerate(CHANNELS)] + [("spines", SPINES)]
+    for name, plan in plans:
+        index = {}
+        for i, entry in enumerate(plan):
+            for net in entry_nets(entry):
+                index.setdefault(net, []).append(i)
+        for p, n in PAIRS:
+            if p not in index and n not in index:
+                continue
+            if len(index.get(p, [])) != 1 or len(index.get(n, [])) != 1:
+                raise SystemExit(f"layout: {p} and {n} need one place each in {name}")
+            ip, jn = index[p][0], index[n][0]
+            middle = plan[(ip + jn) // 2]
+            if abs(ip - jn) != 2 or not all(m in QUIET for m in entry_nets(middle)):
+                raise SystemExit(f"layout: {p} and {n} in {name} stand about no quiet track")
+            outer = [sorted(entry_nets(plan[j]) for j in (i - 1, i + 1) if 0 <= j < len(plan) and j != (ip + jn) // 2)
+                     for i in (ip, jn)]
+            if outer[0] != outer[1]:
+                raise SystemExit(f"layout: {p} and {n} in {name} have other neighbours")
+    print(f"layout: {len(PAIRS)} pairs mirrored in {len(CHANNELS)} channels and the spines")
+
+
 def draw_rows(d, groups):
-    """Place groups of rows bottom to top; returns the channels as tracks and risers.
+    """Place groups of rows bottom to top; returns each channel's tracks, slot by slot.
 
     A group is one row facing up into the channel above it, and optionally a
     second row above that channel, drawn mirrored so that it faces down into it.
+    A track records the x of each riser that lands on it and the riser's length.
     """
     channels = []
     y = 0
-    for group in groups:
+    for c, (group, plan) in enumerate(zip(groups, CHANNELS)):
         kind, blocks = group[0]
         if kind == "c":
             # Keep other met3 clear of the bottom plates
@@ -520,60 +634,125 @@ def draw_rows(d, groups):
         else:
             risers, ring_top = draw_row(d, kind, blocks, y, 0, RING_W)
             top = ring_top + CHANNEL_GAP
-        # Tracks, one per net: the lower row's own nets first, shared ones next, the upper row's last
-        lower = set(n for n, _, _ in risers)
-        upper = row_nets(*group[1]) if len(group) > 1 else set()
-        nets = sorted(lower - upper) + sorted(lower & upper) + sorted(upper - lower)
-        tracks = {n: top + 190 + TRACK_PITCH * i for i, n in enumerate(nets)}
+        slots = [[{"net": net, "y": top + 190 + TRACK_PITCH * i, "xs": [], "risers": []} for net in entry_nets(entry)]
+                 for i, entry in enumerate(plan)]
+        tracks = [t for slot in slots for t in slot]
+
+        def nearest(net, pick):
+            mine = [t for t in tracks if t["net"] == net]
+            if not mine:
+                raise SystemExit(f"layout: {net} has no track in channel {c}")
+            return pick(mine, key=lambda t: t["y"])
+
+        # Take the lower row's risers up to their lowest track
         for net, rx, ry in risers:
-            d.box("met4", rx - 165, ry - 165, rx + 165, tracks[net] + 165)
-            d.square("via3", rx, tracks[net], 200)
-        y = top + TRACK_PITCH * len(nets) + CHANNEL_GAP
+            t = nearest(net, min)
+            d.box("met4", rx - 165, ry - 165, rx + 165, t["y"] + 165)
+            d.square("via3", rx, t["y"], 200)
+            t["xs"].append(rx)
+            t["risers"].append(t["y"] - ry)
+        y = top + TRACK_PITCH * len(plan) + CHANNEL_GAP
         if len(group) > 1:
-            # Mirror the upper row about its middle; its risers come down to the tracks
+            # Mirror the upper row about its middle; its risers come down to their highest track
             kind, blocks = group[1]
             d.flip = y + row_height(blocks) // 10 * 5
             down, _ = draw_row(d, kind, blocks, y, RISER_PITCH, RING_W + 2 * RISER_PITCH)
             down = [(n, x, 2 * d.flip - ry) for n, x, ry in down]
             d.flip = None
             for net, rx, ry in down:
-                d.box("met4", rx - 165, tracks[net] - 165, rx + 165, ry + 165)
-                d.square("via3", rx, tracks[net], 200)
-            risers += down
+                t = nearest(net, max)
+                d.box("met4", rx - 165, t["y"] - 165, rx + 165, ry + 165)
+                d.square("via3", rx, t["y"], 200)
+                t["xs"].append(rx)
+                t["risers"].append(ry - t["y"])
             y += row_height(blocks) // 10 * 10 + 2000
-        channels.append((tracks, risers))
+        # Check the plan: each signal track has risers
+        for t in tracks:
+            if not t["xs"] and t["net"] not in QUIET:
+                raise SystemExit(f"layout: {t['net']} has a track but no riser in channel {c}")
+        channels.append(slots)
     return channels
 
 
 def draw_tracks(d, channels):
     """Met3 tracks in each channel and met2 spines on the left that join them."""
-    spread = {}
-    for i, (tracks, _) in enumerate(channels):
-        for net in tracks:
-            spread.setdefault(net, []).append(i)
-    spined = [n for n in sorted(spread, key=lambda n: (-len(spread[n]), n)) if len(spread[n]) > 1 or n in PORTS]
-    # Alternate signals with quiet nets, which shield them
-    quiet = [n for n in spined if n in QUIET]
-    signals = [n for n in CRITICAL if n in spined] + [n for n in spined if n not in QUIET + CRITICAL]
-    spined = []
-    while quiet or signals:
-        spined += signals[:1] + quiet[:1]
-        signals, quiet = signals[1:], quiet[1:]
-    spine_x = {n: -1500 - SPINE_PITCH * i for i, n in enumerate(spined)}
-    for tracks, risers in channels:
-        for net, ty in tracks.items():
-            xs = [x for n, x, _ in risers if n == net]
-            left = spine_x.get(net, min(xs))
-            d.box("met3", left - 250, ty - 190, max(xs) + 250, ty + 190)
-            if net in spine_x:
-                d.square("via2", left, ty, 200)
-    for net, x in spine_x.items():
-        ys = [channels[i][0][net] for i in spread[net]]
-        d.box("met2", x - 185, min(ys) - 240, x + 185, max(ys) + 240)
+    columns = [entry_nets(entry) for entry in SPINES]
+    column_x = {}
+    for i, nets in enumerate(columns):
+        for net in nets:
+            column_x.setdefault(net, []).append(-1500 - SPINE_PITCH * i)
+    tracks = [t for slots in channels for slot in slots for t in slot]
+    for net in set(t["net"] for t in tracks):
+        used = [c for c, slots in enumerate(channels) if any(t["net"] == net for slot in slots for t in slot)]
+        if len(used) > 1 and net not in column_x:
+            raise SystemExit(f"layout: {net} stands in channels {used} but has no spine")
+    # Extents: a track runs from its leftmost spine, or its first riser, to its last riser
+    for t in tracks:
+        net = t["net"]
+        if not t["xs"] and net not in column_x:
+            raise SystemExit(f"layout: shield {net} has no spine")
+        if net in column_x:
+            t["left"] = min(column_x[net]) - 250
+        else:
+            t["left"] = min(t["xs"]) - 250 - (LABEL_ROOM if net in PORTS else 0)
+        t["right"] = max(t["xs"]) + 250 if t["xs"] else t["left"] + 500
+    # Draw the tracks of a pair to one length, so they see their neighbours alike
+    for slots in channels:
+        for pair in PAIRS:
+            if pair in MATCHED:
+                continue
+            both = [t for slot in slots for t in slot if t["net"] in pair]
+            if len(both) == 2:
+                left, right = min(t["left"] for t in both), max(t["right"] for t in both)
+                for t in both:
+                    t["left"], t["right"] = left, right
+    # Let quiet tracks cover their neighbours
+    for slots in channels:
+        for i, slot in enumerate(slots):
+            near = [u for j in (i - 1, i + 1) if 0 <= j < len(slots) for u in slots[j] if u["net"] not in QUIET]
+            for t in slot:
+                if t["net"] in QUIET and t["net"] in column_x and near:
+                    t["left"] = min([t["left"]] + [u["left"] for u in near])
+                    t["right"] = max([t["right"]] + [u["right"] for u in near])
+    # Draw matched routes to one length, lengthening the shorter track to the left
+    for a, b in MATCHED:
+        ta, tb = ([t for t in tracks if t["net"] == n] for n in (a, b))
+        if len(ta) != 1 or len(tb) != 1:
+            raise SystemExit(f"layout: matched {a} and {b} need one track each")
+        ta, tb = ta[0], tb[0]
+        route = lambda t: t["right"] - t["left"] + sum(t["risers"])
+        short = ta if route(ta) < route(tb) else tb
+        short["left"] -= abs(route(ta) - route(tb))
+        print(f"layout: {a} and {b} routes {route(ta) / 1000:.2f} um and {route(tb) / 1000:.2f} um, "
+              f"tracks {(ta['right'] - ta['left']) / 1000:.2f} um and {(tb['right'] - tb['left']) / 1000:.2f} um")
+    # Check that tracks sharing a slot stand apart
+    for c, slots in enumerate(channels):
+        for slot in slots:
+            row = sorted(slot, key=lambda t: t["left"])
+            for u, v in zip(row, row[1:]):
+                if u["right"] + 300 > v["left"]:
+                    raise SystemExit(f"layout: tracks of {u['net']} and {v['net']} meet in channel {c}")
+    for t in tracks:
+        d.box("met3", t["left"], t["y"] - 190, t["right"], t["y"] + 190)
+        for x in column_x.get(t["net"], []):
+            d.square("via2", x, t["y"], 200)
+    # Spines, each over the tracks of its net
+    for i, nets in enumerate(columns):
+        x = -1500 - SPINE_PITCH * i
+        spans = []
+        for net in nets:
+            ys = [t["y"] for t in tracks if t["net"] == net]
+            spans.append((min(ys) - 240, max(ys) + 240, net))
+            d.box("met2", x - 185, min(ys) - 240, x + 185, max(ys) + 240)
+        spans.sort()
+        for u, v in zip(spans, spans[1:]):
+            if u[1] + 300 > v[0]:
+                raise SystemExit(f"layout: spines of {u[2]} and {v[2]} meet")
     # Port labels on the first track of each port
     for net in PORTS:
-        i = spread[net][0]
-        d.label(net, spine_x[net], channels[i][0][net])
+        first = next(t for t in tracks if t["net"] == net)
+        x = column_x[net][0] if net in column_x else first["left"] + 200
+        d.label(net, x, first["y"])
 
 
 def write_png(gds, png):
@@ -593,6 +772,7 @@ def main():
     out = "build/layout/ota.gds"
     os.makedirs(os.path.dirname(out), exist_ok=True)
     print("layout: drawing the OTA")
+    check_symmetry()
     d = Drawing()
     groups = circuit()
     channels = draw_rows(d, groups)
