@@ -329,6 +329,9 @@ Reference multiplexer
 Switch resistance of 2.9 kΩ at ss_cold
    Transmission gates of 4 µm and 8 µm low-Vt devices measured 2.9 kΩ at 0.9 V at ss_cold, where both devices are near threshold. In series with Cf and the OTA input that would put poles near 200 MHz and cost about 30 degrees of loop margin. The gates are now 12 µm and 24 µm (under 1 kΩ from 0.65 V to 1.15 V at ss_cold), with larger drivers for their gates.
 
+Summing-node switches larger than their pole needs
+   The switches between the summing nodes and the OTA inputs carry only the OTA's gate charge, and their own channel charge stays on the floating summing node through the hold phase, where it drifts with temperature apart in each channel (design review, Q6). They are now their own subcircuit, ``refmux_summing_switch``, of 4 µm and 8 µm low-Vt devices: about 2.9 kΩ at ss_cold against the OTA input's 0.27 pF, a pole near 200 MHz, 8 times the loop's crossover. The other refmux switches keep 12 µm and 24 µm. With the redrawn OTA at tt, ``signoff sim signoff/hoksam.toml noise --corner tt`` gave noise_main 167.36 µV against 167.45 µV before, and ``settle`` (the stretched-hold deck) 39.5 µV against 42.9 µV.
+
 Model
 -----
 

@@ -28,6 +28,15 @@ xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 p
 xp a on_b b vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 .ends refmux_switch
 
+* Low-Vt transmission gate, summing node to OTA input
+* It carries only the OTA's gate charge, so it is sized for that pole and no larger: about 2.9 kohm
+* at ss_cold against the OTA input's 0.27 pF puts the pole near 200 MHz, 8 times the loop's
+* crossover. Its channel charge stays on the floating summing node through the hold phase.
+.subckt refmux_summing_switch a b on on_b vdd vss
+xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp a on_b b vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends refmux_summing_switch
+
 * Channel multiplexer
 .subckt refmux vdd vss vrefp vrefn vcm phi1e phi1e_b phi2i phi2i_b
 + sel_main sel_aux ref_pos ref_zero ref_neg
@@ -56,8 +65,8 @@ xgate_aux_neg vdd vss aux_on ref_neg aux_neg aux_neg_b refmux_and
 
 * Main channel to the OTA
 * Cross the summing nodes to the OTA inputs, because ota_inp drives ota_outp without inversion.
-xmain_sump main_sump ota_inn main_on main_on_b vdd vss refmux_switch
-xmain_sumn main_sumn ota_inp main_on main_on_b vdd vss refmux_switch
+xmain_sump main_sump ota_inn main_on main_on_b vdd vss refmux_summing_switch
+xmain_sumn main_sumn ota_inp main_on main_on_b vdd vss refmux_summing_switch
 xmain_cfp main_cfp ota_outp main_on main_on_b vdd vss refmux_switch
 xmain_cfn main_cfn ota_outn main_on main_on_b vdd vss refmux_switch
 
@@ -70,8 +79,8 @@ xmain_csp_neg main_csp vrefn main_neg main_neg_b vdd vss refmux_switch
 xmain_csn_neg main_csn vrefp main_neg main_neg_b vdd vss refmux_switch
 
 * Auxiliary channel to the OTA
-xaux_sump aux_sump ota_inn aux_on aux_on_b vdd vss refmux_switch
-xaux_sumn aux_sumn ota_inp aux_on aux_on_b vdd vss refmux_switch
+xaux_sump aux_sump ota_inn aux_on aux_on_b vdd vss refmux_summing_switch
+xaux_sumn aux_sumn ota_inp aux_on aux_on_b vdd vss refmux_summing_switch
 xaux_cfp aux_cfp ota_outp aux_on aux_on_b vdd vss refmux_switch
 xaux_cfn aux_cfn ota_outn aux_on aux_on_b vdd vss refmux_switch
 
