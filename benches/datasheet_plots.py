@@ -145,11 +145,11 @@ def settling(run, out):
             if len(fields) == 2:
                 times.append(float(fields[0]))
                 values.append(float(fields[1]))
-        # Take the third period's hold, from phi2 rising at 2.3 us to its end 990 ns later.
-        start, end = 2 * 1100e-9 + 100e-9, 2 * 1100e-9 + 1089e-9
+        # Take the first stretched hold, from phi2 rising in period 18 to its end 1089 ns later.
+        start, end = 18 * 200e-9 + 100e-9, 18 * 200e-9 + 1189e-9
         window = [(t - start, v) for t, v in zip(times, values) if start <= t <= end]
         if not window:
-            raise PlotError(f"{path} has no samples in the third hold")
+            raise PlotError(f"{path} has no samples in the stretched hold")
         final = window[-1][1]
         axes.semilogy([t * 1e9 for t, _ in window if t <= 120e-9],
                       [max(abs(v - final), 1e-7) for t, v in window if t <= 120e-9],

@@ -167,7 +167,7 @@ A residue offset reaches the rebuilt input divided by the channel's gain, 2 for 
 Results
 -------
 
-Every figure in the table comes from the sign-off run of ``.ci/run`` on commit a09b974 (``signoff run signoff/hoksam.toml``, 2026-12-21, 8 cores), the same command that CI runs. The OTA's own rows simulate its extracted layout. The stage's rows simulate the extracted OTA in every bench that holds it, and the other blocks from their schematics with junction areas and estimated wire loads. The model's rows take the model's parameters from block decks at the same corner on the same netlists, and the agreement row compares the model with the whole stage at 33 DC inputs. The logic rows run the decoder's RTL in Icarus Verilog, and the flow rows come from the routed decoder. Mismatch rows use fixed seeds, 8 samples for the trim and 30 for the flash. Rows marked stretch are printed and gate nothing. The last two rows are the project's own budget for the channel step, after the 27 C trim's correction alone and after the field recalibration. That run capped ``settle``'s time step at 10 ns, and the deck now caps it at 5 ns, which gave 44.9 µV, 5.3 µV and 42.5 µV at tt, ss_cold and ff_hot (``signoff sim``).
+Every figure in the table comes from the sign-off run of ``.ci/run`` on commit a09b974 (``signoff run signoff/hoksam.toml``, 2026-12-21, 8 cores), the same command that CI runs. The OTA's own rows simulate its extracted layout. The stage's rows simulate the extracted OTA in every bench that holds it, and the other blocks from their schematics with junction areas and estimated wire loads. The model's rows take the model's parameters from block decks at the same corner on the same netlists, and the agreement row compares the model with the whole stage at 33 DC inputs. The logic rows run the decoder's RTL in Icarus Verilog, and the flow rows come from the routed decoder. Mismatch rows use fixed seeds, 8 samples for the trim and 30 for the flash. Rows marked stretch are printed and gate nothing. The last two rows are the project's own budget for the channel step, after the 27 C trim's correction alone and after the field recalibration. The ``settle`` deck now steps at the 200 ns period and compares each step's conversion with the same input's settled one. With ``signoff sim`` on the commit that made it, it gave 3.4 µV, 16.4 µV and 9.5 µV at tt, ss_cold and ff_hot, and its stretched-hold figure, the former row, 48.1 µV, 8.4 µV and 44.7 µV.
 
 .. list-table::
    :header-rows: 1

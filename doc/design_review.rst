@@ -309,7 +309,7 @@ After the drawn OTA, the model, the logic and the datasheet landed, a fresh clon
      - ``settle`` steps only the auxiliary channel with 1100 ns periods, so memory from one 200 ns conversion to the next is not seen.
      - minor
      - Steps at the 200 ns period in both channels.
-     - Pending with Q19 (``settle_period``).
+     - ``settle`` at the 200 ns period, four steps in both channels (design notes, Benches, Settling at the conversion rate).
    * - Q10
      - ``.ci/run`` took 74.5 minutes on a second 8-core machine (36 to 40 on the first), with the 24 trim sessions at 233 of 428 run-minutes.
      - risks the 120-minute limit
@@ -359,7 +359,7 @@ After the drawn OTA, the model, the logic and the datasheet landed, a fresh clon
      - After a burst beyond full scale, conversions at +0.2 V differ from those before it by 114 µV to 247 µV of residue with the extracted OTA, and two conversions at one input differ by 142 µV even before the burst.
      - hides a settling error
      - residue_settling measured at the 200 ns period against the same input's settled residue, in both channels, and the memory found and bounded.
-     - Pending (``settle_period``).
+     - ``settle`` at the 200 ns period against each input's settled residue, and the memory traced to the common-mode feedback's charge seen through the drawn OTA's asymmetric coupling (design notes, Benches, Memory from one conversion to the next).
 
 Review of the field recalibration
 ---------------------------------

@@ -18,7 +18,7 @@ Hoksam is the first stage of a 5 MS/s pipeline ADC for the receive path of a DMT
 
 ## Results
 
-The table comes from the sign-off run `signoff run signoff/hoksam.toml` in `.ci/run` on commit a09b974 (2026-12-21, 8 cores, 52.5 minutes for the configuration and 54.5 for the whole of `.ci/run`), the same command that CI runs. The OTA's rows simulate its extracted layout (`met`). Every other transistor row simulates the extracted OTA wherever its bench holds the OTA, and every other block from its schematic with junction areas and estimated wire loads, which signoff reports as `on the schematic`. The model's rows come from the real-number model, whose parameters the `model` bench takes from block decks on the same netlists at each corner, and the agreement row compares it with the whole stage. The logic rows run the decoder's RTL in Icarus, and the flow rows come from the routed decoder. Mismatch rows use fixed seeds (8 samples for the trim, 30 for the flash). The last two rows are the project's own, from the plan's budget for the channel step: the step after the 27 C trim's per-code correction alone, and the step after the field recalibration of the channel offsets. Rows that are missed stand in `signoff/pending` with their reasons, so the run ends in SIGNOFF OPEN, not PASS. That run capped `settle`'s time step at 10 ns, and the deck now caps it at 5 ns, which gave 44.9 µV, 5.3 µV and 42.5 µV at tt, ss_cold and ff_hot (`signoff sim`, see the design notes, Benches). The datasheet, `doc/datasheet.rst`, gives the same table with each row's source, and the model's converter figures.
+The table comes from the sign-off run `signoff run signoff/hoksam.toml` in `.ci/run` on commit a09b974 (2026-12-21, 8 cores, 52.5 minutes for the configuration and 54.5 for the whole of `.ci/run`), the same command that CI runs. The OTA's rows simulate its extracted layout (`met`). Every other transistor row simulates the extracted OTA wherever its bench holds the OTA, and every other block from its schematic with junction areas and estimated wire loads, which signoff reports as `on the schematic`. The model's rows come from the real-number model, whose parameters the `model` bench takes from block decks on the same netlists at each corner, and the agreement row compares it with the whole stage. The logic rows run the decoder's RTL in Icarus, and the flow rows come from the routed decoder. Mismatch rows use fixed seeds (8 samples for the trim, 30 for the flash). The last two rows are the project's own, from the plan's budget for the channel step: the step after the 27 C trim's per-code correction alone, and the step after the field recalibration of the channel offsets. Rows that are missed stand in `signoff/pending` with their reasons, so the run ends in SIGNOFF OPEN, not PASS. The `settle` deck now steps at the 200 ns period and compares each step's conversion with the same input's settled one (see the design notes, Benches); with `signoff sim` on the commit that made it, it gave 3.4 µV, 16.4 µV and 9.5 µV at tt, ss_cold and ff_hot, and its stretched-hold figure, the former row, 48.1 µV, 8.4 µV and 44.7 µV. The datasheet, `doc/datasheet.rst`, gives the same table with each row's source, and the model's converter figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
