@@ -1,5 +1,6 @@
 Flash thresholds and decision time
 .include $ROOT/spice/flash.spice
+.include $ROOT/benches/clock_loads.inc
 
 * Supply
 vsupply vdd 0 {vdd}
@@ -24,14 +25,6 @@ rclock1 clock1 phi1 100
 rclock2 clock2 phi2 100
 xclocks vdd 0 phi1 phi2 phi1e phi1e_b phi1d phi1d_b phi2i phi2i_b strobe clkgen
 
-* Switch loads on the phases
-c_load_phi1e phi1e 0 150f
-c_load_phi1e_b phi1e_b 0 150f
-c_load_phi1d phi1d 0 150f
-c_load_phi1d_b phi1d_b 0 150f
-c_load_phi2i phi2i 0 150f
-c_load_phi2i_b phi2i_b 0 150f
-
 * Flash under test
 xflash vdd 0 vinp vinn vrefp vrefn strobe out_m3 out_m1 out_p1 out_p3 flash
 
@@ -40,6 +33,17 @@ xload_m3 out_m3 0 0 vdd vdd load_m3 sky130_fd_sc_hd__buf_2
 xload_m1 out_m1 0 0 vdd vdd load_m1 sky130_fd_sc_hd__buf_2
 xload_p1 out_p1 0 0 vdd vdd load_p1 sky130_fd_sc_hd__buf_2
 xload_p3 out_p3 0 0 vdd vdd load_p3 sky130_fd_sc_hd__buf_2
+
+* Stage loads on the phases
+* They follow the flash in the netlist, so that a mismatch sample draws the flash's devices
+* as before.
+xclock_loads vdd 0 vcm phi1e phi1e_b phi1d phi1d_b phi2i phi2i_b stage_clock_loads
+
+* Common-mode divider of the refmux
+* It gives the loads their vcm and draws its 25 uA through the reference legs, as in the stage.
+xcm_top vrefp vcm 0 sky130_fd_pr__res_high_po w=1 l=30
+xcm_bottom vcm vrefn 0 sky130_fd_pr__res_high_po w=1 l=30
+xcm_decouple vcm 0 sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * Solver
 .options klu

@@ -159,6 +159,9 @@ Flash searches left open at ss_cold
 Clock edges of 0.34 ns at tt and 0.52 ns at ss_cold
    The drivers were doubled (6 µm NMOS, 12 µm PMOS) with larger predrivers, for 0.20 ns at tt and 0.26 ns at ss_cold.
 
+Flash lag on the stage's clocks and refmux
+   On the ``lag`` bench with the stage's clock generator and the refmux on each sampler's plates (see Benches), the flash reads the input 286 ps ahead of the main channel at tt, 136 ps at ss_cold and 309 ps at ff_hot, against −49 ps, +115 ps and −83 ps on ideal clocks. That is still inside the plan's 0.5 ns. The strobe now rises 34 ps to 75 ps before the middle of ``phi1e``'s fall, and the refmux's switch junctions on the Cs and Cf plates slow both channels by about 0.2 ns, which the flash's 0.85 pF capacitors, set against a sampler without them, do not follow. The capacitors are unchanged, and the model takes the new lag.
+
 Channels
 --------
 
@@ -191,6 +194,9 @@ Sampler switch spread at ss_cold
 
 Lag and selector share with low passives on the slow process
    ``make crossings`` found that with low resistors and capacitors on the ss process the auxiliary channel delays the input less than the main channel at code 0 by 52.1 ps at 27 C and 1.8 V, and by 63.1 ps at −40 C and 1.62 V, against the plan's 50 ps. At −40 C and 1.62 V the trim selector also takes 1.18% of the injector path, against 1%. The cause has not been traced, and no circuit has been changed for it. The Crossings guide gives every crossing's figures.
+
+Channel lag on the stage's clocks and refmux
+   With the stage's clock generator and refmux the auxiliary channel leads the main one by 27.5 ps at code 0 at tt, and the worst lag over codes 0, 16 and 31 is 28.0 ps at ss_cold and 34.1 ps at ff_hot, against 32.8 ps, 11.4 ps and 22.9 ps on ideal clocks (table in Benches). Every corner still meets 50 ps. ``make crossings`` has not been run again on the new bench.
 
 Channel gain 0.6% above its capacitor ratio at ss_cold
    The main channel's residue was 2.0117 to 2.0124 times the input that its sampler held just before ``phi1e`` fell at ss_cold, against 2.0012 at tt and 1.9985 at ff_hot, and the trimmed ratio of sample 1 drifted to −0.192% at ss_cold. ``phi1e_b`` comes one inverter after ``phi1e``, and its driver, sized like the one for the 0.35 pF of NMOS gates on ``phi1e``, carried 1.6 pF of PMOS gates, so it rose in 0.58 ns against 0.22 ns. The NMOS halves of the summing-node switches and the bridge therefore opened about 0.2 ns before the PMOS halves. Their channel charge kicked both top plates, and while the PMOS halves still held the top plates at vcm the kick passed through Cs and Cf to the bottom plates. There the input gates, whose channel capacitance changes steeply with the input at ss_cold, moved the two sides by different amounts (1.5 mV differential at 100 mV), and the PMOS halves opened on that displaced charge before the bottom plates could recover through the scaler (about 2 ns). With ideal switches in place of the input gates the same deck gave 1.9994 at ss_cold, 1.9989 at tt and 1.9982 at ff_hot, the floor that the OTA's finite gain sets.
@@ -454,6 +460,45 @@ Noise deck with ideal clocks
 
 Input readings lost between operating points
    The ``input`` bench first kept each reading as a vector, and the next ``op`` started a new plot without it. The readings are now kept in variables.
+
+Lag and flash benches on ideal or lightly loaded clocks
+   ``lag`` drove its samplers and flash from ideal pulses with ``phi1e`` and ``phi1e_b`` coincident, and ``flash`` loaded the clock generator with 150 fF a phase. Both set sizes and model parameters, so both now run on the stage's ``clkgen``, from ``phi1`` and ``phi2`` sources through 100 Ω with 0.5 ns edges as in the stage fixture. In ``lag`` each pair of samplers has a clock generator of its own (four in all, as the bench holds two copies of four samplers), loaded as in the stage by its two samplers, a real refmux whose switches also sit on the samplers' plates, and the OTA's common-mode switch gates with the extracted OTA's phase wiring. The main channel and the auxiliary one at code 16 share the pair that strobes the flash. The deck reads the channels 0.65 ns after the middle of ``phi1e``'s fall, fails when ``phi1d`` has started to fall by then or when the four generators' edges differ by more than 2 ps, and prints ``strobe_lead_ps``. ``flash`` loads its generator with ``benches/clock_loads.inc``: one kit device for each switch geometry on each phase (``m`` of them), channels at vcm, and the refmux's common-mode divider. The loads follow the flash in the netlist, so a mismatch sample draws the flash's devices as before.
+
+   The stage's loads were measured as the charge that each phase draws from the clock generator over one edge in a stage transient at tt (0 V sources between ``clkgen`` and its loads). As an equivalent capacitance that charge is 263 fF on ``phi1e``, 555 fF on ``phi1e_b``, 141 fF on ``phi1d``, 292 fF on ``phi1d_b``, 26 fF on ``phi2i``, 29 fF on ``phi2i_b`` and 71 fF on the strobe. The gate areas give about 0.35, 1.6, 0.2 and 0.9 pF on the first four, but a switch's gate holds its channel charge only over part of the swing.
+
+   The edges match a whole-stage transient at tt within a few ps. The table gives the middle of each edge after ``phi1`` starts to fall and its 10% to 90% time, for the stage (extracted OTA, reltol 1e-6), the ``lag`` bench and the ``flash`` bench. The stage's own decks run at the default reltol, which put these edges up to 13 ps later, so the comparison runs at 1e-6.
+
+   ========  ===============  ===============  ===============
+   Edge      Stage            lag              flash
+   ========  ===============  ===============  ===============
+   phi1e     769.4 ps, 211    770.9 ps, 212    769.5 ps, 211
+   phi1e_b   757.9 ps, 125    755.4 ps, 120    755.4 ps, 119
+   phi1d     1849.1 ps, 87    1849.3 ps, 87    1848.0 ps, 90
+   phi1d_b   1906.6 ps, 268   1905.4 ps, 267   1912.5 ps, 260
+   strobe    708.8 ps, 132    709.2 ps, 137    709.1 ps, 134
+   ========  ===============  ===============  ===============
+
+   The channels' lags before and after, from ``signoff sim signoff/hoksam.toml lag --corner CORNER -j 2`` on commit 06328aa and on this change (schematic, no OTA in the deck):
+
+   ========  ==========================  ==========================  ==========================  ==================
+   Corner    code 0 (ps)                 code 16 (ps)                code 31 (ps)                flash (ps)
+   ========  ==========================  ==========================  ==========================  ==================
+   tt        −11.4 to −27.5              +6.8 to −8.8                −8.7 to −24.1               −48.8 to −285.9
+   ss_cold   −10.8 to −28.0              +32.8 to +18.8              +31.7 to +19.4              +114.7 to −136.0
+   ff_hot    −22.9 to −34.1              −7.4 to −18.2               −20.5 to −31.5              −82.5 to −309.0
+   ========  ==========================  ==========================  ==========================  ==================
+
+   Two experiments at tt split the change. With the clock generators and switch-gate loads alone, and no refmux, the lags were −17.3, +1.5 and −14.2 ps and the flash −59.5 ps, so the clocks move the channels by about 6 ps and the flash by 11 ps. With the refmux's common-mode divider replaced by a stiff 0.9 V source the figures stayed within 0.5 ps of the refmux's. The rest comes from the refmux's switch junctions on the samplers' plates.
+
+   On ``flash`` the refmux's divider draws 25 µA through the 10 Ω reference legs, as in the stage, which narrows the reference by 0.5 mV and moves the outer thresholds inward by about 0.4 mV. ``signoff sim signoff/hoksam.toml flash --corner tt -j 2 --samples 2`` gave the same two samples' offsets within one 0.75 mV search step before and after, the strobe 56 ps ahead of ``phi1e`` (11 ps behind before) and the slowest clock edge 0.29 ns (``phi1d_b``, 0.20 ns with 150 fF). The 30-sample rows have not been run on the new deck.
+
+   ``lag`` took 67.6 s of CPU under ``signoff sim`` at tt before and 95.6 s after. A variant with a real sampler pair and refmux on the flash bench's phases took 91 s for one flash sample at tt against 38 s, so ``flash`` uses the switch-gate loads, which gave the same offsets, decision time and edges within 1 ps for 42 s (one sample without mismatch, run outside signoff with its start-up file).
+
+Failures met while moving the benches
+   ``meas tran t when v(node)=$&half`` fails in ngspice 45 ("vexprint1"), because the expansion is taken inside the token. The ``lag`` deck puts the level in a string variable first (``set half = "$&half"``). The flash's hold latches start at mid-rail in the operating point and resolved at about 14 ns, which cost the ``lag`` deck 78 time steps, so it starts them low with ``.ic``. A 0 V source inside a subcircuit has its current as ``v.xdut.name#branch``.
+
+OTA loop in the stage's network, not yet in ``ota_loop``
+   ``ota_loop`` closes the loop with 4/8 µm switches and 0.256 pF, lighter than the stage. A draft put the OTA in the stage's hold-phase network: ``clkgen``, both samplers and the refmux with the main channel at D = 0, the idle channel's summing nodes and plates held through 1 GΩ at their transient values, and the fixture's next stage. At tt it gave β = 0.2305 against 0.293 (0.2300 at the crossover), a crossover of 24.4 MHz against 33.7 MHz, 85.9 degrees of margin against 82.3, 73.1 degrees on the common-mode loop against 69.2 and 64.1 degrees on the boosters against 63.2, with the hold operating point 5.3 mV from the transient (1.3 mV before). So the model's β·GBW is about 27% optimistic at tt. At ss_cold the hold operating point landed 498 mV away (outputs at 1.35 V and 1.40 V, the CMFB node at 0.95 V against 0.82 V), and the draft took 245 s of CPU at tt against 62 s. Its first run also lost its error figures without stopping: vectors measured in the transient are not visible after the next ``op`` or ``ac``, so ``hold_op_error_mv`` stayed empty and the ``if`` that should fail passed, which string variables and error figures started at 1e6 mended. The bench stays as it was until the ss_cold operating point is found and the deck is made leaner.
 
 Decoder bench
 -------------
