@@ -37,7 +37,7 @@ Fold source in triode
    At L = 4 µm the fold source needed 0.32 V of overdrive against 0.28 V available. It is now 2 µm long.
 
 Operating point of the loop bench 0.2 V to 0.9 V off the transient
-   Holds of 1 TΩ lose to gmin (1e-12 S on every junction) and to the switches' junction leakage (0.2 pA at 27 C, 0.5 pA at 85 C). A hold at a fixed level on the CMFB node also opens the common-mode loop at DC. The AC and noise decks therefore lower gmin to 1e-18 for their operating point, hold the floating nodes through 1 GΩ, whose corners lie below 300 Hz, far under the crossovers, and hold the CMFB node at its transient step below the output common mode. The operating point then lands within 6 mV of the transient, and the decks still fail beyond 10 mV.
+   Holds of 1 TΩ lose to gmin (1e-12 S on every junction) and to the switches' junction leakage (0.2 pA at 27 C, 0.5 pA at 85 C). A hold at a fixed level on the CMFB node also opens the common-mode loop at DC. The AC and noise decks therefore lower gmin to 1e-18 for their operating point, hold the floating nodes through 1 GΩ, whose corners lie below 300 Hz, far under the crossovers, and hold the CMFB node at its transient step below the output common mode. The operating point then lands within 6 mV of the transient, and the decks still fail beyond 10 mV. ``ota_loop`` now holds its summing nodes to their outputs instead, which closes the differential loop at DC, with gmin at 1e-15 (see Benches, OTA loop in the stage's hold network).
 
 Main-channel noise of 224 µV at tt
    The first OTA had a 240 µm input pair for an offset sigma under 0.5 mV. Its gate capacitance brought β down to 0.21 from the planned 0.4, and the OTA's output noise rises as 1/β. The pair is now 144/0.3 (the same W/L and gm with a third of the capacitance), which lifts β to 0.30, the sinks run at a higher saturation voltage for less gm, and two crossed MIM capacitors (0.1 pF each) from outp to outn narrow the noise bandwidth. The noise bench's 1 GΩ holds were also made noiseless, as they are bench parts and added 116 µV at the output through Cf. noise_main went from 223.6 µV to 169.8 µV. The offset sigma grew to about 1.2 mV to 1.6 mV, above the plan's 0.5 mV, and is listed in ``signoff/pending``.
@@ -97,7 +97,7 @@ Supply current 14% below the schematic's
    The schematic also writes the input pair (144 µm), the cascodes (80 µm and 40 µm) and the boosters' pairs (20 µm and 10 µm) as one wide device each, which the layout draws as fingers of 9 µm, 10 µm and 5 µm in other model bins. If fingers of the unit width are meant, as for the ratioed bias devices, the schematic should say so with ``nf``.
 
 Hold operating points off by up to 14 mV in the loop and noise decks
-   ``ota_loop`` at ff_hot stopped with its hold operating point 14.3 mV from the transient, and ``noise`` at tt came within 0.4 mV of its 10 mV bound. Both decks held the summing nodes at the transient's values through ``$`` strings, which keep six digits, and the OTA's open-loop gain turns that half microvolt of rounding into 10 mV to 20 mV at the outputs. The decks now hold the summing nodes at the measured vectors. The hold error is now 8.5 mV at ff_hot and 1.3 mV at tt in ``ota_loop``, and 0.3 mV in ``noise`` at tt. The one at ff_hot is still close to its bound.
+   ``ota_loop`` at ff_hot stopped with its hold operating point 14.3 mV from the transient, and ``noise`` at tt came within 0.4 mV of its 10 mV bound. Both decks held the summing nodes at the transient's values through ``$`` strings, which keep six digits, and the OTA's open-loop gain turns that half microvolt of rounding into 10 mV to 20 mV at the outputs. The decks now hold the summing nodes at the measured vectors. The hold error is now 8.5 mV at ff_hot and 1.3 mV at tt in ``ota_loop``, and 0.3 mV in ``noise`` at tt. The one at ff_hot is still close to its bound. In the stage's hold network ``ota_loop`` now lands within 0.02 mV at tt and 2.6 mV at ff_hot (see Benches).
 
 Start-up bench reading a device by name
    ``ota_start`` read the tail current as ``@m.xdut_r.xtail...[id]``, which the extracted netlist, with its devices renumbered, does not have. It now reads each copy's supply current at the end of every hold phase, which covers every bias branch.
@@ -140,6 +140,8 @@ Results
    ====================  ========  ==================  ==================
 
    The schematic column gives the schematic's figure at that corner from the sign-off run of 2026-12-20, where it is known. The start-up figure now follows the supply current rather than the tail current, so it has no schematic figure to compare with.
+
+   The loop rows above come from the former ``ota_loop``, whose network was lighter than the stage's. In the stage's hold network (see Benches) the same drawing gives a loop margin of 85.9, 93.0 and 84.2 degrees, a common-mode margin of 73.1, 71.5 and 74.1 degrees and a booster margin of 64.1, 64.6 and 59.2 degrees at tt, ss_cold and ff_hot, with a crossover of 24.4, 21.7 and 31.1 MHz (``signoff sim signoff/hoksam.toml ota_loop --corner CORNER -j 2``).
 
 Decision path
 -------------
@@ -490,15 +492,57 @@ Lag and flash benches on ideal or lightly loaded clocks
 
    Two experiments at tt split the change. With the clock generators and switch-gate loads alone, and no refmux, the lags were −17.3, +1.5 and −14.2 ps and the flash −59.5 ps, so the clocks move the channels by about 6 ps and the flash by 11 ps. With the refmux's common-mode divider replaced by a stiff 0.9 V source the figures stayed within 0.5 ps of the refmux's. The rest comes from the refmux's switch junctions on the samplers' plates.
 
-   On ``flash`` the refmux's divider draws 25 µA through the 10 Ω reference legs, as in the stage, which narrows the reference by 0.5 mV and moves the outer thresholds inward by about 0.4 mV. ``signoff sim signoff/hoksam.toml flash --corner tt -j 2 --samples 2`` gave the same two samples' offsets within one 0.75 mV search step before and after, the strobe 56 ps ahead of ``phi1e`` (11 ps behind before) and the slowest clock edge 0.29 ns (``phi1d_b``, 0.20 ns with 150 fF). The 30-sample rows have not been run on the new deck.
+   On ``flash`` the refmux's divider draws 25 µA through the 10 Ω reference legs, as in the stage, which narrows the reference by 0.5 mV and moves the outer thresholds inward by about 0.4 mV. ``signoff sim signoff/hoksam.toml flash --corner tt -j 2 --samples 2`` gave the same two samples' offsets within one 0.75 mV search step before and after, the strobe 56 ps ahead of ``phi1e`` (11 ps behind before) and the slowest clock edge 0.29 ns (``phi1d_b``, 0.20 ns with 150 fF). The table gives the 30-sample rows on the new deck, the mean less and plus 3σ of each threshold's error in mV, from ``signoff sim signoff/hoksam.toml flash --corner CORNER -j 2`` on the schematic, against the least and greatest over the three corners in the sign-off run on commit a09b974. Every row meets ±60 mV. The runs took 1026 s, 822 s and 525 s of CPU at tt, ss_cold and ff_hot.
+
+   ==========  ==================  ==================  ==================  ==================
+   Threshold   tt                  ss_cold             ff_hot              a09b974, 3 corners
+   ==========  ==================  ==================  ==================  ==================
+   −3Vref/4    −21.71 to +23.26    −21.88 to +23.26    −19.87 to +21.67    −22.67 to +23.42
+   −Vref/4     −15.27 to +17.27    −15.49 to +17.69    −15.51 to +17.76    −15.72 to +17.57
+   +Vref/4     −14.98 to +13.58    −14.14 to +12.96    −15.59 to +14.14    −15.04 to +13.94
+   +3Vref/4    −25.75 to +24.25    −27.13 to +25.71    −24.16 to +22.41    −26.83 to +26.28
+   ==========  ==================  ==================  ==================  ==================
 
    ``lag`` took 67.6 s of CPU under ``signoff sim`` at tt before and 95.6 s after. A variant with a real sampler pair and refmux on the flash bench's phases took 91 s for one flash sample at tt against 38 s, so ``flash`` uses the switch-gate loads, which gave the same offsets, decision time and edges within 1 ps for 42 s (one sample without mismatch, run outside signoff with its start-up file).
 
 Failures met while moving the benches
    ``meas tran t when v(node)=$&half`` fails in ngspice 45 ("vexprint1"), because the expansion is taken inside the token. The ``lag`` deck puts the level in a string variable first (``set half = "$&half"``). The flash's hold latches start at mid-rail in the operating point and resolved at about 14 ns, which cost the ``lag`` deck 78 time steps, so it starts them low with ``.ic``. A 0 V source inside a subcircuit has its current as ``v.xdut.name#branch``.
 
-OTA loop in the stage's network, not yet in ``ota_loop``
-   ``ota_loop`` closes the loop with 4/8 µm switches and 0.256 pF, lighter than the stage. A draft put the OTA in the stage's hold-phase network: ``clkgen``, both samplers and the refmux with the main channel at D = 0, the idle channel's summing nodes and plates held through 1 GΩ at their transient values, and the fixture's next stage. At tt it gave β = 0.2305 against 0.293 (0.2300 at the crossover), a crossover of 24.4 MHz against 33.7 MHz, 85.9 degrees of margin against 82.3, 73.1 degrees on the common-mode loop against 69.2 and 64.1 degrees on the boosters against 63.2, with the hold operating point 5.3 mV from the transient (1.3 mV before). So the model's β·GBW is about 27% optimistic at tt. At ss_cold the hold operating point landed 498 mV away (outputs at 1.35 V and 1.40 V, the CMFB node at 0.95 V against 0.82 V), and the draft took 245 s of CPU at tt against 62 s. Its first run also lost its error figures without stopping: vectors measured in the transient are not visible after the next ``op`` or ``ac``, so ``hold_op_error_mv`` stayed empty and the ``if`` that should fail passed, which string variables and error figures started at 1e6 mended. The bench stays as it was until the ss_cold operating point is found and the deck is made leaner.
+OTA loop in the stage's hold network
+   ``ota_loop`` closed the loop with 4/8 µm switches and 0.256 pF, lighter than the stage. It now holds the extracted OTA in the stage's hold-phase network: ``clkgen``, both samplers on the pins, the refmux with the main channel selected at D = 0, the idle auxiliary channel on the OTA's inputs and outputs through its open switches, the fixture's next stage and the top level's wire loads. The samplers and the refmux come from signoff's netlist, so a size change in ``spice/sampler.spice`` or ``spice/refmux.spice`` reaches the bench by itself. As the deck now holds blocks that are not drawn, signoff reports its rows as met on the schematic.
+
+   A draft of this deck landed its hold operating point 498 mV from the transient at ss_cold. That point was no solution at all. With gmin at 1e-18, Newton, gmin stepping and source stepping all failed, and ngspice fell back to a transient operating point, which takes the clocks' pulses at time zero, where ``phi1`` and ``phi2`` are both low. In its result ``phi2i`` sat at 0 V, the refmux's main switches were open, the OTA inputs floated at 0.43 V and the outputs went to 1.35 V and 1.40 V. An operating point alone on the same netlist, with the holds at the transient's values, gave the same figures in seconds, and converged within 0.2 mV of the transient at gmin 1e-15.
+
+   In hold these nodes have no DC path: the main summing nodes, which reach only the OTA's gates through the closed refmux switches, the idle channel's summing nodes and plates, open on every side, the CMFB node, and the next stage's plates in track. The main plates sit on vcm and on the outputs through closed refmux switches. Cf carries no DC, so summing nodes held at fixed levels leave the OTA open-loop at DC, and its gain turns half a microvolt between the two summing nodes into 10 mV at the outputs. That was the draft's 5.3 mV at tt, and it is what Newton could not solve at ss_cold.
+
+   The deck now makes three changes.
+
+   - Each main summing node is held through 100 MΩ to its own output plus the step that the transient reached, so the holds close the differential loop at DC, as the CMFB hold closes the common-mode loop. With these holds the ss_cold point converged even at gmin 1e-18, but only by true gmin stepping, so the deck lowers gmin to 1e-15 instead.
+   - The samplers' and the next stage's nodes are held through 100 MΩ, as in ``noise``. At ff_hot the samplers' wide switches leak 38 pA from each main summing node, 26 pA from an idle one and 11 pA to 19 pA from an idle plate, which moved a summing node by 34 mV through 1 GΩ. The hold corners stay below 6 kHz, and β is read at 1 MHz, above them.
+   - The deck fails when an operating point is not in its phase (``phi2i`` high and ``phi1e`` low in hold, the reverse in track), so a fallback to a transient operating point cannot pass unseen.
+
+   The transient took about 90% of the draft's time, with its clock edges and the wide switches. It now runs 2300 ns in place of 3300 ns, reading the floating nodes at the end of the tenth hold, as the output common mode halves its error each period and is then within 0.1 mV of its level five periods later (tt). It also runs at reltol 1e-3, while the operating points and AC sweeps keep 1e-4. On the same deck at tt that moved no margin by 0.001 degree and took the transient from about 150 s to 56 s of CPU. KLU made the whole deck slower (203 s against 128 s at tt). The ten AC sweeps and three operating points take about 25 s.
+
+   The table compares the figures of ``signoff sim signoff/hoksam.toml ota_loop --corner CORNER -j 2`` on this change with those of the former deck, as it stood on commit 77a2227 (in brackets). The OTA is its extracted layout in both, and the OTA is unchanged since commit a09b974. The former deck read β at 1 kHz, the new one at 1 MHz.
+
+   ===========================  ==================  ==================  ==================
+   Figure                       tt                  ss_cold             ff_hot
+   ===========================  ==================  ==================  ==================
+   ``ota_loop_pm`` (deg)        85.86 (82.26)       93.04 (86.72)       84.22 (80.04)
+   ``ota_cm_pm`` (deg)          73.07 (69.25)       71.53 (67.43)       74.12 (70.90)
+   ``ota_boost_pm`` (deg)       64.12 (63.16)       64.56 (63.28)       59.17 (59.92)
+   β                            0.2330 (0.2931)     0.2523 (0.3109)     0.2179 (0.2752)
+   β at the crossover           0.2300              0.2481              0.2148
+   Crossover, β·GBW (MHz)       24.43 (33.66)       21.70 (30.08)       31.07 (43.25)
+   Hold point error (mV)        0.019 (1.31)        0.0015 (0.006)      2.60 (8.52)
+   CPU time (s)                 80 (61)             90 (58)             74 (60)
+   ===========================  ==================  ==================  ==================
+
+   The crossover, which the model takes as β·GBW, is 27% to 28% lower than the former deck gave at every corner. The margins rise, as the crossover moves down and away from the OTA's higher poles. The booster margin at ff_hot falls by 0.75 degrees, to 59.2 degrees against its 45. The printed overshoot of the common-mode step in track (``cm_step_overshoot_pct``, no row) rose at ff_hot from 9.8% to 41.9%, with a track-phase common-mode margin of 74.1 degrees. Its cause has not been traced. CPU times come from ``/usr/bin/time`` on a shared machine, where the draft-length deck took 128 s and 178 s in two runs at tt.
+
+   The model command reads ``dc_loop_gain``, ``pm_deg`` and ``beta_gbw_mhz`` from ``ota_loop``, and the deck still prints all three. ``signoff sim signoff/hoksam.toml model --corner tt -j 3`` on this change took them as 19508, 85.86 degrees and 24.43 MHz (33.66 MHz before) and gave ``residue_error_mv`` = 0.280 (0.280 in the sign-off run on commit a09b974), a peak SNDR of 58.27 dB at −9.8 dBFS against 54.46 dB without the auxiliary channel, an SNDR gain of 3.82 dB (3.84 dB, still below its 4 dB stretch row) and an MTPR of 64.8 dB (64.7 dB). At these crossovers the two-pole settling left after the 89.5 ns hold is about 1e-6, so the lower β·GBW hardly reaches the model's figures. ``dc_loop_gain`` is the OTA's forward gain with the stage's loads, not the loop gain A·β. The model divides the mdac gains by the gain delivered with that figure and multiplies them by it again, so the name does not change its result. The command's ``ota_loop`` deck took 64 s of wall time with three decks at a time.
+
+   The draft's first run also lost its error figures without stopping. Vectors measured in the transient are not visible after the next ``op`` or ``ac``, so ``hold_op_error_mv`` stayed empty and the ``if`` that should fail passed. String variables and error figures started at 1e6 mended it.
 
 Decoder bench
 -------------
