@@ -715,6 +715,51 @@ What the step is made of
 The field recalibration
    In the sign-off run of ``.ci/run`` on commit a09b974 (extracted OTA, 8 samples a corner) the steps after the 27 C trim alone reach +0.52 mV to +1.41 mV at ss_cold (all 8 samples outside ±0.25 mV) and −1.03 mV to −0.09 mV at ff_hot (4 outside). After the recalibration they lie within +0.07 mV to +0.31 mV at ss_cold (4 outside) and −0.26 mV to −0.04 mV at ff_hot (1 outside), and at tt they are zero by construction. At ss_cold both outer steps are positive in every sample and the inner steps are about +0.1 mV, the reference term of Q13 with one sign, and the ratio's drift (−0.040% to +0.017% at ss_cold) adds its part. The row ``channel_step_recalibrated`` stands in ``signoff/pending`` with +0.309 mV at ss_cold sample 5 until the reference term's circuit work removes that part.
 
+The term left after the recalibration
+   The steps that the recalibration leaves are even: both outer steps carry one sign, and the inner steps carry the same sign at about half the size. In the trim's frame that is a drift of the reference that both channels subtract against their signal gain, or a gain of the whole residue. The term has one sign in every sample, so it was split by experiment on a die without mismatch. Each run below is ``calibration/trim.py --corner ss_cold --temp T --vdd V`` (schematic OTA, no ``--mismatch``) on a copy of the tree with one change. It trims at 27 C and 1.8 V on the ss process and measures with temperature and supply apart. The figures are the four recalibrated steps m3, m1, p1 and p3, in mV.
+
+   ===============================================  ==========================  ==========================  ==========================
+   Change from commit 06328aa                       −40 C, 1.8 V                27 C, 1.62 V                −40 C, 1.62 V (ss_cold)
+   ===============================================  ==========================  ==========================  ==========================
+   none                                             −0.53, −0.04, −0.04, −0.56  +0.33, +0.17, +0.15, +0.40  +0.10, +0.04, +0.03, +0.16
+   references without their 10 Ω source resistance                                                          +0.08, +0.04, +0.04, +0.11
+   hold phase stretched to 290 ns                   −0.53, −0.07, −0.05, −0.54  +0.31, +0.16, +0.16, +0.30
+   common-mode divider replaced by a stiff 0.9 V    −0.44, −0.02, −0.02, −0.45
+   phi1d's delay capacitor twice as large           −0.53, −0.05, −0.04, −0.55
+   refmux reference switches ideal                  −0.63, −0.11, −0.12, −0.67                              +0.28, +0.11, +0.29, +0.10
+   sampler input switches ideal                     −0.01, +0.01, +0.02, −0.04  +0.09, +0.03, +0.03, +0.07  +0.08, +0.03, +0.02, +0.07
+   sampler summing-node switches and bridge ideal   −0.03, +0.04, +0.03, −0.04                              +0.01, −0.01, −0.01, −0.02
+   ===============================================  ==========================  ==========================  ==========================
+
+   Ideal switches are ngspice's voltage-controlled switches of 50 Ω, in the copies only. The settling of the hold, the phase spacing, the reference path through the refmux and the common-mode divider are not the cause. The references' own share is small. The stage draws about 60 µA from them (35 µA in the flash ladder and 25 µA in the common-mode divider), which through the source's 10 Ω takes 0.25% from the reference at the trim conditions. That is 1.26 mV of step at each outer boundary before the correction, and 0.22 mV without the 10 Ω. The poly's body coefficient of +0.51e-3/K moves it by about 0.03 mV at ss_cold.
+
+   The term comes from the samplers' summing-node transmission gates. When ``phi1e`` opens them, part of their channel charge lands on the floating summing node, and the share that lands there depends on the input switches' resistance, which moves with the input on each side. The charge therefore scales the signal and not the reference. The NMOS and PMOS halves inject charge of opposite sign and open at nearly the same instant, so the term is the small difference of two large parts. Which part wins moves with temperature, supply and the speed of the edges. Temperature alone and supply alone give −0.55 mV and +0.37 mV at the outer boundaries, and at ss_cold the two nearly cancel.
+
+Attempts on the recalibrated step
+   Each sizing below was first tried on the die without mismatch, as in the table above (outer steps m3 and p3, in mV). A change that moved the term the wrong way there was not carried on to the 8 mismatch samples.
+
+   ==================================================  ============  ============  ============  ============
+   Change                                              −40 C, 1.8 V  27 C, 1.62 V  ss_cold       ff_hot
+   ==================================================  ============  ============  ============  ============
+   summing-node switches and bridge at half width      −0.43, −0.46  +0.21, +0.26
+   their PMOS halves at half width                     −0.76, −0.69
+   NMOS-only summing-node switches at twice the width  −1.49, −1.49
+   input switches at twice the width                   −0.35, −0.36  +0.25, +0.26
+   input switches at three times the width             −0.25, −0.24  +0.24, +0.22
+   input switches' PMOS at three times the width       −0.12, −0.14  +0.14, +0.14  +0.32, +0.32  −0.12, −0.12
+   input switches' PMOS at four times the width        −0.08, +0.04  +0.07, +0.05
+   refmux summing-node switches of 4/8 µm (kept)                                   +0.15, +0.17  −0.04, −0.04
+   with those, phi1e drivers a third as wide                                       +1.49, +1.48  +0.08, +0.09
+   with those, phi1e drivers twice as wide                                         −1.00, −1.33  −0.10, −0.10
+   with those, phi1e drivers three times as wide                                   −1.41, −1.40  −0.42, −0.40
+   with those, summing-node PMOS halves twice as wide                              +1.42, +1.44  +0.12, +0.12
+   ==================================================  ============  ============  ============  ============
+
+   Wider input switches take the temperature part and the supply part down together, but at ss_cold the two no longer cancel and the step grows. The edge speed and the balance of the two halves move the term by more than a millivolt either way. The landed sizes therefore sit close to a balance at ss_cold, and no sizing holds that balance over the crossings. With ideal input switches the term falls to the references' share at every condition tried, so the route is an input switch whose resistance does not move with the input: a bootstrapped switch that holds each gate a fixed voltage above its input. That is a new circuit in the sampler with its own lag and flash check, and it stands in ``signoff/pending`` as ``reference_term``.
+
+The redrawn OTA and the smaller summing-node switches, on 8 samples
+   ``signoff sim signoff/hoksam.toml trim --corner ss_cold,ff_hot,tt`` on the OTA with mirrored pairs and the refmux's 4/8 µm summing-node switches (extracted OTA, the rest on its schematic, commit 904b5fc) left recalibrated steps of +0.015 mV to +0.343 mV at ss_cold and −0.183 mV to +0.091 mV at ff_hot, with one sample outside ±0.25 mV of 16 (ss_cold sample 5, +0.343 mV at m3 and +0.299 mV at p3). The even part of the outer steps at ss_cold is +0.04 mV to +0.32 mV, +0.16 mV on average, and the inner steps are +0.02 mV to +0.15 mV. On the die without mismatch the smaller switches moved the ss_cold steps from +0.10 mV and +0.16 mV to +0.15 mV and +0.17 mV. The ratio's drift lies within −0.029% and +0.011% at ss_cold and −0.068% and +0.030% at ff_hot. After the 27 C trim alone the worst step is +1.634 mV (ss_cold sample 8, 14 of 24 outside), and the trimmed ratio is met at every corner (−0.077% to +0.050%).
+
 Sign-off time
 -------------
 

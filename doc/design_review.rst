@@ -284,27 +284,27 @@ After the drawn OTA, the model, the logic and the datasheet landed, a fresh clon
      - The OTA's routing channels order their tracks by net name, so each member of a pair has a different neighbour (cmfb couples 5.48 fF to ``inn`` and 0.06 fF to ``inp``), and the ``inn`` tracks are 72.0 µm long against 68.2 µm.
      - offset from the CMFB node in hold, 22 µV of residue a mV
      - Tracks ordered by hand, pairs mirrored about a quiet track, inputs shielded.
-     - Pending: the OTA's routing is redrawn with the channel step's circuit work, and the extraction figures go into the design notes then (``ota_routing_symmetry`` in ``signoff/pending``).
+     - The redrawn OTA, whose pairs each agree within 0.9 fF as extracted and whose ``inp`` and ``inn`` routes are 7.06 µm each, and ``signoff/ota.toml`` (design notes, OTA layout).
    * - Q5
      - The fold-source strip's vdd bar is 78.5 µm of 0.32 µm met2 with one riser and drops 4.7 mV at 320 µA, which capacitance-only extraction does not see.
      - minor
      - A wider bar or a second riser.
-     - Pending with Q4 (``ota_routing_symmetry``).
+     - The redrawn bar, 2.0 µm wide with four risers, 0.59 mV at 320 µA by its sheet resistance (design notes, OTA layout).
    * - Q6
      - The refmux switches between the summing nodes and the OTA inputs hold their channel charge on the floating node through hold. From 27 C to ss_cold the auxiliary channel's offset moves 0.5 mV more than the main one's in samples 2 and 7, and with those switches ideal both move alike.
      - blocks channel_step
      - The offsets are read again in the field (Q12). Switches no larger than the OTA's gate pole needs follow with the channel step's circuit work, as margin.
-     - ``channel_step_recalibrated`` at every corner. The switch size is pending (``refmux_summing_switches``).
+     - ``channel_step_recalibrated`` at every corner, and the switches' own size of 4/8 µm (design notes, Reference multiplexer).
    * - Q7
      - ``lag`` drives the samplers and the flash from ideal pulses with ``phi1e`` and ``phi1e_b`` coincident, and ``flash`` loads the clock generator with 150 fF a phase against 0.35 pF to 1.6 pF in the stage.
      - hides timing errors
      - Both benches driven by ``clkgen`` with the stage's loads.
-     - Pending (``bench_clocks``).
+     - ``lag`` and ``flash``, whose edges match a whole-stage run at tt within 6 ps (design notes, Benches).
    * - Q8
      - The OTA benches close the loop with a lighter network than the stage's (β about 0.30 against 0.24), so the model's β·GBW is about 20% optimistic.
      - minor
      - The stage's network in ``ota_loop``.
-     - Pending (``bench_clocks``).
+     - ``ota_loop`` on the stage's hold network, β 0.233 at tt (design notes, Benches).
    * - Q9
      - ``settle`` steps only the auxiliary channel with 1100 ns periods, so memory from one 200 ns conversion to the next is not seen.
      - minor
@@ -329,12 +329,12 @@ After the drawn OTA, the model, the logic and the datasheet landed, a fresh clon
      - A signal gain that both channels share makes no step. What steps besides the offsets is the ratio's drift and a reference term that moves apart from the signal gain (+0.13 mV to +0.32 mV at ss_cold, one sign in every sample).
      - blocks the budget
      - Four linear terms, with 0.15 mV for the reference term and 0.1 mV for the ratio's drift after the recalibration.
-     - The trim's step figures. The reference term's circuit work is pending (``reference_term``).
+     - The trim's step figures. The term was traced by experiment to the samplers' summing-node switches' charge, and its removal is pending (``reference_term``, design notes, Channel step).
    * - Q14
      - Sizing the summing-node-to-OTA switches for a pole at 8 times the crossover lowers a random charge mismatch only 1.8 times, and ten times smaller switches raise noise_main to about 215 µV.
      - the switch route cannot meet a 0.05 mV budget
      - Shrinking is margin, not the route.
-     - Pending with Q6 (``refmux_summing_switches``).
+     - ``noise`` at tt (167.36 µV with the 4/8 µm switches) and the trim.
    * - Q15
      - In power-down the string and the trim divider stay across the pins as 13.6 kΩ differential, and a switch at the string's midpoint would have to hold about 3 Ω over corners.
      - blocks the power-down budget as first written
