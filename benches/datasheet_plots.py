@@ -145,8 +145,8 @@ def settling(run, out):
             if len(fields) == 2:
                 times.append(float(fields[0]))
                 values.append(float(fields[1]))
-        # Take the first stretched hold, from phi2 rising in period 18 to its end 1089 ns later.
-        start, end = 18 * 200e-9 + 100e-9, 18 * 200e-9 + 1189e-9
+        # Take the first stretched hold, from phi2 rising in period 21 to its end 1089 ns later.
+        start, end = 21 * 200e-9 + 100e-9, 21 * 200e-9 + 1189e-9
         window = [(t - start, v) for t, v in zip(times, values) if start <= t <= end]
         if not window:
             raise PlotError(f"{path} has no samples in the stretched hold")

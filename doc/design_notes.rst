@@ -495,7 +495,7 @@ Decks made lean for the sign-off's time
    Three settings were tried and dropped. Device bypass (``bypass=1``) saved about 30% on ``stage_sine`` but moved end-of-hold residues by up to 1.16 mV. A 10 ns step in ``settle`` moved its ss_cold figure from 9.7 µV to 4.0 µV, as the residue still settles by about 4 µV a ns near 89 ns there, so the deck keeps 5 ns. Reading ``settle`` from its first two periods, to shorten it to 3.3 µs, gave 50.9 µV at ff_hot against 41.9 µV from the third, as start-up is not over by then. The sign-off run of ``.ci/run`` on commit a09b974 ran ``settle`` with the 10 ns step.
 
 Settling at the conversion rate
-   ``benches/settle.sp`` runs the whole stage at the 200 ns period and reads the residue 89.5 ns into a hold, at the end of the 90 ns hold phase. Each step's conversion is compared with the next conversion at the same input, so the figure holds everything that the previous conversion leaves behind: the OTA's internal state, the common-mode feedback's charge and the next stage's capacitors, which hold the previous residue until the next hold. The four steps cover both channels and both directions, with two of them from beyond full scale (±1.51 V at the source, ±1.5 V at the pins).
+   ``benches/settle.sp`` runs the whole stage at the 200 ns period and reads the residue 89.5 ns into a hold, at the end of the 90 ns hold phase. Each step's conversion is compared with a conversion at the same input after at least two quiet ones (the step down to −1.25 V with the warm-up's last period), so the figure holds everything that the previous conversion leaves behind: the OTA's internal state, the common-mode feedback's charge and the next stage's capacitors, which hold the previous residue until the next hold. The four steps cover both channels and both directions, with two of them from beyond full scale (±1.51 V at the source, ±1.5 V at the pins).
 
    .. list-table::
       :header-rows: 1
@@ -520,7 +520,7 @@ Settling at the conversion rate
 
    The run starts with 8 periods at −1.25 V. The common-mode feedback's sense capacitors start with the output common mode about 0.5 V high, and the excess halves each period (see the memory below), so 8 periods leave about 3 µV of residue. Reading after 5 would leave about 25 µV.
 
-   With ``signoff sim signoff/hoksam.toml settle --corner CORNER -j 2 --out build/signoff/settle_CORNER`` on the commit that adds the deck (extracted OTA, the other blocks from their schematics) it gave:
+   With ``signoff sim signoff/hoksam.toml settle --corner CORNER`` on the OTA with mirrored pairs and the refmux's 4/8 µm summing-node switches (extracted OTA, the other blocks from their schematics) it gave:
 
    .. list-table::
       :header-rows: 1
@@ -533,28 +533,28 @@ Settling at the conversion rate
         - ``error_uv``
         - ``stretched_error_uv``
       * - tt
-        - 2.1 µV
-        - 2.3 µV
-        - 3.4 µV
-        - 3.1 µV
-        - 3.4 µV
-        - 48.1 µV (45.7 µV up)
+        - 2.4 µV
+        - 9.5 µV
+        - 2.4 µV
+        - 0.4 µV
+        - 9.5 µV
+        - 40.5 µV
       * - ss_cold
-        - 9.9 µV
-        - 16.4 µV
-        - 6.7 µV
-        - 12.0 µV
-        - 16.4 µV
-        - 8.4 µV (5.1 µV up)
+        - 3.3 µV
+        - 4.6 µV
+        - 2.6 µV
+        - 3.0 µV
+        - 4.6 µV
+        - 17.2 µV
       * - ff_hot
-        - 5.3 µV
-        - 9.5 µV
-        - 2.2 µV
-        - 4.1 µV
-        - 9.5 µV
-        - 44.7 µV (43.4 µV up)
+        - 0.6 µV
+        - 10.3 µV
+        - 1.1 µV
+        - 0.7 µV
+        - 10.3 µV
+        - 37.7 µV
 
-   The runs took 336 s of CPU at tt, 420 s at ss_cold and 398 s at ff_hot (``/usr/bin/time`` on ``signoff sim``), against 188 s at tt for the former deck on the same machine. Each 200 ns period costs about 15 s at reltol 1e-4, nearly all of it at the four clock edges, and the deck has 18 of them plus the two stretched holds.
+   The first version of the deck, on the OTA's first drawing, compared each step with the very next conversion, which still carries half of the step's memory (see below). It gave 3.4 µV, 16.4 µV and 9.5 µV, and took 336 s of CPU at tt, 420 s at ss_cold and 398 s at ff_hot (``/usr/bin/time`` on ``signoff sim``), against 188 s at tt for the former deck on the same machine. Each 200 ns period costs about 15 s at reltol 1e-4, nearly all of it at the four clock edges. The deck now has 21 periods at the conversion rate and the two stretched holds, three periods more than the first version.
 
 Two conversions at one input 48 µV apart at the default reltol
    The first draft ran at reltol 1e-3 with 11 steps, 3 conversions a run and a 10-period warm-up, 61 periods in 367 s at tt. Its errors went up to 47.8 µV, where the same deck at reltol 1e-4 gave at most 5.6 µV (837 s). The difference between the two conversions moved sign from 180 ns to 185 ns into the hold, which is discretisation on the 5 ns steps, not the circuit. The deck now runs at reltol 1e-4 with four steps of two conversions each. Gear integration at reltol 1e-3 was stopped after 8.5 CPU-minutes on the first draft, already longer than trapezoidal integration's 367 s at the same reltol.
@@ -567,7 +567,7 @@ Memory from one conversion to the next
 
    At a fixed input (+0.2 V, 40 periods at reltol 1e-5) the output common mode at the end of the holds went 1.157 V, 1.038 V, 0.978 V, 0.948 V and on to 0.918 V, its excess over the final level halving each period, in the extracted OTA and the schematic alike. That is the common-mode feedback's switched capacitors refreshing its sense capacitors, 150 fF each, so that half of the error is left each period (a time constant of 289 ns). The common-mode feedback node itself moved by only 0.4 mV, as its charge, not its voltage, is what settles. With the extracted OTA the residue followed the excess step for step, −239 µV, −99 µV, −48 µV, −24 µV, −12 µV and −6 µV from one period to the next, about 1.6 µV of residue for each mV of output common mode. With the schematic OTA the same steps were −9.4 µV and −2.5 µV, then under 0.5 µV, about 0.05 µV a mV. No other saved node had a tail of its own. The bias lines, the booster references, ``ncm``, ``vcm`` and the references stood within 0.01 mV from the second period on, and the boosters' outputs (``gate_*``), the fold, sink and tail nodes moved only with the common mode and settled with it. The tail is therefore the common-mode feedback's start seen through a conversion of common mode to differential residue in the drawn OTA, not a slow booster doublet.
 
-   The drawn OTA's coupling capacitors are unequal between the two halves in several pairs: ``gate_pp``–``outn`` 13.16 fF against ``gate_pn``–``outp`` 0.36 fF, ``gate_np``–``gate_pn`` 15.74 fF against ``gate_nn``–``gate_pp`` 0.25 fF, ``fold_p``–``gate_nn`` 10.38 fF against 0.25 fF, ``cm_bot_p``–``cm_top_n`` 10.45 fF against 0.34 fF, ``cmfb``–``inn`` 5.48 fF against 0.06 fF to ``inp``, and ``inp``–``nsink`` 5.20 fF against 0.06 fF. In a scratch copy of the extracted netlist with every such pair replaced by its mean (the devices unchanged), the same start (+1.25 V, reltol 1e-4) moved the residue by +13.9 µV, +9.1 µV and +6.8 µV over three periods against −85.1 µV, −38.8 µV and −18.5 µV with the netlist as extracted, about 0.2 to 0.45 µV a mV against 1.4 µV a mV. The asymmetric routing is therefore most of the conversion. The rest comes from the extracted devices themselves, whose fingers and junctions are not mirrored exactly.
+   These experiments ran on the OTA's first drawing, whose coupling capacitors are unequal between the two halves in several pairs: ``gate_pp``–``outn`` 13.16 fF against ``gate_pn``–``outp`` 0.36 fF, ``gate_np``–``gate_pn`` 15.74 fF against ``gate_nn``–``gate_pp`` 0.25 fF, ``fold_p``–``gate_nn`` 10.38 fF against 0.25 fF, ``cm_bot_p``–``cm_top_n`` 10.45 fF against 0.34 fF, ``cmfb``–``inn`` 5.48 fF against 0.06 fF to ``inp``, and ``inp``–``nsink`` 5.20 fF against 0.06 fF. In a scratch copy of the extracted netlist with every such pair replaced by its mean (the devices unchanged), the same start (+1.25 V, reltol 1e-4) moved the residue by +13.9 µV, +9.1 µV and +6.8 µV over three periods against −85.1 µV, −38.8 µV and −18.5 µV with the netlist as extracted, about 0.2 to 0.45 µV a mV against 1.4 µV a mV. The asymmetric routing is therefore most of the conversion. The rest comes from the extracted devices themselves, whose fingers and junctions are not mirrored exactly. The OTA is now drawn with every pair mirrored about a quiet track (see OTA layout), and these pairs agree within 0.9 fF as extracted. The start-up experiments were not repeated on the new drawing.
 
    The same conversion also works the other way. With the extracted OTA the output common mode settles at 912.6 mV after conversions at +1.25 V and at 920.2 mV after conversions at −1.25 V, and after each change of sign it moves to its new level by halves, period by period. Through the 1.6 µV a mV that leaves a memory of the previous residue in the next conversions. Runs of four conversions at each input after every predecessor (−1.51 V to +1.51 V, reltol 1e-4, tt) put the first conversion within 8.5 µV of the fourth in the extracted OTA (worst +1.5 V to −1.25 V) and within 8.0 µV in the schematic one. At reltol 1e-4 two conversions differ by a few µV from the discretisation alone, so the memory is bounded at about 10 µV for a predecessor anywhere in ±1.5 V, against the 250 µV limit, and what the common mode carries falls by half each period.
 
