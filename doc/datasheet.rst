@@ -162,12 +162,12 @@ Stage code             Constant after recalibration
 1, 2 and 3             Ck − 1/2 · (Rm − Bm)
 =====================  ==============================
 
-A residue offset reaches the rebuilt input divided by the channel's gain, 2 for the main channel and 2/3 for the auxiliary one, which gives the two factors. The inner boundaries have the main channel on both sides, so their steps do not move. With 1024 conversions a reading, the noise of the four readings leaves about 23 µV of step (1σ). ``make recal`` runs the procedure on the transistors after ``make trim``, with the same ``CORNER`` and ``SEED`` and the ``TEMP`` and ``VDD`` where the stage works, and prints the new constants (``recalibrated_0_mv`` to ``recalibrated_4_mv``) and the steps that they leave. What the recalibration leaves is the ratio's drift and a reference term that moves apart from the signal gain. On this build they still step the rebuilt input by up to +0.31 mV at ss_cold and −0.26 mV at ff_hot, against the ±0.25 mV that the design aims at (the project's row ``channel_step_recalibrated`` in Results, missed in 4 of 8 samples at ss_cold and 1 of 8 at ff_hot).
+A residue offset reaches the rebuilt input divided by the channel's gain, 2 for the main channel and 2/3 for the auxiliary one, which gives the two factors. The inner boundaries have the main channel on both sides, so their steps do not move. With 1024 conversions a reading, the noise of the four readings leaves about 23 µV of step (1σ). ``make recal`` runs the procedure on the transistors after ``make trim``, with the same ``CORNER`` and ``SEED`` and the ``TEMP`` and ``VDD`` where the stage works, and prints the new constants (``recalibrated_0_mv`` to ``recalibrated_4_mv``) and the steps that they leave. What the recalibration leaves is the ratio's drift and an even term, which the design notes (Channel step) trace to the charge of the samplers' summing-node switches. On this build they still step the rebuilt input by up to +0.34 mV at ss_cold and −0.18 mV at ff_hot, against the ±0.25 mV that the design aims at (the project's row ``channel_step_recalibrated`` in Results, missed in 1 of 8 samples at ss_cold and met in every sample at ff_hot).
 
 Results
 -------
 
-Every figure in the table comes from the sign-off run of ``.ci/run`` on commit a09b974 (``signoff run signoff/hoksam.toml``, 2026-12-21, 8 cores), the same command that CI runs. The OTA's own rows simulate its extracted layout. The stage's rows simulate the extracted OTA in every bench that holds it, and the other blocks from their schematics with junction areas and estimated wire loads. The model's rows take the model's parameters from block decks at the same corner on the same netlists, and the agreement row compares the model with the whole stage at 33 DC inputs. The logic rows run the decoder's RTL in Icarus Verilog, and the flow rows come from the routed decoder. Mismatch rows use fixed seeds, 8 samples for the trim and 30 for the flash. Rows marked stretch are printed and gate nothing. The last two rows are the project's own budget for the channel step, after the 27 C trim's correction alone and after the field recalibration. The ``settle`` deck now steps at the 200 ns period and compares each step's conversion with the same input's settled one. With ``signoff sim`` on the commit that made it, it gave 3.4 µV, 16.4 µV and 9.5 µV at tt, ss_cold and ff_hot, and its stretched-hold figure, the former row, 48.1 µV, 8.4 µV and 44.7 µV.
+Every figure in the table comes from the sign-off run of ``.ci/run`` on commit 38bfe4d (``signoff run signoff/hoksam.toml``, 2026-12-21, 8 cores), the same command that CI runs. The OTA's own rows simulate its extracted layout, and its loop rows the extracted OTA in the stage's hold network, whose other blocks are schematics. The stage's rows simulate the extracted OTA in every bench that holds it, and the other blocks from their schematics with junction areas and estimated wire loads. The model's rows take the model's parameters from block decks at the same corner on the same netlists, and the agreement row compares the model with the whole stage at 33 DC inputs. The logic rows run the decoder's RTL in Icarus Verilog, and the flow rows come from the routed decoder. Mismatch rows use fixed seeds, 8 samples for the trim and 30 for the flash. Rows marked stretch are printed and gate nothing. The last two rows are the project's own budget for the channel step, after the 27 C trim's correction alone and after the field recalibration. The ``settle`` deck steps at the 200 ns period in both channels and from beyond full scale, and compares each step's conversion with a conversion at the same input after quiet ones. Its stretched-hold figure, the former row, gave 40.5 µV, 17.2 µV and 37.7 µV at tt, ss_cold and ff_hot in the same run. The plots and the model's converter figures below keep the runs that they name.
 
 .. list-table::
    :header-rows: 1
@@ -182,105 +182,105 @@ Every figure in the table comes from the sign-off run of ``.ci/run`` on commit a
      - Status
    * - OTA DC gain, lowest over a 1 Vppd differential output, extracted
      - at least 80
-     - 84.835
+     - 84.843
      - dB
      - ss_cold
      - extracted OTA
      - met
    * - OTA differential loop phase margin in the hold-phase network
      - at least 60
-     - 80.038
+     - 82.689
      - deg
      - ff_hot
-     - extracted OTA
-     - met
+     - extracted OTA, schematic hold network
+     - met on the schematic
    * - OTA common-mode feedback loop phase margin
      - at least 45
-     - 67.431
+     - 71.813
      - deg
      - ss_cold
-     - extracted OTA
-     - met
+     - extracted OTA, schematic hold network
+     - met on the schematic
    * - Phase margin of the worse gain-boost loop
      - at least 45
-     - 59.924
+     - 59.673
      - deg
      - ff_hot
-     - extracted OTA
-     - met
+     - extracted OTA, schematic hold network
+     - met on the schematic
    * - Start-up of the OTA bias and common mode after a 1 us supply ramp
      - at most 10
      - 2.388
      - us
-     - tt
+     - ss_cold
      - extracted OTA
      - met
    * - Full-scale residue step, differential error at the end of the 90 ns hold phase, whole stage with the extracted OTA
      - at most 250
-     - 44.7
+     - 10.3
      - uV
-     - tt
+     - ff_hot
      - schematic stage, extracted OTA
      - met on the schematic
    * - Aux-to-main gain ratio against 1/3 after one trim at 27 C and 1.8 V, every mismatch sample
      - at least -0.15, at most 0.15
-     - -0.083388
+     - -0.076748
      - %
      - ss_cold sample 8
      - schematic stage, extracted OTA
      - met on the schematic
    * - Aux-to-main gain ratio against 1/3 at the middle trim code, printed
      - no limit
-     - 0.32366
+     - 0.32482
      - %
      - tt sample 1
      - schematic stage, extracted OTA
      - measured on the schematic (stretch)
    * - Flash threshold at -3Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic
      - at least -60, at most 60
-     - 23.419
+     - 23.257
      - mV
-     - ss_cold, 3sigma of 30 samples
+     - tt, 3sigma of 30 samples
      - schematic
      - met on the schematic
    * - Flash threshold at -Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic
      - at least -60, at most 60
-     - 17.574
+     - 17.764
      - mV
      - ff_hot, 3sigma of 30 samples
      - schematic
      - met on the schematic
    * - Flash threshold at +Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic
      - at least -60, at most 60
-     - -15.044
+     - -15.588
      - mV
      - ff_hot, 3sigma of 30 samples
      - schematic
      - met on the schematic
    * - Flash threshold at +3Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic
      - at least -60, at most 60
-     - -26.83
+     - -27.135
      - mV
      - ss_cold, 3sigma of 30 samples
      - schematic
      - met on the schematic
    * - Main-channel input-referred noise, rms differential, sampled kT/C plus ladder and OTA noise estimated with .noise
      - at most 200
-     - 168.21
+     - 167.35
      - uV
      - tt
      - schematic with the extracted OTA
      - met on the schematic
    * - Auxiliary-channel input-referred noise, rms differential, estimated with .noise, printed
      - no limit
-     - 504.27
+     - 501.7
      - uV
      - tt
      - schematic with the extracted OTA
      - measured on the schematic (stretch)
    * - Supply power of the whole stage while converting, on transistors
      - at most 3
-     - 0.88042
+     - 0.8794
      - mW
      - tt
      - schematic stage, extracted OTA
@@ -294,7 +294,7 @@ Every figure in the table comes from the sign-off run of ``.ci/run`` on commit a
      - met on the schematic
    * - Residue margin inside plus and minus Vref over a full-scale sine
      - at least 100
-     - 172.7
+     - 172.8
      - mV
      - tt
      - schematic stage, extracted OTA
@@ -308,35 +308,35 @@ Every figure in the table comes from the sign-off run of ``.ci/run`` on commit a
      - met on the schematic
    * - Residue margin inside plus and minus Vref over a 33-step full-range staircase
      - at least 100
-     - 169.66
+     - 169.6
      - mV
      - ss_cold
      - schematic stage, extracted OTA
      - met on the schematic
    * - Largest difference between the model's and the transistors' residue over 33 DC inputs
      - at most 1
-     - 0.32898
+     - 0.15748
      - mV
-     - ff_hot
+     - tt
      - model against the schematic stage, extracted OTA
      - met on the schematic
    * - Model peak SNDR on the 120-tone QAM signal, with the auxiliary channel against without it
      - at least 4
-     - 3.7854
+     - 3.806
      - dB
      - ff_hot
      - model
      - missed on the schematic (stretch)
    * - Model peak SNDR on the 120-tone QAM signal, ideal 10-bit backend, printed
      - no limit
-     - 58.299
+     - 58.273
      - dB
      - tt
      - model
      - measured on the schematic (stretch)
    * - Model MTPR at the SNDR peak on the 120-tone QAM signal, printed
      - no limit
-     - 64.738
+     - 64.573
      - dB
      - tt
      - model
@@ -378,14 +378,14 @@ Every figure in the table comes from the sign-off run of ``.ci/run`` on commit a
      - met
    * - Step of the rebuilt input at the worst channel or reference boundary after the trim's per-code correction, every mismatch sample
      - at least -0.25, at most 0.25
-     - 1.4133
+     - 1.6342
      - mV
-     - ss_cold sample 4
+     - ss_cold sample 8
      - schematic stage, extracted OTA
      - missed on the schematic
    * - Step of the rebuilt input at the worst channel or reference boundary after the field recalibration of the channel offsets, every mismatch sample
      - at least -0.25, at most 0.25
-     - 0.30942
+     - 0.34302
      - mV
      - ss_cold sample 5
      - schematic stage, extracted OTA
