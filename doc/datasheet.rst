@@ -391,7 +391,7 @@ Every figure in the table comes from the sign-off run of ``.ci/run`` on commit 3
      - schematic stage, extracted OTA
      - missed on the schematic
 
-The drawn OTA's own configuration, ``signoff/ota.toml``, ended in SIGNOFF PASS in the same run: DRC clean in KLayout and Magic, LVS matched, a DC gain of 84.84 dB to 86.55 dB on the extracted layout, and both of its planted faults caught. The stage's two planted faults, the auxiliary channel's legs crossed at the top level and a decoder that ignores ``force_aux``, failed ``model_agreement`` and ``logic_failures`` as they must.
+The drawn OTA's own configuration, ``signoff/ota.toml``, ended in SIGNOFF PASS in the same run: DRC clean in KLayout and Magic, LVS matched, a DC gain of 84.84 dB to 86.57 dB on the extracted layout, and both of its planted faults caught. The stage's two planted faults, the auxiliary channel's legs crossed at the top level and a decoder that ignores ``force_aux``, failed ``model_agreement`` and ``logic_failures`` as they must.
 
 Three figures are missed. The channel step after the 27 C trim's correction alone misses the plan's ±0.25 mV at ss_cold (up to +1.41 mV) and ff_hot (up to −1.03 mV), as the two channels' offsets drift at random from the trim conditions (the analysis and three attempts are in the design notes, Channel step). The field recalibration brings every sample within +0.31 mV at ss_cold and −0.26 mV at ff_hot, still outside ±0.25 mV in 4 of 8 samples at ss_cold and 1 of 8 at ff_hot, where the ratio's drift and a reference term are left. The model's SNDR gain of 3.79 dB to 3.84 dB lies below the 4 dB stretch row, close to the 3.83 dB to 3.89 dB of an error-free stage on the same record (see Converter figures from the model).
 

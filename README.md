@@ -53,7 +53,7 @@ The table comes from the sign-off run `signoff run signoff/hoksam.toml` in `.ci/
 | Step of the rebuilt input at the worst channel or reference boundary after the trim's per-code correction, every mismatch sample | at least -0.25, at most 0.25 | 1.6342 | mV | ss_cold sample 8 | -0.88257 | 1.6342 | missed on the schematic |
 | Step of the rebuilt input at the worst channel or reference boundary after the field recalibration of the channel offsets, every mismatch sample | at least -0.25, at most 0.25 | 0.34302 | mV | ss_cold sample 5 | -0.18273 | 0.34302 | missed on the schematic |
 
-The drawn OTA has its own configuration, `signoff/ota.toml`, whose run in the same CI job ended in SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, and a DC gain of 86.55 dB at tt, 84.84 dB at ss_cold and 85.36 dB at ff_hot on the extracted layout, with both planted OTA faults caught. The stage's two planted faults (the auxiliary channel's legs crossed at the top level, and a decoder that ignores `force_aux`) were caught in the stage's run. The run misses the 30 minutes that CI aims at (see the design notes, Sign-off time).
+The drawn OTA has its own configuration, `signoff/ota.toml`, whose run in the same CI job ended in SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, and a DC gain of 86.57 dB at tt, 84.84 dB at ss_cold and 85.64 dB at ff_hot on the extracted layout, with both planted OTA faults caught. The stage's two planted faults (the auxiliary channel's legs crossed at the top level, and a decoder that ignores `force_aux`) were caught in the stage's run. The run misses the 30 minutes that CI aims at (see the design notes, Sign-off time).
 
 ## Using it
 
