@@ -338,7 +338,7 @@ Switch resistance of 2.9 kΩ at ss_cold
    Transmission gates of 4 µm and 8 µm low-Vt devices measured 2.9 kΩ at 0.9 V at ss_cold, where both devices are near threshold. In series with Cf and the OTA input that would put poles near 200 MHz and cost about 30 degrees of loop margin. The gates are now 12 µm and 24 µm (under 1 kΩ from 0.65 V to 1.15 V at ss_cold), with larger drivers for their gates.
 
 Summing-node switches larger than their pole needs
-   The switches between the summing nodes and the OTA inputs carry only the OTA's gate charge, and their own channel charge stays on the floating summing node through the hold phase, where it drifts with temperature apart in each channel (design review, Q6). They are now their own subcircuit, ``refmux_summing_switch``, of 4 µm and 8 µm low-Vt devices: about 2.9 kΩ at ss_cold against the OTA input's 0.27 pF, a pole near 200 MHz, 8 times the loop's crossover. The other refmux switches keep 12 µm and 24 µm. With the redrawn OTA at tt, ``signoff sim signoff/hoksam.toml noise --corner tt`` gave noise_main 167.36 µV against 167.45 µV before, and ``settle`` (the stretched-hold deck) 39.5 µV against 42.9 µV.
+   The switches between the summing nodes and the OTA inputs carry only the OTA's gate charge, and their own channel charge stays on the floating summing node through the hold phase, where it drifts with temperature apart in each channel (design review, Q6). They are now their own subcircuit, ``refmux_summing_switch``, of 4 µm and 8 µm low-Vt devices: about 2.9 kΩ at ss_cold against the OTA input's 0.27 pF, a pole near 200 MHz, 8 times the loop's crossover. The other refmux switches keep 12 µm and 24 µm. With the redrawn OTA at tt, ``signoff sim signoff/hoksam.toml noise --corner tt`` gave noise_main 167.36 µV against 167.45 µV before, and ``settle`` (the stretched-hold deck) 39.5 µV against 42.9 µV. Over the 8 samples of ``signoff sim signoff/hoksam.toml trim --corner ss_cold`` on commit 904b5fc, the drift of the auxiliary channel's zero-input residue less the main channel's, from the trim conditions to ss_cold, has a σ of 0.34 mV, against 0.45 mV with the 12/24 µm switches, 1.3 times less where about 1.8 times was expected. Each σ comes from 8 samples whose draws differ between the two drawings of the OTA, so each is uncertain by about a quarter. The recalibration removes this drift either way.
 
 Model
 -----
@@ -736,7 +736,7 @@ The term left after the recalibration
    The term comes from the samplers' summing-node transmission gates. When ``phi1e`` opens them, part of their channel charge lands on the floating summing node, and the share that lands there depends on the input switches' resistance, which moves with the input on each side. The charge therefore scales the signal and not the reference. The NMOS and PMOS halves inject charge of opposite sign and open at nearly the same instant, so the term is the small difference of two large parts. Which part wins moves with temperature, supply and the speed of the edges. Temperature alone and supply alone give −0.55 mV and +0.37 mV at the outer boundaries, and at ss_cold the two nearly cancel.
 
 Attempts on the recalibrated step
-   Each sizing below was first tried on the die without mismatch, as in the table above (outer steps m3 and p3, in mV). A change that moved the term the wrong way there was not carried on to the 8 mismatch samples.
+   Each sizing below was first tried on the die without mismatch, as in the table above, with ``--corner ff_hot --temp 85 --vdd 1.98`` for ff_hot (outer steps m3 and p3, in mV). A change that moved the term the wrong way there was not carried on to the 8 mismatch samples.
 
    ==================================================  ============  ============  ============  ============
    Change                                              −40 C, 1.8 V  27 C, 1.62 V  ss_cold       ff_hot
@@ -753,9 +753,10 @@ Attempts on the recalibrated step
    with those, phi1e drivers twice as wide                                         −1.00, −1.33  −0.10, −0.10
    with those, phi1e drivers three times as wide                                   −1.41, −1.40  −0.42, −0.40
    with those, summing-node PMOS halves twice as wide                              +1.42, +1.44  +0.12, +0.12
+   with those, input switches ideal (not a circuit)                                +0.07, +0.08  −0.05, −0.02
    ==================================================  ============  ============  ============  ============
 
-   Wider input switches take the temperature part and the supply part down together, but at ss_cold the two no longer cancel and the step grows. The edge speed and the balance of the two halves move the term by more than a millivolt either way. The landed sizes therefore sit close to a balance at ss_cold, and no sizing holds that balance over the crossings. With ideal input switches the term falls to the references' share at every condition tried, so the route is an input switch whose resistance does not move with the input: a bootstrapped switch that holds each gate a fixed voltage above its input. That is a new circuit in the sampler with its own lag and flash check, and it stands in ``signoff/pending`` as ``reference_term``.
+   Wider input switches take the temperature part and the supply part down together, but at ss_cold the two no longer cancel and the step grows. The edge speed and the balance of the two halves move the term by more than a millivolt either way. The landed sizes therefore sit close to a balance at ss_cold, and no sizing holds that balance over the crossings. With ideal input switches the term falls to about the references' share at every condition tried, so the route is an input switch whose resistance does not move with the input: a bootstrapped switch that holds each gate a fixed voltage above its input. That is a new circuit in the sampler with its own lag and flash check, and it stands in ``signoff/pending`` as ``reference_term``.
 
 The redrawn OTA and the smaller summing-node switches, on 8 samples
    ``signoff sim signoff/hoksam.toml trim --corner ss_cold,ff_hot,tt`` on the OTA with mirrored pairs and the refmux's 4/8 µm summing-node switches (extracted OTA, the rest on its schematic, commit 904b5fc) left recalibrated steps of +0.015 mV to +0.343 mV at ss_cold and −0.183 mV to +0.091 mV at ff_hot, with one sample outside ±0.25 mV of 16 (ss_cold sample 5, +0.343 mV at m3 and +0.299 mV at p3). The even part of the outer steps at ss_cold is +0.04 mV to +0.32 mV, +0.16 mV on average, and the inner steps are +0.02 mV to +0.15 mV. On the die without mismatch the smaller switches moved the ss_cold steps from +0.10 mV and +0.16 mV to +0.15 mV and +0.17 mV. The ratio's drift lies within −0.029% and +0.011% at ss_cold and −0.068% and +0.030% at ff_hot. After the 27 C trim alone the worst step is +1.634 mV (ss_cold sample 8, 14 of 24 outside), and the trimmed ratio is met at every corner (−0.077% to +0.050%).
