@@ -792,6 +792,32 @@ logic           1       0.1          0.1            37.1 to 37.2
 
 The spec rows came to 345 run-minutes, against 256 in the run of a09085b, and the faults took 7.1 minutes of wall time, most of it the model command again at three corners. The model command runs its decks three at a time, so its three corners and the run's other jobs held more simulations than the machine has cores, and its decks ran up to seven times slower than alone (``scaler`` 94 s against 13 s at ss_cold). The trim holds the run for its first 29 minutes: each of its 24 sessions takes about 5 CPU-minutes at ss_cold and ff_hot, so three rounds of 8 sessions need about 15 minutes on 8 cores even when nothing else runs. The 30 minutes that CI aims at is therefore missed by the trim alone, and every run-minute budget of the plan but the faults' stands in ``signoff/pending`` with its figure (``trim_run_minutes``, ``model_run_minutes``, ``stage_transient_minutes`` and ``ci_wall_time``).
 
+CPU time of this build
+   ``.ci/run`` now prints the CPU time of everything that it ran (user and system, from the shell's ``times``) and the core count. On commit 38bfe4d, in a fresh clone with an empty home, ``../shared`` beside it and nothing else on the 8-core machine, it took 39 min 53 s of wall time and printed 291.95 CPU-minutes of user time and 2.64 of system time, 294.6 CPU-minutes in all (``/usr/bin/time`` around it gave the same). ``signoff/hoksam.toml`` took 38 min 55 s (1958 s of spec rows and 376 s of planted faults) and ``signoff/ota.toml`` 2 min 30 s beside it. The commit before this build, 06328aa, run the same way on the same machine right after it, took 43 min 6 s of wall time and 305.6 CPU-minutes (302.7 of user time and 2.9 of system time, from ``/usr/bin/time``, as that commit's ``.ci/run`` prints no CPU time), while two trim sessions outside CI ran one after the other beside it for about 12 minutes. This build therefore costs 3.6% less CPU than the commit before it on the same machine. An earlier run on commit 41f6b4e, with three settle runs outside CI sharing the machine for part of it, took 44 min 13 s and 302.4 CPU-minutes.
+
+   The table gives each bench's run-minutes in both runs, from the run folders' file times. A run-minute is the wall time of one run, close to its CPU time as each simulation runs on one thread, but it grows when the machine holds more simulations than cores. The longest run and the minutes in the run are those of 38bfe4d.
+
+   ==========  ====  ====================  ====================  ===========  ==================
+   Bench       Runs  Run-minutes, 06328aa  Run-minutes, 38bfe4d  Longest run  Minutes in the run
+   ==========  ====  ====================  ====================  ===========  ==================
+   trim        24    139.3                 112.3                 6.1          2.0 to 19.8
+   flash       90    44.3                  38.1                  0.7          16.8 to 23.5
+   model       3     24.6                  24.3                  8.6          23.4 to 32.6
+   stage_dc    3     23.5                  23.1                  7.9          23.3 to 31.2
+   settle      3     12.6                  20.2                  7.0          1.0 to 8.2
+   stage_sine  1     8.2                   8.1                   8.1          23.3 to 31.4
+   ota_start   3     8.1                   6.9                   2.4          0.0 to 3.2
+   ota_loop    3     3.9                   6.1                   2.3          0.0 to 2.3
+   flow        1     3.2                   3.2                   3.2          26.2 to 29.4
+   ota_dc      3     4.3                   3.1                   1.1          0.0 to 1.1
+   power       1     3.3                   2.8                   2.8          23.3 to 26.1
+   noise       1     2.5                   2.1                   2.1          23.2 to 25.2
+   logic       1     0.1                   0.1                   0.1          26.1 to 26.2
+   all               277.9                 250.4
+   ==========  ====  ====================  ====================  ===========  ==================
+
+   The build adds CPU time in three benches, and the trim's sessions took less in this run. ``settle`` now runs 21 periods at the conversion rate at reltol 1e-4 besides the two stretched holds, about twice the former deck's CPU. ``ota_loop`` carries the clock generator, both samplers and the refmux, and ``lag`` and ``flash`` carry the stage's clock generator and phase loads (``lag`` runs inside the model command and again in its planted fault). The cut of CI's CPU time to three quarters that the plan's Verification section asks for is not part of this build, so ``ci_wall_time`` in ``signoff/pending`` keeps this run's figures.
+
 Model command over its 40 run-minutes
    The plan gives the model command and its planted fault 40 run-minutes. Its decks ran for 1140 s a corner in the run of a09085b. With KLU and capped steps in its block decks and stage deck (see Benches) they come to about 690 s alone at tt, and the model's own Icarus runs on the 64-frame record take about 80 s with one noise draw a conversion and only the rebuilt input written. In the run of a09b974 the command took 29.8 run-minutes at its three corners and about as much again for the fault, as the machine was oversubscribed.
 
