@@ -640,7 +640,7 @@ OTA loop in the stage's hold network
 
    The transient took about 90% of the draft's time, with its clock edges and the wide switches. It now runs 2300 ns in place of 3300 ns, reading the floating nodes at the end of the tenth hold, as the output common mode halves its error each period and is then within 0.1 mV of its level five periods later (tt). It also runs at reltol 1e-3, while the operating points and AC sweeps keep 1e-4. On the same deck at tt that moved no margin by 0.001 degree and took the transient from about 150 s to 56 s of CPU. KLU made the whole deck slower (203 s against 128 s at tt). The ten AC sweeps and three operating points take about 25 s.
 
-   The table compares the figures of ``signoff sim signoff/hoksam.toml ota_loop --corner CORNER -j 2`` on this change with those of the former deck, as it stood on commit 77a2227 (in brackets). The OTA is its extracted layout in both, and the OTA is unchanged since commit a09b974. The former deck read β at 1 kHz, the new one at 1 MHz.
+   The table compares the figures of ``signoff sim signoff/hoksam.toml ota_loop --corner CORNER -j 2`` on this change with those of the former deck, as it stood on commit 77a2227 (in brackets). The OTA is its extracted layout in both, on its first drawing, and the refmux has its 12/24 µm summing-node switches. The former deck read β at 1 kHz, the new one at 1 MHz. In the sign-off run of ``.ci/run`` on commit 38bfe4d, with the redrawn OTA and the 4/8 µm summing-node switches, the deck gave ``ota_loop_pm`` 84.44, 89.42 and 82.69 degrees, ``ota_cm_pm`` 73.51, 71.81 and 74.78 degrees, β 0.259, 0.275 and 0.244 and a crossover of 27.2, 23.9 and 34.9 MHz at tt, ss_cold and ff_hot, and ``ota_boost_pm`` 59.67 degrees at ff_hot.
 
    ===========================  ==================  ==================  ==================
    Figure                       tt                  ss_cold             ff_hot
