@@ -558,4 +558,4 @@ Layout
 .. image:: ota_layout.png
    :width: 50%
 
-The OTA is drawn by ``layout/ota.py`` (``make layout``), 198 µm by 261 µm, with a common-centroid input pair and dummies, each differential pair routed about a quiet track, and every simulation of the stage uses its extracted netlist. The other blocks are schematics, and the decoder is routed by the stock OpenROAD flow (``doc/decoder_layout.png``).
+The OTA is drawn by ``layout/ota.py`` (``make layout``), 214 µm by 271 µm, with a common-centroid input pair and dummies, each differential pair routed about a quiet track, and every simulation of the stage uses its extracted netlist. The other blocks are schematics, and the decoder is routed by the stock OpenROAD flow (``doc/decoder_layout.png``).

@@ -43,7 +43,10 @@ Main-channel noise of 224 µV at tt
    The first OTA had a 240 µm input pair for an offset sigma under 0.5 mV. Its gate capacitance brought β down to 0.21 from the planned 0.4, and the OTA's output noise rises as 1/β. The pair is now 144/0.3 (the same W/L and gm with a third of the capacitance), which lifts β to 0.30, the sinks run at a higher saturation voltage for less gm, and two crossed MIM capacitors (0.1 pF each) from outp to outn narrow the noise bandwidth. The noise bench's 1 GΩ holds were also made noiseless, as they are bench parts and added 116 µV at the output through Cf. noise_main went from 223.6 µV to 169.8 µV. The offset sigma grew to about 1.2 mV to 1.6 mV, above the plan's 0.5 mV, and is listed in ``signoff/pending``.
 
 Output common mode 40 mV low after the sink change
-   The fixed sink took 40 µA of the 72 µA cascode current, so the controlled sink ran at 31 µA against a 40 µA replica. The fixed sink is now 32 µA.
+   The fixed sink took 40 µA of the 72 µA cascode current, so the controlled sink ran at 31 µA against a 40 µA replica. The fixed sink was made 32 µA.
+
+Gain below 80 dB at 1.62 V and 85 C
+   The extracted OTA gave 71.4 dB on the ff process at 1.62 V and 85 C, 76.6 dB on tt and 79.7 dB on ss, while the three named corners gave 84.8 dB to 86.6 dB. The fold nodes sat 0.31 V to 0.33 V below the supply there, and with the outputs at 0.25 V above a common mode of 0.91 V to 0.92 V the PMOS cascodes kept 0.13 V to 0.16 V against a saturation voltage of 0.18 V to 0.22 V. The gain was lost at the ends of the swing, and the PMOS side, whose fold nodes also carry the short input pair's drain conductance, set the output resistance. Four changes mend it. The fold sources are 320 µm wide, so their saturation voltage falls to 0.15 V at tt and their reference resistor is 85 µm, which puts the fold nodes 0.26 V below the supply. The PMOS cascodes are 160 µm wide. The fixed sinks are 8.2 µm, so the controlled sinks carry their replica's share and the output common mode sits at 0.89 V at tt (it was 0.91 V, as the cascode current had grown to 74 µA with the fold sources). And the PMOS boosters' mirrors are 0.7 µm and 1 µm long, which raises each booster's gain about 6 dB. The NMOS reference resistor is 120 µm, giving the NMOS cascodes 0.05 V more at the bottom of the swing, where ``vref_n`` rose to 0.56 V at 1.98 V and 85 C. On the schematic on ff at 1.62 V and 85 C, which gave 72.6 dB before, the new bias and sizes alone give 79.5 dB, the longer booster mirrors alone 79.6 dB, and both together 85.9 dB (plain ngspice runs of signoff's ``ota_dc`` deck). The row ``ota_dc_gain_ranges`` now runs ``ota_dc`` at both ends of the supply and temperature ranges on each process.
 
 OTA layout
 ----------
@@ -54,7 +57,7 @@ OTA layout
    :width: 60%
 
 Floorplan
-   The OTA is 198 µm by 261 µm (51752 µm² in LVS). Its devices stand in eight rows, and the rows stand in pairs that face one routing channel between them, the upper row drawn mirrored. From the bottom up the pairs are the CMFB switches' PMOS and NMOS, then the MIM capacitors alone, then the core NMOS (input pair, tail, NMOS cascodes, sinks, and the boosters' NMOS) with the core PMOS (fold sources, PMOS cascodes, and the boosters' PMOS), then the bias PMOS with the bias NMOS, and last the three poly resistors alone. The fold nodes, the sinks and the boosters' inputs thus stay inside one channel. The input pair stands first in its row, next to the left edge, so its gates reach their tracks in 7 µm.
+   The OTA is 214 µm by 271 µm (57909 µm² in LVS). Its devices stand in eight rows, and the rows stand in pairs that face one routing channel between them, the upper row drawn mirrored. From the bottom up the pairs are the CMFB switches' PMOS and NMOS, then the MIM capacitors alone, then the core NMOS (input pair, tail, NMOS cascodes, sinks, and the boosters' NMOS) with the core PMOS (fold sources, PMOS cascodes, and the boosters' PMOS), then the bias PMOS with the bias NMOS, and last the three poly resistors alone. The fold nodes, the sinks and the boosters' inputs thus stay inside one channel. The input pair stands first in its row, next to the left edge, so its gates reach their tracks in 7 µm. The boosters start at one place in both core rows, with empty room before them in the shorter row, because each booster's inner nodes run on one track shared with the others.
 
    Each row is a set of strips, runs of equal fingers on one diffusion. The source and drain columns of a strip gather on met2 bars on one side of it and its gates on met2 bars on the other, with a shared source's bar between the two drain bars. A met4 riser takes each bar to a met3 track in the row's channel. The risers of the two rows of a pair stand on alternate 0.7 µm places, so they never meet. Met2 spines at the left join a net's tracks across channels and carry the port labels of ``vdd``, ``vss``, ``outp`` and ``outn``. The other ports have their labels on their own tracks. Every NMOS row sits in a p-tap ring on ``vss``, every PMOS row in an n-well with an n-tap ring on ``vdd``, and the resistor row in a p-tap ring as well.
 
@@ -72,22 +75,22 @@ Fold-source supply
    The fold sources' ``vdd`` bar carries 320 µA along 78.9 µm of met2. It is 2.0 µm wide and has four risers within its first 10 µm, next to the ``vdd`` spines. From met2's 0.125 Ω per square (the kit's Magic technology file), the bar is 4.9 Ω end to end, and the farthest finger's source sits 0.59 mV below the risers (the current of each source column summed along the bar). The four via2 and via3 stacks in parallel, at 4.5 Ω and 3.41 Ω each from the same file, add 0.63 mV. The drawing of commit 06328aa had a bar of 0.32 µm with one riser: 30.8 Ω, 4.71 mV along the bar and 2.5 mV in its one via stack. Capacitance-only extraction sees none of these drops. The ``vdd`` and ``vss`` spines, 0.37 µm of met2 that carry the whole supply current to the port labels, are not sized for current either and have not been estimated.
 
 Wiring capacitance
-   The extraction (``signoff extract signoff/ota.toml ota``, capacitance only) gives these totals per net, coupling included, on the drawing of this routing (``make layout``) and on that of commit 06328aa. The shields turn coupling between signals into capacitance to a supply, so the totals change little, and the longer channels and spine columns add 5 fF to 16 fF to the spined nets. The input routes lost 11 fF a side. About 70 fF of each fold node lies inside the fold and input strips, between the drain columns and their neighbours.
+   The extraction (``signoff extract signoff/ota.toml ota``, capacitance only) gives these totals per net, coupling included, on the present drawing (``make layout``), on that of commit 3ec48ab, which had the same routing with narrower fold sources and PMOS cascodes, and on that of commit 06328aa. The wider devices add 30 fF to each fold node, 14 fF to each output and 12 fF to each PMOS cascode gate. The shields turn coupling between signals into capacitance to a supply, so the totals change little, and the longer channels and spine columns add 5 fF to 16 fF to the spined nets. The input routes lost 11 fF a side. About 70 fF of each fold node lies inside the fold and input strips, between the drain columns and their neighbours.
 
-   ========================  ===============  ===============  ===============
-   Net                       Extracted (fF)   Commit 06328aa   Estimate (fF)
-   ========================  ===============  ===============  ===============
-   ``outp``, ``outn``        112.9, 112.4     100.2, 106.5     32.5 each
-   ``fold_p``, ``fold_n``    126.0, 125.5     117.7, 113.9     15 each
-   ``sink_p``, ``sink_n``    50.0, 50.8       51.8, 51.0       8 each
-   ``gate_pp``, ``gate_pn``  94.1, 93.3       77.8, 82.4       5 each
-   ``gate_np``, ``gate_nn``  75.4, 75.5       64.2, 64.5       5 each
-   ``cmfb``                  94.4             77.3             10
-   ``tail``                  84.2             86.2             10
-   ``inp``, ``inn``          18.8, 18.8       29.9, 29.0       10 each
-   ========================  ===============  ===============  ===============
+   ========================  ===============  ===============  ===============  ===============
+   Net                       Extracted (fF)   Commit 3ec48ab   Commit 06328aa   Estimate (fF)
+   ========================  ===============  ===============  ===============  ===============
+   ``outp``, ``outn``        127.2, 126.7     112.9, 112.4     100.2, 106.5     32.5 each
+   ``fold_p``, ``fold_n``    156.1, 155.7     126.0, 125.5     117.7, 113.9     15 each
+   ``sink_p``, ``sink_n``    53.8, 54.6       50.0, 50.8       51.8, 51.0       8 each
+   ``gate_pp``, ``gate_pn``  106.0, 105.1     94.1, 93.3       77.8, 82.4       5 each
+   ``gate_np``, ``gate_nn``  79.0, 79.1       75.4, 75.5       64.2, 64.5       5 each
+   ``cmfb``                  94.3             94.4             77.3             10
+   ``tail``                  84.2             84.2             86.2             10
+   ``inp``, ``inn``          18.8, 18.8       18.8, 18.8       29.9, 29.0       10 each
+   ========================  ===============  ===============  ===============  ===============
 
-   The same extractions give the coupling of each pair of nets below, on the ``p`` side and the ``n`` side. A difference between the two sides turns a common-mode move into a differential one. In commit 06328aa the CMFB node reached ``inn`` alone.
+   The same extractions give the coupling of each pair of nets below, on the ``p`` side and the ``n`` side. The drawing of commit 3ec48ab gave the same figures but 2.84 fF between the fold nodes. A difference between the two sides turns a common-mode move into a differential one. In commit 06328aa the CMFB node reached ``inn`` alone.
 
    ======================================================  ============  ================
    Coupling (fF)                                           Extracted     Commit 06328aa
@@ -96,7 +99,7 @@ Wiring capacitance
    ``outp`` to ``gate_pn``, ``outn`` to ``gate_pp``        0.34, 0.34    0.36, 13.16
    ``fold_n`` to ``gate_np``, ``fold_p`` to ``gate_nn``    0.13, 0.13    0.25, 10.38
    ``inp`` to ``inn``                                      2.29          9.27
-   ``fold_p`` to ``fold_n``                                2.84          13.05
+   ``fold_p`` to ``fold_n``                                2.77          13.05
    ======================================================  ============  ================
 
 Dummies counted as an extra input device
@@ -117,7 +120,7 @@ Booster loop margin of 42.6 degrees at ff_hot
 Supply current 14% below the schematic's
    The extracted OTA drew 0.382 mA in ``ota_dc`` at tt against 0.444 mA on the schematic, and its reference sat at 81.4 mV on ``ref_src`` against 91.8 mV. Two causes shared it. Each straight segment of a poly resistor adds a pair of heads (about 300 Ω at 1 µm wide in the kit's model), so the 30 µm reference resistor in two segments was 3.8% high and the current fell by twice that. And ``xref_n2`` was drawn as four fingers of 4 µm, which fall in another model bin than the schematic's one 16 µm device. The reference resistor is now one segment, the 140 µm and 90 µm resistors are four and three segments (about 2% high, so ``vref_n`` is 425 mV against 415 mV at tt), and ``xref_n2`` is one finger. The supply current is now 0.4444 mA on both, and the reference voltages agree to 0.1 mV. Drawing the resistor segments shorter is no way out, as LVS compares their summed length within 1%.
 
-   The schematic also writes the input pair (144 µm), the cascodes (80 µm and 40 µm) and the boosters' pairs (20 µm and 10 µm) as one wide device each, which the layout draws as fingers of 9 µm, 10 µm and 5 µm in other model bins. If fingers of the unit width are meant, as for the ratioed bias devices, the schematic should say so with ``nf``.
+   The schematic also writes the input pair (144 µm), the cascodes (160 µm and 40 µm) and the boosters' pairs (20 µm and 10 µm) as one wide device each, which the layout draws as fingers of 9 µm, 10 µm and 5 µm in other model bins. If fingers of the unit width are meant, as for the ratioed bias devices, the schematic should say so with ``nf``.
 
 Hold operating points off by up to 14 mV in the loop and noise decks
    ``ota_loop`` at ff_hot stopped with its hold operating point 14.3 mV from the transient, and ``noise`` at tt came within 0.4 mV of its 10 mV bound. Both decks held the summing nodes at the transient's values through ``$`` strings, which keep six digits, and the OTA's open-loop gain turns that half microvolt of rounding into 10 mV to 20 mV at the outputs. The decks now hold the summing nodes at the measured vectors. The hold error is now 8.5 mV at ff_hot and 1.3 mV at tt in ``ota_loop``, and 0.3 mV in ``noise`` at tt. The one at ff_hot is still close to its bound. In the stage's hold network ``ota_loop`` now lands within 0.02 mV at tt and 2.6 mV at ff_hot (see Benches).
@@ -141,44 +144,54 @@ Planted fault named for a check it did not make
    The fault ``centroid_pair`` wires the gate of one finger of ``xin_p`` to ``inn``, which LVS catches. A pair drawn without a common centroid passes every check, so the name promised a test that no check makes. The fault is now ``input_finger_on_other_input``. No check covers the common centroid of the pairs, which stands only in the drawing.
 
 Results
-   The table comes from ``signoff run -j 2 --out build/signoff/ota_layout signoff/ota.toml`` on the drawing described above (2026-12-21, 287 s with two cores, SIGNOFF PASS). The gain is simulated on the extracted layout.
+   The table comes from ``signoff run -j 4 signoff/ota.toml`` on the drawing described above (2026-12-22, SIGNOFF PASS), with the schematic's gain from ``signoff sim signoff/ota.toml ota_dc --schematic``. The gain is simulated on the extracted layout.
 
    ============================================  ===========================================
    Check                                         Result
    ============================================  ===========================================
    DRC, KLayout deck and Magic's full rules      no violation
    LVS, Magic and netgen                         100 devices and 11 ports match
-   Area                                          51752 µm² (46899 µm² in commit 06328aa)
-   ``ota_dc_gain`` at tt                         86.57 dB (schematic 86.3 dB)
-   ``ota_dc_gain`` at ss_cold                    84.84 dB (schematic 84.36 dB)
-   ``ota_dc_gain`` at ff_hot                     85.64 dB
-   Fault ``reversed_booster``                    caught by the gain, −6.9 dB to 58.8 dB
+   Area                                          57909 µm² (51752 µm² in commit 3ec48ab)
+   ``ota_dc_gain`` at tt                         93.06 dB (schematic 92.78 dB)
+   ``ota_dc_gain`` at ss_cold                    90.62 dB (schematic 90.07 dB)
+   ``ota_dc_gain`` at ff_hot                     91.97 dB (schematic 92.02 dB)
+   Fault ``reversed_booster``                    caught by the gain, −120 dB to 57.0 dB
    Fault ``input_finger_on_other_input``         caught by LVS, 20 low-Vt NMOS against 19
    ============================================  ===========================================
 
-   The whole-stage configuration simulates the extracted OTA in every deck. These runs of ``signoff sim signoff/hoksam.toml BENCH --corner tt,ss_cold,ff_hot -j 2`` (``settle`` at tt alone) used this drawing, and the same commands on the drawing of commit 06328aa give the middle column.
+   The row ``ota_dc_gain_ranges`` of the stage's configuration runs the same deck at 1.62 V and 1.98 V, −40 C and 85 C on each corner's process. ``signoff sim signoff/ota.toml ota_dc --corner tt,ss_cold,ff_hot --at vdd=1.62,1.8,1.98 --at temp=-40,27,85`` on this drawing gives these gains in dB, with those of commit 3ec48ab in brackets.
 
-   ====================  ========  ==============  ==============  ==================
-   Row                   Corner    This drawing    Commit 06328aa  Schematic
-   ====================  ========  ==============  ==============  ==================
-   ``ota_dc_gain``       tt        86.57 dB        86.55 dB        86.3 dB
-   ``ota_dc_gain``       ss_cold   84.84 dB        84.84 dB        84.36 dB
-   ``ota_dc_gain``       ff_hot    85.64 dB        85.36 dB
-   ``residue_settling``  tt        42.9 µV         44.9 µV         44 µV
-   ``ota_loop_pm``       tt        82.2 degrees    82.3 degrees
-   ``ota_loop_pm``       ss_cold   86.9 degrees    86.7 degrees
-   ``ota_loop_pm``       ff_hot    79.9 degrees    80.0 degrees    81.4 degrees
-   ``ota_cm_pm``         tt        70.2 degrees    69.2 degrees
-   ``ota_cm_pm``         ss_cold   68.2 degrees    67.4 degrees    64.8 degrees
-   ``ota_cm_pm``         ff_hot    71.9 degrees    70.9 degrees
-   ``ota_boost_pm``      tt        63.2 degrees    63.2 degrees
-   ``ota_boost_pm``      ss_cold   63.3 degrees    63.3 degrees
-   ``ota_boost_pm``      ff_hot    59.8 degrees    59.9 degrees    57.9 degrees
-   ====================  ========  ==============  ==============  ==================
+   =========  ==================  ==================  ==================  ==================
+   Process    1.62 V, −40 C       1.62 V, 85 C        1.98 V, −40 C       1.98 V, 85 C
+   =========  ==================  ==================  ==================  ==================
+   tt         91.26 (84.68)       88.19 (76.64)       95.43 (89.43)       93.28 (87.25)
+   ss         90.62 (84.84)       89.32 (79.74)       95.01 (89.74)       94.03 (87.95)
+   ff         91.49 (84.18)       85.82 (71.38)       95.57 (89.10)       91.97 (85.64)
+   =========  ==================  ==================  ==================  ==================
 
-   The feedback factor in ``ota_loop`` rose from 0.293 to 0.299 at tt with the shorter input routes, and the output common mode in ``ota_dc`` moved by −2.0 mV at tt, −4.5 mV at ss_cold and +2.3 mV at ff_hot. The schematic column gives the schematic's figure at that corner from the sign-off run of 2026-12-20, where it is known. ``noise_main``, ``power`` and ``ota_startup`` were not run on this drawing. On that of commit 06328aa they gave 168.0 µV, 0.878 mW and 2.388 µs at tt.
+   The whole-stage configuration simulates the extracted OTA in every deck. These runs of ``signoff sim signoff/hoksam.toml ota_loop ota_start noise power settle --corner tt,ss_cold,ff_hot`` used this drawing, and the same command on commit 3ec48ab gives the other column. ``ota_loop`` closes the OTA in the stage's hold network (see Benches).
 
-   The loop rows above come from the former ``ota_loop``, whose network was lighter than the stage's. In the stage's hold network (see Benches) the same drawing gives a loop margin of 85.9, 93.0 and 84.2 degrees, a common-mode margin of 73.1, 71.5 and 74.1 degrees and a booster margin of 64.1, 64.6 and 59.2 degrees at tt, ss_cold and ff_hot, with a crossover of 24.4, 21.7 and 31.1 MHz (``signoff sim signoff/hoksam.toml ota_loop --corner CORNER -j 2``).
+   ====================  ========  ==============  ==============
+   Row                   Corner    This drawing    Commit 3ec48ab
+   ====================  ========  ==============  ==============
+   ``ota_loop_pm``       tt        83.1 degrees    84.4 degrees
+   ``ota_loop_pm``       ss_cold   88.4 degrees    89.4 degrees
+   ``ota_loop_pm``       ff_hot    81.3 degrees    82.7 degrees
+   ``ota_cm_pm``         tt        75.2 degrees    73.5 degrees
+   ``ota_cm_pm``         ss_cold   73.6 degrees    71.8 degrees
+   ``ota_cm_pm``         ff_hot    76.3 degrees    74.8 degrees
+   ``ota_boost_pm``      tt        62.1 degrees    63.5 degrees
+   ``ota_boost_pm``      ss_cold   63.5 degrees    63.9 degrees
+   ``ota_boost_pm``      ff_hot    55.9 degrees    59.7 degrees
+   ``ota_startup``       ss_cold   2.788 µs        2.388 µs
+   ``residue_settling``  tt        13.0 µV         9.5 µV
+   ``residue_settling``  ss_cold   5.4 µV          4.6 µV
+   ``residue_settling``  ff_hot    5.6 µV          10.3 µV
+   ``noise_main``        tt        166.03 µV       167.36 µV
+   ``power``             tt        0.8727 mW       0.8794 mW
+   ====================  ========  ==============  ==============
+
+   The longer mirrors of the PMOS boosters lower their mirror poles, which costs the booster loop 3.8 degrees at ff_hot. Start-up takes 2.388 µs at tt (2.188 µs before) and 2.188 µs at ff_hot, as before. The offset sigma of ``ota_dc`` on the ss process at 27 C and 1.8 V over 40 samples is 1.34 mV on this drawing against 1.45 mV on commit 3ec48ab.
 
 Decision path
 -------------

@@ -420,3 +420,23 @@ The recalibration changes the trim and the backend's arithmetic, so one reviewer
      - minor
      - The attempts are in the design notes, Sign-off time, and the script is committed with its target.
      - The design notes and the repository.
+
+Cases found at the crossings
+----------------------------
+
+A case run outside the project on the crossings of supply and temperature found a row that the three named corners did not reach.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - OTA gain 71.4 dB on ff at 1.62 V and 85 C, cascodes out of headroom.
+     - blocks ota_dc_gain
+     - Wider fold sources and cascodes, bias levels moved, longer booster mirrors.
+     - ``ota_dc_gain_ranges``.

@@ -23,11 +23,11 @@ TAIL_W, TAIL_L, TAIL_FINGERS = 6.0, 2.0, 16            # xtail 96/2, xtail_diode
 PAIR_W, PAIR_L = 9.0, 0.3                              # xin_p, xin_n 144/0.3, 16 fingers each
 PAIR_PATTERN = "ABBAABBAABBAABBA"                      # two-finger units, common centroid
 CAS_N_W, CAS_N_L, CAS_N_FINGERS = 10.0, 0.5, 4         # xcas_np, xcas_nn 40/0.5
-CAS_P_W, CAS_P_L, CAS_P_FINGERS = 10.0, 0.5, 8         # xcas_pp, xcas_pn 80/0.5
-FOLD_W, FOLD_L = 12.5, 2.0                             # xfold_p, xfold_n 200/2, 16 fingers each
+CAS_P_W, CAS_P_L, CAS_P_FINGERS = 10.0, 0.5, 16        # xcas_pp, xcas_pn 160/0.5
+FOLD_W, FOLD_L = 20.0, 2.0                             # xfold_p, xfold_n 320/2, 16 fingers each
 FOLD_PATTERN = "ABBAABBAABBAABBA"                      # two-finger units, common centroid
 FOLD_SUPPLY_W, FOLD_SUPPLY_RISERS = 2.0, 4             # vdd bar of the fold strip, 320 uA along 78 um
-SINK_W, SINK_L = 3.5, 2.0                              # xsink_p, xsink_n 7/2, two fingers each, one a strip
+SINK_W, SINK_L = 4.1, 2.0                              # xsink_p, xsink_n 8.2/2, two fingers each, one a strip
 CTL_W, CTL_L = 4.5, 2.0                                # xctl_p, xctl_n 9/2, two fingers each, one a strip
 SENSE_SIDE = 8.66                                      # xsense_p, xsense_n
 SWITCHED_SIDE = 8.66                                   # xswitched_p, xswitched_n
@@ -39,7 +39,7 @@ REF_N2_W, REF_N2_L = 16.0, 2.0                         # xref_n2, one finger as 
 PUNIT_W, PUNIT_L = 8.0, 2.0                            # PMOS bias unit on pbias
 NCAS_W, NCAS_L = 5.0, 0.5                              # xrefn_diode, xsink_series, xcm_series
 PCAS_W, PCAS_L = 10.0, 0.5                             # xrefp_diode, xfold_series
-FOLD_DIODE_W, FOLD_DIODE_L = 12.5, 2.0                 # xfold_diode
+FOLD_DIODE_W, FOLD_DIODE_L = 20.0, 2.0                 # xfold_diode
 START_PULL_W, START_PULL_L = 0.42, 20.0
 START_SENSE_W, START_SENSE_L = 2.0, 1.0
 START_KICK_W, START_KICK_L = 1.0, 1.0
@@ -49,12 +49,14 @@ BOOST_N_PAIR_W, BOOST_N_PAIR_L = 5.0, 0.5              # ota_booster_n xin, xref
 BOOST_P_PAIR_W, BOOST_P_PAIR_L = 10.0, 0.5             # ota_booster_p xin, xref 20/0.5, two fingers
 BOOST_SMALL_N_W, BOOST_SMALL_N_L = 1.0, 0.5
 BOOST_SMALL_P_W, BOOST_SMALL_P_L = 2.0, 0.35
+BOOST_P_MIRROR_N_W, BOOST_P_MIRROR_N_L = 2.0, 1.0      # ota_booster_p xturn_load, xpull
+BOOST_P_MIRROR_P_W, BOOST_P_MIRROR_P_L = 4.0, 0.7      # ota_booster_p xload_in, xload_ref, xturn, xpush
 BOOST_N_COMP_SIDE = 5.0
 BOOST_P_COMP_SIDE = 10.0
 # Resistor lengths as Magic extracts them, split into equal straight segments
 REF_R_L, REF_R_SEGMENTS = 30.0, 1
-REFN_R_L, REFN_R_SEGMENTS = 140.0, 4
-REFP_R_L, REFP_R_SEGMENTS = 90.0, 3
+REFN_R_L, REFN_R_SEGMENTS = 120.0, 4
+REFP_R_L, REFP_R_SEGMENTS = 85.0, 3
 RES_W = 1.0
 
 # Quiet nets: supplies and bias lines, which may shield signals
@@ -390,6 +392,16 @@ class Capacitor:
         return [(self.top_net, x0 + 400, y0 + s - 165), (self.bottom_net, bx, by)]
 
 
+class Gap:
+    """Empty room in a row, so that blocks in the facing row line up."""
+
+    def __init__(self, width):
+        self.width, self.below, self.above = width, 0, 0
+
+    def draw(self, d, x0, yd):
+        return []
+
+
 # Circuit
 def switch_pair(a, b, on, on_b):
     return (Strip("n", SWITCH_N_W, SWITCH_N_L, [a, b], [on], lvt=True),
@@ -410,9 +422,9 @@ def booster_p(name, inp, ref, out):
     """ota_booster_p: NMOS pair senses a PMOS cascode source, drives its gate."""
     t, di, dr, turn = name + "_tail", name + "_d_in", name + "_d_ref", name + "_turn"
     nmos = [Strip("n", BOOST_P_PAIR_W, BOOST_P_PAIR_L, [di, t, dr, t, di], [inp, ref, ref, inp], lvt=True),
-            Strip("n", BOOST_SMALL_N_W, BOOST_SMALL_N_L, [turn, "vss", out], [turn, turn])]
-    pmos = [Strip("p", BOOST_SMALL_P_W, BOOST_SMALL_P_L, [di, "vdd", turn], [di, di], lvt=True),
-            Strip("p", BOOST_SMALL_P_W, BOOST_SMALL_P_L, [dr, "vdd", out], [dr, dr], lvt=True)]
+            Strip("n", BOOST_P_MIRROR_N_W, BOOST_P_MIRROR_N_L, [turn, "vss", out], [turn, turn])]
+    pmos = [Strip("p", BOOST_P_MIRROR_P_W, BOOST_P_MIRROR_P_L, [di, "vdd", turn], [di, di], lvt=True),
+            Strip("p", BOOST_P_MIRROR_P_W, BOOST_P_MIRROR_P_L, [dr, "vdd", out], [dr, dr], lvt=True)]
     return nmos, pmos, t, Capacitor(out, "vss", BOOST_P_COMP_SIDE)
 
 
@@ -495,6 +507,10 @@ def circuit():
         Strip("p", FOLD_DIODE_W, FOLD_DIODE_L, ["fold_ref", "vdd"], ["pfold"]),
     ]
     boost_p = bnp[1] + bnn[1] + bpp[1] + bpn[1]
+    # Start both rows' boosters at one place, as the boosters share their inner tracks
+    shift = sum(b.width + STRIP_GAP for b in core_p) - sum(b.width + STRIP_GAP for b in core_n)
+    core_n.append(Gap(max(shift, 0)))
+    core_p.append(Gap(max(-shift, 0)))
     # Common-mode feedback switches
     switches = [
         switch_pair("cm_bot_p", "vcm", "phi1", "phi1_b"),

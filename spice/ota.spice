@@ -28,12 +28,12 @@ xcomp out vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ sets the booster bandwidth
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ copies the 10 uA reference
 xin d_in in tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ wide low-Vt pair keeps its drain in saturation at 1.62 V
 xref d_ref ref tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ matches xin
-xload_in d_in d_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ small diode keeps the mirror pole near 1 GHz
-xload_ref d_ref d_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches xload_in
-xturn turn d_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mirrors the sense side downward
-xturn_load turn turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small diode for the pull device
-xpull out turn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ pulls out when in rises
-xpush out d_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ pushes out when in falls
+xload_in d_in d_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ long mirror for output resistance, the booster's gain
+xload_ref d_ref d_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches xload_in
+xturn turn d_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ mirrors the sense side downward
+xturn_load turn turn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ diode for the pull device, long like the mirror
+xpull out turn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ pulls out when in rises, long for output resistance
+xpush out d_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ pushes out when in falls, long for output resistance
 xcomp out vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ sets the booster bandwidth
 .ends
 
@@ -61,8 +61,8 @@ xtail_diode ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=6.0 l=2 ad=1.74 as=1.7
 * current. A low-Vt diode on each gives the gate level for the cascoded mirrors below.
 xbias_refn ncas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 10 uA into the NMOS reference
 xrefn_diode ncas ncas vref_n vss sky130_fd_pr__nfet_01v8_lvt w=5.0 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 1/8 of an NMOS cascode
-xrefn_r vref_n vss vss sky130_fd_pr__res_high_po w=1 l=140   $ about 0.42 V for the sink drains, headroom for quiet sinks
-xrefp_r vdd vref_p vss sky130_fd_pr__res_high_po w=1 l=90   $ about vdd - 0.3 V for the fold nodes
+xrefn_r vref_n vss vss sky130_fd_pr__res_high_po w=1 l=120   $ about 0.36 V for the sink drains at tt, the rest of the bottom headroom to the NMOS cascodes
+xrefp_r vdd vref_p vss sky130_fd_pr__res_high_po w=1 l=85   $ about vdd - 0.26 V for the fold nodes at tt, 0.11 V over the fold sources' saturation voltage
 xrefp_diode pcas pcas vref_p vdd sky130_fd_pr__pfet_01v8_lvt w=10.0 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 1/8 of a PMOS cascode
 xbias_refp pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA through the PMOS reference
 
@@ -70,7 +70,7 @@ xbias_refp pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd
 * The series low-Vt devices hold each diode's drain at the level the boosters
 * hold on the matching core device, so the copies are exact.
 xbias_fold pfold nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 10 uA from the fold diode
-xfold_diode fold_ref pfold vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58   $ 1/16 of a fold source, one finger
+xfold_diode fold_ref pfold vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 1/16 of a fold source, one finger
 xfold_series pfold pcas fold_ref vdd sky130_fd_pr__pfet_01v8_lvt w=10.0 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ holds fold_ref at vref_p
 xbias_sink nsink pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 10 uA to the sink diode
 xsink_series nsink ncas sink_ref vss sky130_fd_pr__nfet_01v8_lvt w=5.0 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ holds sink_ref at vref_n
@@ -85,12 +85,12 @@ xin_p fold_n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.3 ad=41.76 as=41
 xin_n fold_p inn tail vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.3 ad=41.76 as=41.76 pd=288.58 ps=288.58   $ matches xin_p
 
 * Fold sources
-xfold_p fold_p pfold vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=2 nf=16 ad=58.0 as=58.0 pd=400.58 ps=400.58   $ 160 uA, wide for offset, 0.25 V saturation drop
-xfold_n fold_n pfold vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=2 nf=16 ad=58.0 as=58.0 pd=400.58 ps=400.58   $ matches xfold_p
+xfold_p fold_p pfold vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=2 nf=16 ad=92.8 as=92.8 pd=640.58 ps=640.58   $ 160 uA, wide for a 0.15 V saturation voltage, which leaves the cascodes room at 1.62 V
+xfold_n fold_n pfold vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=2 nf=16 ad=92.8 as=92.8 pd=640.58 ps=640.58   $ matches xfold_p
 
 * PMOS cascodes
-xcas_pp outp gate_pp fold_p vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ wide for a small drop at the top
-xcas_pn outn gate_pn fold_n vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58   $ matches xcas_pp
+xcas_pp outp gate_pp fold_p vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58   $ wide for a small saturation voltage at the top of the swing
+xcas_pn outn gate_pn fold_n vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58   $ matches xcas_pp
 xboost_pp vdd vss fold_p vref_p gate_pp nbias ota_booster_p
 xboost_pn vdd vss fold_n vref_p gate_pn nbias ota_booster_p
 
@@ -101,8 +101,8 @@ xboost_np vdd vss sink_p vref_n gate_np pbias ota_booster_n
 xboost_nn vdd vss sink_n vref_n gate_nn pbias ota_booster_n
 
 * Current sinks
-xsink_p sink_p nsink vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 nf=2 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ 32 uA fixed, the fold current less the input, narrow for low gm
-xsink_n sink_n nsink vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 nf=2 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ matches xsink_p
+xsink_p sink_p nsink vss vss sky130_fd_pr__nfet_01v8 w=8.2 l=2 nf=2 ad=2.378 as=2.378 pd=16.98 ps=16.98   $ 36 uA fixed, so the controlled half carries its replica's share and the outputs sit near vcm, narrow for low gm
+xsink_n sink_n nsink vss vss sky130_fd_pr__nfet_01v8 w=8.2 l=2 nf=2 ad=2.378 as=2.378 pd=16.98 ps=16.98   $ matches xsink_p
 xctl_p sink_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 nf=2 ad=2.61 as=2.61 pd=18.58 ps=18.58   $ 40 uA under common-mode control, narrow for low gm
 xctl_n sink_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 nf=2 ad=2.61 as=2.61 pd=18.58 ps=18.58   $ matches xctl_p
 
