@@ -163,7 +163,8 @@ def run(arguments):
     # Session at the working conditions
     session_arguments = trim.parse_arguments(
         ["--corner", arguments.corner, "--temp", str(arguments.temp), "--vdd", str(arguments.vdd),
-         "--seed", str(arguments.seed), "--reltol", str(arguments.reltol)]
+         "--seed", str(arguments.seed), "--reltol", str(arguments.reltol),
+         "--away-reltol", str(arguments.reltol)]
         + (["--mismatch"] if die["mismatch"] else [])
         + ["--dir", str(arguments.dir or ROOT / "build" / "recal")]
         + (["--stage", *map(str, arguments.stage)] if arguments.stage else []))

@@ -31,6 +31,9 @@ NEAR_PCT = 0.15           # search trials nearer zero than this read their full 
 FAR_CODES = 8             # and so do trials further than this from the nearest full line
 MOST_READINGS = 40
 
+# Ends of the supply and temperature ranges that the typical corner leaves out: temperature, supply
+RANGE_ENDS = (("cold", -40.0, 1.62), ("hot", 85.0, 1.62))
+
 # Decoder walk at the start of each transient: input and code
 WALK = ((-2 * VREF, 0), (0.6 * VREF, 3), (2 * VREF, 4))
 
@@ -127,8 +130,16 @@ def parse_arguments(argv):
                         help="netlists that define the hoksam subcircuit in place of the "
                              "project's spice/ files (test fixtures)")
     parser.add_argument("--reltol", type=float, default=1e-3,
-                        help="transient reltol (default 1e-3, which agreed with 1e-6 within "
-                             "3 uV of main residue on the stage at tt)")
+                        help="transient reltol at the trim conditions (default 1e-3, which "
+                             "agreed with 1e-6 within 3 uV of main residue on the stage at tt, "
+                             "27 C and 1.8 V)")
+    parser.add_argument("--away-reltol", type=float, default=1e-4,
+                        help="transient reltol at any other conditions (default 1e-4, which "
+                             "agreed with 1e-5 and 0.5 ns steps within 0.005%% of ratio on the "
+                             "stage at tt, -40 C and 1.62 V, where 1e-3 read it about 0.09%% low)")
+    parser.add_argument("--range-ends", action="store_true",
+                        help="where the session measures at the trim conditions, also read the "
+                             "trimmed ratio at 1.62 V at -40 C and at 85 C")
     parser.add_argument("--dir", type=Path, help="working folder (default build/trim)")
     arguments = parser.parse_args(argv)
     if arguments.average < 1 or arguments.warmup < len(WALK):
@@ -393,10 +404,14 @@ class Trim:
     following periods are read. Only a new temperature starts a new transient.
     """
 
-    def __init__(self, session, average, warmup):
+    def __init__(self, session, average, warmup, reltol=1e-3, away_reltol=1e-4,
+                 trim_conditions=(27.0, 1.8)):
         self.session = session
         self.average = average
         self.warmup = warmup
+        self.reltol = reltol
+        self.away_reltol = away_reltol
+        self.trim_conditions = trim_conditions
         self.lines = {}
         self.conditions = None
         self.now = None
@@ -405,10 +420,13 @@ class Trim:
     def use_conditions(self, temp, vdd):
         if self.conditions == (temp, vdd):
             return
+        # Take the tighter reltol away from the trim conditions, where the looser one reads low.
+        reltol = self.reltol if (temp, vdd) == self.trim_conditions else self.away_reltol
+        self.session.command(f"option reltol={reltol}")
         self.session.set_conditions(temp, vdd)
         self.conditions = (temp, vdd)
         self.now = None
-        say(f"conditions {temp:g} C, {vdd:g} V")
+        say(f"conditions {temp:g} C, {vdd:g} V, reltol {reltol:g}")
 
     def set_sources(self, vin, force_aux, code):
         vdd = self.session.vdd
@@ -660,10 +678,9 @@ def open_session(arguments):
     deck = build_deck(arguments, settings)
     say(f"loading {deck}")
     session = Session(deck, settings["dir"] / "trim_session.log")
-    # Set reltol from the command line. A 0.01% ratio step is 12 uV of main residue at
-    # Vref/16, and a reading at 1e-3 agreed with one at 1e-6 within 3 uV.
-    session.command(f"option reltol={arguments.reltol}")
-    procedure = Trim(session, arguments.average, arguments.warmup)
+    # Set reltol by conditions. A 0.01% ratio step is 12 uV of main residue at Vref/16.
+    procedure = Trim(session, arguments.average, arguments.warmup, arguments.reltol,
+                     arguments.away_reltol, (arguments.trim_temp, arguments.trim_vdd))
     procedure.settings = settings
     return procedure
 
@@ -704,6 +721,17 @@ def run(arguments):
     recalibrated = recal.recalibrated(constants, baseline, field)
     left = recal.steps_left(corrected, baseline, field)
 
+    # Ends of the ranges, where the measuring conditions are the trim conditions
+    ends = []
+    if arguments.range_ends:
+        if (settings["temp"], settings["vdd"]) == (arguments.trim_temp, arguments.trim_vdd):
+            for name, temp, vdd in RANGE_ENDS:
+                trim.use_conditions(temp, vdd)
+                ends.append((f"ratio_error_{name}_low_supply_pct", trim.error_pct(code)))
+            ends.append(("ratio_error_low_supply_pct", worst([value for _, value in ends])))
+        else:
+            say("ends of the ranges not read, as the session measures away from the trim conditions")
+
     figures = [
         ("code", code),
         ("seed", settings["seed"]),
@@ -731,6 +759,7 @@ def run(arguments):
                     (f"recalibrated_{stage_code}_mv", recalibrated[stage_code] * 1e3)]
     figures += [("step_error_mv", worst(list(corrected.values())) * 1e3),
                 ("step_recalibrated_error_mv", worst(list(left.values())) * 1e3)]
+    figures += ends
     text = "".join(f"{name} = {value:.6g}\n" for name, value in figures)
     print(text, end="", flush=True)
 

@@ -29,14 +29,14 @@ def expected_error_pct(rb, code, ra=20e3):
     return (3 * rb / (ra + rb) * (1 + 0.001 * (code - 16)) - 1) * 100
 
 
-def run_trim(case, environment=None, work=None):
+def run_trim(case, environment=None, work=None, extra=()):
     """Run one session on the stand-in; return exit status, figures, output."""
     work = str(work or tempfile.mkdtemp(prefix="trim_test_"))
     env = {key: value for key, value in os.environ.items() if key not in SIGNOFF_VARIABLES}
     env.update(environment or {})
     # Hold the stand-in at a tight reltol, so the known answers are exact to 0.002%.
-    command = [sys.executable, str(SCRIPT), "--dir", work, "--reltol", "1e-6", "--stage",
-               str(CASES / "trim_fixture.sp"), str(CASES / case)]
+    command = [sys.executable, str(SCRIPT), "--dir", work, "--reltol", "1e-6", "--away-reltol",
+               "1e-6", *extra, "--stage", str(CASES / "trim_fixture.sp"), str(CASES / case)]
     start = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
     seconds = time.monotonic() - start
@@ -49,13 +49,14 @@ def run_trim(case, environment=None, work=None):
     return result.returncode, figures, result.stdout + result.stderr, seconds
 
 
-def run_trim_cold(case):
+def run_trim_cold(case, extra=()):
     """Run one session as signoff would at -40 C and 1.8 V on the tt process."""
     work = Path(tempfile.mkdtemp(prefix="trim_cold_"))
     header = work / "header.sp"
     header.write_text(trim.own_header("tt", -40, 1.8, 1, False))
     return run_trim(case, {"SIGNOFF_HEADER": str(header), "SIGNOFF_DIR": str(work),
-                           "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "-40", "SIGNOFF_SEED": "1"})
+                           "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "-40", "SIGNOFF_SEED": "1"},
+                    extra=extra)
 
 
 class KnownRatio(unittest.TestCase):
@@ -295,6 +296,39 @@ class Conditions(unittest.TestCase):
         drift = expected_error_pct(9935.6, 20, ra_cold) - expected_error_pct(9935.6, 20)
         self.assertAlmostEqual(figures["drift_pct"], drift, delta=0.002)
         self.assertGreater(abs(drift), 0.01)
+
+
+class RangeEnds(unittest.TestCase):
+    """The trimmed ratio at 1.62 V at both ends of the temperature range."""
+
+    def test_reads_both_ends_at_the_trim_conditions(self):
+        status, figures, output, _ = run_trim("trim_cold.sp", extra=["--range-ends"])
+        self.assertEqual(status, 0, output)
+        self.assertIn("conditions -40 C, 1.62 V, reltol 1e-06", output)
+        self.assertIn("conditions 85 C, 1.62 V", output)
+        self.assertEqual(figures["code"], 20)
+        # ra is 0.67% lower at -40 C and 0.58% higher at 85 C, so the ratio moves up, then down.
+        cold = expected_error_pct(9935.6, 20, 20e3 * (1 + 1e-4 * (-40 - 27)))
+        hot = expected_error_pct(9935.6, 20, 20e3 * (1 + 1e-4 * (85 - 27)))
+        self.assertGreater(cold, 0.4)
+        self.assertLess(hot, -0.4)
+        self.assertAlmostEqual(figures["ratio_error_cold_low_supply_pct"], cold, delta=0.002)
+        self.assertAlmostEqual(figures["ratio_error_hot_low_supply_pct"], hot, delta=0.002)
+        # The worst is the printed end of larger magnitude, with its sign.
+        ends = (figures["ratio_error_cold_low_supply_pct"], figures["ratio_error_hot_low_supply_pct"])
+        self.assertEqual(figures["ratio_error_low_supply_pct"], max(ends, key=abs))
+
+    def test_not_read_away_from_the_trim_conditions(self):
+        status, figures, output, _ = run_trim_cold("trim_cold.sp", extra=["--range-ends"])
+        self.assertEqual(status, 0, output)
+        self.assertIn("ends of the ranges not read", output)
+        self.assertNotIn("ratio_error_low_supply_pct", figures)
+
+    def test_not_read_without_the_option(self):
+        status, figures, output, _ = run_trim("trim_cold.sp")
+        self.assertEqual(status, 0, output)
+        self.assertNotIn("conditions 85 C", output)
+        self.assertNotIn("ratio_error_low_supply_pct", figures)
 
 
 class Search(unittest.TestCase):
