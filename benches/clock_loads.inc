@@ -12,8 +12,15 @@ xsum_n vcm phi1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=8.7 as=
 xsum_p vcm phi1e_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=16 ad=14.5 as=14.5 pd=165.8 ps=165.8 m=6
 
 * Input switches of both samplers
-xinput_n vcm phi1d vcm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 m=8
+* The NMOS halves take their gates from the bootstraps, so phi1d carries only the bootstraps' controls.
 xinput_p vcm phi1d_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=8.7 as=8.7 pd=83.48 ps=83.48 m=8
+
+* Bootstraps of both samplers, two a sampler
+xboot_start vcm phi1d vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xboot_off_p vdd phi1d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xboot_enable vdd phi1d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xboot_charge vss phi1d_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xboot_off_n vss phi1d_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 
 * Refmux reset switches
 xreset_n vcm phi1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=3

@@ -29,8 +29,9 @@ vground vss 0 0
 .param phase_zero={-360*f_signal*t_sample}
 
 * Clocks through 100 ohm with 0.5 ns edges, as the stage fixture gives them
-* Start in track, so that phi1 falls at 90 ns as in the fixture's first period.
-vphi1_source phi1_source 0 pulse({vdd} 0 90n 0.5n 0.5n 109.5n 200n)
+* Rise phi1 at 0 and let it fall at 90 ns, as in the fixture's first period. The operating point
+* then has phi1d low, which charges the samplers' bootstrap capacitors before the first track phase.
+vphi1_source phi1_source 0 pulse(0 {vdd} 0 0.5n 0.5n 89.5n 200n)
 vphi2_source phi2_source 0 pulse(0 {vdd} 100n 0.5n 0.5n 89.5n 200n)
 
 * Sampler pair on its own clock generator, loaded as in the stage
