@@ -86,6 +86,16 @@ rhold_next_p xnext.next_p hold_next_p 1e8
 vhold_next_n hold_next_n 0 0.9
 rhold_next_n xnext.next_n hold_next_n 1e8
 
+* The samplers' bootstrapped gates, which float while they track
+* Without a hold the track operating point has no DC path to them, and at ss_cold it found
+* no solution. Each takes 100 MOhm to the level that the transient reached, and in the
+* transient to about where the bootstrap puts it in track, so that it draws no charge there.
+vhold_gates hold_gates 0 {0.9 + 0.9*vdd}
+rhold_main_gate_p xsample_main.gate_p hold_gates 1e8
+rhold_main_gate_n xsample_main.gate_n hold_gates 1e8
+rhold_aux_gate_p xsample_aux.gate_p hold_gates 1e8
+rhold_aux_gate_n xsample_aux.gate_n hold_gates 1e8
+
 * Common-mode step in phi1, 2 uA into each output
 istep_p 0 outp pulse(0 2u 2210n 1n 1n 100n 1)
 istep_n 0 outn pulse(0 2u 2210n 1n 1n 100n 1)
@@ -114,7 +124,7 @@ cf_fpp f_fpp xdut.fold_p 1e-21
 .control
 set num_threads=1
 save vdd outp outn inp inn main_sump main_sumn aux_sump aux_sumn aux_csp aux_csn aux_cfp aux_cfn
-save phi1e phi2i xnext.next_p xnext.next_n xdut.cmfb xdut.gate_np xdut.sink_p xdut.gate_pp xdut.fold_p
+save phi1e phi2i xnext.next_p xnext.next_n xdut.cmfb xdut.gate_np xdut.sink_p xdut.gate_pp xdut.fold_p xsample_main.gate_p
 * Cap the step at 1 ns, as TSTEP alone would force 23000 steps.
 * Run ten periods before the readings, as the output common mode halves its error
 * each period and is then within 0.1 mV of its level five periods later at tt.
@@ -142,6 +152,7 @@ meas tran t_cmfb1 find v(xdut.cmfb) at=2088n
 meas tran t_outp1 find v(outp) at=2088n
 meas tran t_next_p1 find v(xnext.next_p) at=2088n
 meas tran t_next_n1 find v(xnext.next_n) at=2088n
+meas tran t_gates1 find v(xsample_main.gate_p) at=2088n
 
 meas tran vdd_level find v(vdd) at=100n
 set vdd_level = "$&vdd_level"
@@ -160,6 +171,7 @@ set t_aux_cfp = "$&t_aux_cfp"
 set t_aux_cfn = "$&t_aux_cfn"
 set t_next_p1 = "$&t_next_p1"
 set t_next_n1 = "$&t_next_n1"
+set t_gates1 = "$&t_gates1"
 
 * Common-mode step in phi1
 let voc = (v(outp)+v(outn))/2
@@ -333,6 +345,7 @@ let shift1 = $t_cmfb1 - $t_outp1
 alter vhold_cmfb dc = shift1
 alter vhold_next_p dc = $t_next_p1
 alter vhold_next_n dc = $t_next_n1
+alter vhold_gates dc = $t_gates1
 op
 let e12 = 1000*abs(v(xdut.cmfb) - $t_cmfb1)
 let e13 = 1000*abs(v(outp) - $t_outp1)
