@@ -28,6 +28,15 @@ rtrack_aux_n track_aux_source_n track_aux_n 50
 xtrack_scale_aux vdd 0 track_aux_p track_aux_n track_aux_inp track_aux_inn trim4 trim3 trim2 trim1 trim0 scaler_aux
 xtrack_sample_aux vdd 0 track_aux_inp track_aux_inn high 0 high 0 vrefmid
 + track_aux_sump track_aux_sumn track_aux_csp track_aux_csn track_aux_cfp track_aux_cfn sampler
+* Bootstrapped gates of the track networks
+* Tracking for good, the bootstraps leave their gate nodes with no DC path, and at ss_cold the
+* operating point found no solution. Hold each through 100 MOhm at about where the bootstrap
+* puts it, 0.9 vdd above the 0.9 V input.
+vhold_track_gates hold_track_gates 0 {0.9 + 0.9*vdd}
+rhold_track_main_gate_p xtrack_sample_main.gate_p hold_track_gates 1e8 noisy=0
+rhold_track_main_gate_n xtrack_sample_main.gate_n hold_track_gates 1e8 noisy=0
+rhold_track_aux_gate_p xtrack_sample_aux.gate_p hold_track_gates 1e8 noisy=0
+rhold_track_aux_gate_n xtrack_sample_aux.gate_n hold_track_gates 1e8 noisy=0
 
 * Common mode for the track networks
 xrefmid_top vrefp vrefmid 0 sky130_fd_pr__res_high_po w=1 l=30
