@@ -110,7 +110,43 @@ Results
 
 The scaler and lag figures come from ``make crossings`` on commit 09a9be7 (seven crossings, 42 runs in 22.6 minutes) and from ``python3 benches/crossings.py --corner ss_low_passives --corner ff_high_passives`` on commit ddb4d9b (12 runs in 6.8 minutes). The flash, OTA, whole-stage and decoder interface figures come from ``make crossings`` on commit f995449 (all nine crossings, 54 runs in 55.4 minutes beside a sign-off run), which simulates the drawn OTA's extracted netlist and the clock generator whose ``phi1e_b`` drivers open both halves of the summing switches together. That run repeated the scaler and lag benches too, and their figures are the same as the earlier runs' to the digits given here, as neither bench holds the OTA or the clock generator. Every other block is simulated from its schematic. Rows are judged by signoff against the specification's limits. The design benches have no row, so their figures are set against the budgets of the architecture's Blocks, Timing and Budgets sections. A figure that misses its row or budget is in bold.
 
-Every row holds at every crossing. The channels' lag misses its budget at ss_low_passives and ss_cold_low_passives, and the trim selector's share of the injector path misses its budget at ss_cold_low_passives.
+Every row of the benches in the tables below holds at every crossing. These crossings run no OTA gain bench and no trim, and their runs predate the samplers' bootstrapped input gates, on which ``make crossings`` has not been run. The OTA's gain and the trimmed ratio at the ends of the supply and temperature ranges have runs of their own, in the next two sections. The channels' lag misses its budget at ss_low_passives and ss_cold_low_passives, and the trim selector's share of the injector path misses its budget at ss_cold_low_passives.
+
+OTA gain at the ends of the ranges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sign-off's row ``ota_dc_gain_ranges`` runs ``ota_dc`` on the extracted OTA at each end of the supply and temperature ranges on the tt, ss and ff processes, with the passives of the named corners. In the sign-off run of ``.ci/run`` on commit d019a64 it holds at all 12 crossings against its 80 dB limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - −40 C, 1.62 V
+     - −40 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.98 V
+   * - tt
+     - 91.26 dB
+     - 95.43 dB
+     - 88.19 dB
+     - 93.28 dB
+   * - ss, high passives
+     - 90.62 dB
+     - 95.01 dB
+     - 89.32 dB
+     - 94.03 dB
+   * - ff, low passives
+     - 91.49 dB
+     - 95.57 dB
+     - 85.82 dB
+     - 91.97 dB
+
+Trimmed ratio at the ends of the ranges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each die is trimmed at 27 C and 1.8 V on its process and then read at the crossing, with readings away from the trim conditions at reltol 1e-4. The row ``gain_ratio_trimmed_low_supply`` reads the 8 tt samples at 1.62 V at −40 C and 85 C in every sign-off run, and ``gain_ratio_trimmed`` reads ss_cold and ff_hot. In the sign-off run of ``.ci/run`` on commit d019a64 the tt samples lie within −0.054% and +0.052% at 1.62 V, against ±0.15%.
+
+The other crossings were read outside CI with ``calibration/trim.py --corner CORNER --temp T --vdd V --seed N --mismatch`` on commit d019a64 (schematic OTA), planned for seeds 1 and 2 at 1.98 V on tt, at −40 C and 1.98 V and at 85 C on the ss process with high passives, and at −40 C and at 85 C and 1.62 V on the ff process with low passives. Only two sessions ended before this guide was written, both within ±0.15%: tt seed 1 read +0.050% at −40 C and 1.98 V and +0.017% at 85 C and 1.98 V (code 16, drifts of +0.067% and +0.035%). The ss and ff crossings were not read, and no crossing is known to miss.
 
 Scaler
 ~~~~~~

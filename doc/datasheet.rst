@@ -162,12 +162,12 @@ Stage code             Constant after recalibration
 1, 2 and 3             Ck − 1/2 · (Rm − Bm)
 =====================  ==============================
 
-A residue offset reaches the rebuilt input divided by the channel's gain, 2 for the main channel and 2/3 for the auxiliary one, which gives the two factors. The inner boundaries have the main channel on both sides, so their steps do not move. With 1024 conversions a reading, the noise of the four readings leaves about 23 µV of step (1σ). ``make recal`` runs the procedure on the transistors after ``make trim``, with the same ``CORNER`` and ``SEED`` and the ``TEMP`` and ``VDD`` where the stage works, and prints the new constants (``recalibrated_0_mv`` to ``recalibrated_4_mv``) and the steps that they leave. What the recalibration leaves is the ratio's drift and an even term, which the design notes (Channel step) trace to the charge of the samplers' summing-node switches. On this build they still step the rebuilt input by up to +0.34 mV at ss_cold and −0.18 mV at ff_hot, against the ±0.25 mV that the design aims at (the project's row ``channel_step_recalibrated`` in Results, missed in 1 of 8 samples at ss_cold and met in every sample at ff_hot).
+A residue offset reaches the rebuilt input divided by the channel's gain, 2 for the main channel and 2/3 for the auxiliary one, which gives the two factors. The inner boundaries have the main channel on both sides, so their steps do not move. With 1024 conversions a reading, the noise of the four readings leaves about 23 µV of step (1σ). ``make recal`` runs the procedure on the transistors after ``make trim``, with the same ``CORNER`` and ``SEED`` and the ``TEMP`` and ``VDD`` where the stage works, and prints the new constants (``recalibrated_0_mv`` to ``recalibrated_4_mv``) and the steps that they leave. What the recalibration leaves is the ratio's drift and an even term, which the design notes (Channel step) trace to the charge of the samplers' summing-node switches. On this build they still step the rebuilt input by up to −0.27 mV at ss_cold and −0.18 mV at ff_hot, against the ±0.25 mV that the design aims at (the project's row ``channel_step_recalibrated`` in Results, missed in 1 of 8 samples at ss_cold and met in every sample at ff_hot).
 
 Results
 -------
 
-Every figure in the table comes from the sign-off run of ``.ci/run`` on commit 38bfe4d (``signoff run signoff/hoksam.toml``, 2026-12-21, 8 cores), the same command that CI runs. The OTA's own rows simulate its extracted layout, and its loop rows the extracted OTA in the stage's hold network, whose other blocks are schematics. The stage's rows simulate the extracted OTA in every bench that holds it, and the other blocks from their schematics with junction areas and estimated wire loads. The model's rows take the model's parameters from block decks at the same corner on the same netlists, and the agreement row compares the model with the whole stage at 33 DC inputs. The logic rows run the decoder's RTL in Icarus Verilog, and the flow rows come from the routed decoder. Mismatch rows use fixed seeds, 8 samples for the trim and 30 for the flash. Rows marked stretch are printed and gate nothing. The last two rows are the project's own budget for the channel step, after the 27 C trim's correction alone and after the field recalibration. The ``settle`` deck steps at the 200 ns period in both channels and from beyond full scale, and compares each step's conversion with a conversion at the same input after quiet ones. Its stretched-hold figure, the former row, gave 40.5 µV, 17.2 µV and 37.7 µV at tt, ss_cold and ff_hot in the same run. The plots and the model's converter figures below keep the runs that they name.
+Every figure in the table comes from the sign-off run of ``.ci/run`` on commit d019a64 (``signoff run signoff/hoksam.toml``, 2026-12-23, 8 cores), the same command that CI runs. The OTA's own rows simulate its extracted layout, and its loop rows the extracted OTA in the stage's hold network, whose other blocks are schematics. The OTA's gain is read at the three corners and again at each end of the supply and temperature ranges on every process. The stage's rows simulate the extracted OTA in every bench that holds it, and the other blocks from their schematics with junction areas and estimated wire loads. The model's rows take the model's parameters from block decks at the same corner on the same netlists, and the agreement row compares the model with the whole stage at 33 DC inputs. The logic rows run the decoder's RTL in Icarus Verilog, and the flow rows come from the routed decoder. Mismatch rows use fixed seeds, 8 samples for the trim and 30 for the flash. The trimmed ratio is read at tt, ss_cold and ff_hot, and the tt samples again at 1.62 V at −40 C and 85 C. Rows marked stretch are printed and gate nothing. The last two rows before the ranges' rows are the project's own budget for the channel step, after the 27 C trim's correction alone and after the field recalibration. The ``settle`` deck steps at the 200 ns period in both channels and from beyond full scale, and compares each step's conversion with a conversion at the same input after quiet ones. Its stretched-hold figure, the former row, gave 0.5 µV, 4.6 µV and 3.7 µV at tt, ss_cold and ff_hot in the same run. The plots and the model's converter figures below keep the runs that they name.
 
 .. list-table::
    :header-rows: 1
@@ -182,77 +182,77 @@ Every figure in the table comes from the sign-off run of ``.ci/run`` on commit 3
      - Status
    * - OTA DC gain, lowest over a 1 Vppd differential output, extracted
      - at least 80
-     - 84.843
+     - 90.621
      - dB
      - ss_cold
      - extracted OTA
      - met
    * - OTA differential loop phase margin in the hold-phase network
      - at least 60
-     - 82.689
+     - 81.281
      - deg
      - ff_hot
      - extracted OTA, schematic hold network
      - met on the schematic
    * - OTA common-mode feedback loop phase margin
      - at least 45
-     - 71.813
+     - 73.559
      - deg
      - ss_cold
      - extracted OTA, schematic hold network
      - met on the schematic
    * - Phase margin of the worse gain-boost loop
      - at least 45
-     - 59.673
+     - 55.942
      - deg
      - ff_hot
      - extracted OTA, schematic hold network
      - met on the schematic
    * - Start-up of the OTA bias and common mode after a 1 us supply ramp
      - at most 10
-     - 2.388
+     - 2.788
      - us
      - ss_cold
      - extracted OTA
      - met
    * - Full-scale residue step, differential error at the end of the 90 ns hold phase, whole stage with the extracted OTA
      - at most 250
-     - 10.3
+     - 71.7
      - uV
      - ff_hot
      - schematic stage, extracted OTA
      - met on the schematic
    * - Aux-to-main gain ratio against 1/3 after one trim at 27 C and 1.8 V, every mismatch sample
      - at least -0.15, at most 0.15
-     - -0.076748
+     - -0.071677
      - %
-     - ss_cold sample 8
+     - tt sample 2
      - schematic stage, extracted OTA
      - met on the schematic
    * - Aux-to-main gain ratio against 1/3 at the middle trim code, printed
      - no limit
-     - 0.32482
+     - 0.014596
      - %
      - tt sample 1
      - schematic stage, extracted OTA
      - measured on the schematic (stretch)
    * - Flash threshold at -3Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic
      - at least -60, at most 60
-     - 23.257
+     - 23.216
      - mV
-     - tt, 3sigma of 30 samples
+     - ss_cold, 3sigma of 30 samples
      - schematic
      - met on the schematic
    * - Flash threshold at -Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic
      - at least -60, at most 60
-     - 17.764
+     - 17.692
      - mV
-     - ff_hot, 3sigma of 30 samples
+     - ss_cold, 3sigma of 30 samples
      - schematic
      - met on the schematic
    * - Flash threshold at +Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic
      - at least -60, at most 60
-     - -15.588
+     - -15.445
      - mV
      - ff_hot, 3sigma of 30 samples
      - schematic
@@ -266,21 +266,21 @@ Every figure in the table comes from the sign-off run of ``.ci/run`` on commit 3
      - met on the schematic
    * - Main-channel input-referred noise, rms differential, sampled kT/C plus ladder and OTA noise estimated with .noise
      - at most 200
-     - 167.35
+     - 165.99
      - uV
      - tt
      - schematic with the extracted OTA
      - met on the schematic
    * - Auxiliary-channel input-referred noise, rms differential, estimated with .noise, printed
      - no limit
-     - 501.7
+     - 497.73
      - uV
      - tt
      - schematic with the extracted OTA
      - measured on the schematic (stretch)
    * - Supply power of the whole stage while converting, on transistors
      - at most 3
-     - 0.8794
+     - 0.87959
      - mW
      - tt
      - schematic stage, extracted OTA
@@ -294,7 +294,7 @@ Every figure in the table comes from the sign-off run of ``.ci/run`` on commit 3
      - met on the schematic
    * - Residue margin inside plus and minus Vref over a full-scale sine
      - at least 100
-     - 172.8
+     - 174.5
      - mV
      - tt
      - schematic stage, extracted OTA
@@ -308,39 +308,39 @@ Every figure in the table comes from the sign-off run of ``.ci/run`` on commit 3
      - met on the schematic
    * - Residue margin inside plus and minus Vref over a 33-step full-range staircase
      - at least 100
-     - 169.6
+     - 169.86
      - mV
      - ss_cold
      - schematic stage, extracted OTA
      - met on the schematic
    * - Largest difference between the model's and the transistors' residue over 33 DC inputs
      - at most 1
-     - 0.15748
+     - 
      - mV
-     - tt
+     - 
      - model against the schematic stage, extracted OTA
-     - met on the schematic
+     - not measured
    * - Model peak SNDR on the 120-tone QAM signal, with the auxiliary channel against without it
      - at least 4
-     - 3.806
+     - 
      - dB
-     - ff_hot
+     - 
      - model
-     - missed on the schematic (stretch)
+     - not measured (stretch)
    * - Model peak SNDR on the 120-tone QAM signal, ideal 10-bit backend, printed
      - no limit
-     - 58.273
+     - 
      - dB
-     - tt
+     - 
      - model
-     - measured on the schematic (stretch)
+     - not measured (stretch)
    * - Model MTPR at the SNDR peak on the 120-tone QAM signal, printed
      - no limit
-     - 64.573
+     - 
      - dB
-     - tt
+     - 
      - model
-     - measured on the schematic (stretch)
+     - not measured (stretch)
    * - Failed checks of the decoder's self-checking bench around the model
      - at most 0
      - 0
@@ -378,22 +378,36 @@ Every figure in the table comes from the sign-off run of ``.ci/run`` on commit 3
      - met
    * - Step of the rebuilt input at the worst channel or reference boundary after the trim's per-code correction, every mismatch sample
      - at least -0.25, at most 0.25
-     - 1.6342
+     - -1.6506
      - mV
-     - ss_cold sample 8
+     - ss_cold sample 1
      - schematic stage, extracted OTA
      - missed on the schematic
    * - Step of the rebuilt input at the worst channel or reference boundary after the field recalibration of the channel offsets, every mismatch sample
      - at least -0.25, at most 0.25
-     - 0.34302
+     - -0.27252
      - mV
-     - ss_cold sample 5
+     - ss_cold sample 8
      - schematic stage, extracted OTA
      - missed on the schematic
+   * - OTA DC gain, lowest over a 1 Vppd differential output, extracted, at each end of the supply and temperature ranges
+     - at least 80
+     - 85.823
+     - dB
+     - ff_hot temp=85 vdd=1.62
+     - extracted OTA
+     - met
+   * - Aux-to-main gain ratio against 1/3 at 1.62 V, -40 C and 85 C on the typical process after one trim at 27 C and 1.8 V, every mismatch sample
+     - at least -0.15, at most 0.15
+     - -0.05411
+     - %
+     - tt sample 8
+     - schematic stage, extracted OTA
+     - met on the schematic
 
-The drawn OTA's own configuration, ``signoff/ota.toml``, ended in SIGNOFF PASS in the same run: DRC clean in KLayout and Magic, LVS matched, a DC gain of 84.84 dB to 86.57 dB on the extracted layout, and both of its planted faults caught. The stage's two planted faults, the auxiliary channel's legs crossed at the top level and a decoder that ignores ``force_aux``, failed ``model_agreement`` and ``logic_failures`` as they must.
+The drawn OTA's own configuration, ``signoff/ota.toml``, ended in SIGNOFF PASS in the same run: DRC clean in KLayout and Magic, LVS matched, a DC gain of 90.62 dB to 93.06 dB on the extracted layout, and both of its planted faults caught. At the ends of the supply and temperature ranges the gain is lowest on the ff process at 1.62 V and 85 C, 85.82 dB against 80 dB. The stage's two planted faults, the auxiliary channel's legs crossed at the top level and a decoder that ignores ``force_aux``, failed ``model_agreement`` and ``logic_failures`` as they must.
 
-Three figures are missed. The channel step after the 27 C trim's correction alone misses the plan's ±0.25 mV at ss_cold (up to +1.41 mV) and ff_hot (up to −1.03 mV), as the two channels' offsets drift at random from the trim conditions (the analysis and three attempts are in the design notes, Channel step). The field recalibration brings every sample within +0.31 mV at ss_cold and −0.26 mV at ff_hot, still outside ±0.25 mV in 4 of 8 samples at ss_cold and 1 of 8 at ff_hot, where the ratio's drift and a reference term are left. The model's SNDR gain of 3.79 dB to 3.84 dB lies below the 4 dB stretch row, close to the 3.83 dB to 3.89 dB of an error-free stage on the same record (see Converter figures from the model).
+Two rows and one stretch row are missed. The channel step after the 27 C trim's correction alone misses the plan's ±0.25 mV at ss_cold (up to −1.65 mV) and ff_hot (up to +0.59 mV), as the two channels' offsets drift at random from the trim conditions (the analysis and three attempts are in the design notes, Channel step). The field recalibration brings every sample within −0.27 mV at ss_cold and −0.18 mV at ff_hot, still outside ±0.25 mV in 1 of 8 samples at ss_cold. The model's rows gave no value in this run: at ss_cold the model command stopped on the noise deck, whose tracking samplers' bootstrapped gates had no DC path, and the next commit, 741c9c2, holds them. The trimmed ratio holds ±0.15% at tt, ss_cold and ff_hot and in the tt samples at 1.62 V at −40 C and 85 C. The other crossings of supply and temperature were read once outside CI, in the Crossings guide.
 
 .. image:: residue.png
    :width: 70%

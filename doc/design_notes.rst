@@ -219,7 +219,7 @@ Channels
 
 Each channel samples on one ``sampler``: per side Cs = Cf = 0.25 pF, both bottom plates tracking the input through a transmission gate on ``phi1d``, and the top plates (summing nodes) held at vcm on ``phi1e`` by a switch to vcm on each side and a bridge between the sides. ``phi1e`` opens about 1.5 ns before ``phi1d``, so the summing-node switches set the sampling instant (bottom-plate sampling). In hold the reference multiplexer connects the bottom plates to the references and the OTA.
 
-At ss_cold (1.62 V, −40 C) a low-Vt NMOS with its source at 0.9 V and its body at vss sits near threshold, and so does the low-Vt PMOS, so mid-rail sets the switch sizes. Each side's two input gates give 77 Ω to 317 Ω over 0.69 V to 1.11 V at ss_cold, 35 Ω to 98 Ω at tt and 26 Ω to 44 Ω at ff_hot. The plan's 100 Ω flatness at ss_cold would need about 2.5 times this width, and half the width gave 150 Ω to 640 Ω. At 0.9 V the summing-node switches' NMOS halves (40 µm) measure 80 Ω at tt and 3.6 kΩ at ss_cold, where the PMOS halves (80 µm, 320 Ω) carry the node.
+The NMOS halves of the input gates take their gate from a bootstrap, one for each side (``sampler_bootstrap``). While ``phi1d`` is low it charges a 1 pF capacitor to vdd and holds the gates at vss. While ``phi1d`` is high it stands the capacitor between the side's input and the gates, so they sit 1.48 V to 1.50 V above the input at ss_cold, 1.63 V to 1.64 V at tt and 1.76 V to 1.78 V at ff_hot, over inputs of 0.65 V to 1.15 V. A low-Vt NMOS with its source at 0.9 V and its body at vss, which on ``phi1d`` alone sat near threshold at 1.62 V, is then well on at every corner and input. One plate's input gate measures 34.5 Ω to 39.1 Ω over 0.65 V to 1.15 V at ss_cold, 35.1 Ω to 40.0 Ω at tt and 35.0 Ω to 39.2 Ω at ff_hot, inside the plan's 100 Ω flatness. The gate's highest level is 2.92 V at ff_hot with the input at 1.15 V, which puts 1.78 V from gate to channel once the plates have followed the input. These figures come from a transient deck outside the project on the schematic, which forces 10 µA through one plate's gate late in the track phase. At 0.9 V the summing-node switches' NMOS halves (40 µm) measure 80 Ω at tt and 3.6 kΩ at ss_cold, where the PMOS halves (80 µm, 320 Ω) carry the node.
 
 Trim network
    For a differential input v, the midpoints of the divide-by-3 string and of the trim divider are virtual grounds. The string tap ``outp`` is 32 units from ``vinp`` and 16 units from the midpoint, so it has a Thevenin voltage of v/6 and a Thevenin resistance R\ :sub:`th` of 10 kΩ ∥ 5 kΩ = 3.33 kΩ. The selected trim tap sits at t·v/2 (t = 1 at ``vinp``, t = 0 at the midpoint) and reaches ``outp`` through R\ :sub:`path` = R\ :sub:`tap` + R\ :sub:`selector` + R\ :sub:`injector`. With g = R\ :sub:`th`/R\ :sub:`path`, the tap carries (v/6)(1 + 3gt)/(1 + g), so the gain error against 1/3 is g(3t − 1)/(1 + g), which is zero at t = 1/3.
@@ -242,13 +242,43 @@ Lag readings moving with switch size
    The lag bench first read the held voltage at 95 ns, into hold, which added the input switches' injected charge. It now reads at 89.9 ns, after ``phi1e`` opens and before ``phi1d`` does.
 
 Sampler switch spread at ss_cold
-   The input switches measure 77 Ω to 317 Ω over 0.69 V to 1.11 V at ss_cold, against the plan's 100 Ω flatness, after their width was doubled. Both low-Vt devices are near threshold at mid-rail there. The channel lag still meets 50 ps at every corner, and the flatness is listed in ``signoff/pending``.
+   The input switches measured 77 Ω to 317 Ω over 0.69 V to 1.11 V at ss_cold, against the plan's 100 Ω flatness, after their width was doubled. Both low-Vt devices were near threshold at mid-rail there. The bootstrapped NMOS gates of the next note bring one plate's gate to 34.5 Ω to 39.1 Ω over 0.65 V to 1.15 V.
 
 Lag and selector share with low passives on the slow process
    ``make crossings`` found that with low resistors and capacitors on the ss process the auxiliary channel delays the input less than the main channel at code 0 by 52.1 ps at 27 C and 1.8 V, and by 63.1 ps at −40 C and 1.62 V, against the plan's 50 ps. At −40 C and 1.62 V the trim selector also takes 1.18% of the injector path, against 1%. The cause has not been traced, and no circuit has been changed for it. The Crossings guide gives every crossing's figures.
 
 Channel lag on the stage's clocks and refmux
    With the stage's clock generator and refmux the auxiliary channel leads the main one by 27.5 ps at code 0 at tt, and the worst lag over codes 0, 16 and 31 is 28.0 ps at ss_cold and 34.1 ps at ff_hot, against 32.8 ps, 11.4 ps and 22.9 ps on ideal clocks (table in Benches). Every corner still meets 50 ps. ``make crossings`` has not been run again on the new bench.
+
+Trimmed ratio drifting at 1.62 V on typical dice
+   On the tt process at 1.62 V the auxiliary channel's gain rose against the main one's by 0.19% to 0.25% at every temperature, so dice trimmed at 27 C and 1.8 V read up to +0.27% at −40 C and 1.62 V, against ±0.15%. No row read the typical process away from the trim conditions, and the row ``gain_ratio_trimmed_low_supply`` now does.
+
+   The trim injectors carry common-mode current from the auxiliary outputs to the trim taps, which the divider's pull-down holds near 0.44 V. The auxiliary sampler's input therefore sat at 0.875 V against the main one's 0.897 V at tt. The input gates' NMOS halves, gated by ``phi1d`` at vdd with their sources near 0.9 V, were near threshold at 1.62 V, and there 22 mV of common mode moved a sampler's gain by about 0.2%. The table splits the drift on a die without mismatch at tt (ratio error at code 16, both channels read as the trim reads them with reltol 1e-4, schematic OTA, each change on a copy of the tree at commit 7bfd59d).
+
+   ==================================================  ===========  ============
+   Change                                              27 C, 1.8 V  27 C, 1.62 V
+   ==================================================  ===========  ============
+   none                                                +0.027%      +0.266%
+   scaler_aux on a supply of its own at 1.8 V          +0.026%      +0.265%
+   clock generator on a supply of its own at 1.8 V     +0.027%      +0.032%
+   input NMOS gates at 1.4 times ``phi1d``             +0.009%      +0.015%
+   input switches ideal                                +0.014%      +0.027%
+   injectors and their capacitors removed              +0.064%      +0.042%
+   injectors' feed-forward capacitors alone removed    +0.022%      +0.233%
+   12 fF on each main scaler output                    −0.001%      +0.232%
+   trim divider without its pull-down                  +0.069%      +0.074%
+   3.3 µA into each auxiliary output                   +0.087%      −0.005%
+   6.3 µA out of each main output                      +0.065%      +0.108%
+   bootstrapped input NMOS gates (built)               +0.002%      +0.006%
+   ==================================================  ===========  ============
+
+   The drift follows the input gates' drive and the channels' common modes, and neither the injectors' capacitors, the selector's gate drive nor the input's level (+0.281% and +0.212% at half and twice the trim's levels) carries it. The pull-down stays, as the selector needs it at ss_cold, and the bootstrap removes the gates' dependence on the common mode. The built die reads +0.013% at −40 C and 1.62 V. The 8 mismatch samples are in Results of the sign-off run.
+
+Bootstrap gate drive following the input at the start of the track
+   The first bootstrap charged its top plate through one PMOS whose gate was the boosted node. A low input leaves the top plate below vdd while the gates track, so that PMOS let charge from vdd onto the plate by an amount that depended on the input at the start of the track phase. After a step within the track the gate drive kept part of the old input: on the settle deck at ff_hot the main channel's gates sat 1.621 V above the input after a step from −1.51 V to 0.35 V against 1.583 V after quiet periods, and the step error was 131 µV against 5.6 µV before the bootstrap. A series PMOS on ``phi1d`` keeps vdd off the plate while the gates track. The gate node's own load still takes a share that moves with the input, so the capacitor went from 0.5 pF to 1 pF. ``signoff sim signoff/hoksam.toml settle`` then gave 40.6 µV, 10.0 µV and 71.7 µV at tt, ss_cold and ff_hot, against a limit of 250 µV. On the same deck at ff_hot, the first bootstrap with 1 pF gave 59.1 µV and with an ideal precharge switch 88.6 µV, and feeding the bottom plate from an ideal copy of the input gave 61.5 µV. What is left has not been traced further.
+
+Lag bench starting in track
+   The lag bench started with ``phi1`` high, so its operating point left the bootstraps uncharged and the first track phase ran on gates near vdd, which moved the auxiliary channel's lag at code 16 to +184 ps at tt. The bench now raises ``phi1`` at 0 as the stage fixture does, and its operating point charges the bootstraps. At tt the lags are −24.1 ps, −6.0 ps and −22.8 ps at codes 0, 16 and 31 (−28.2 ps, −9.5 ps and −24.8 ps before the bootstrap), and the flash's lag is −349 ps against −301 ps.
 
 Channel gain 0.6% above its capacitor ratio at ss_cold
    The main channel's residue was 2.0117 to 2.0124 times the input that its sampler held just before ``phi1e`` fell at ss_cold, against 2.0012 at tt and 1.9985 at ff_hot, and the trimmed ratio of sample 1 drifted to −0.192% at ss_cold. ``phi1e_b`` comes one inverter after ``phi1e``, and its driver, sized like the one for the 0.35 pF of NMOS gates on ``phi1e``, carried 1.6 pF of PMOS gates, so it rose in 0.58 ns against 0.22 ns. The NMOS halves of the summing-node switches and the bridge therefore opened about 0.2 ns before the PMOS halves. Their channel charge kicked both top plates, and while the PMOS halves still held the top plates at vcm the kick passed through Cs and Cf to the bottom plates. There the input gates, whose channel capacitance changes steeply with the input at ss_cold, moved the two sides by different amounts (1.5 mV differential at 100 mV), and the PMOS halves opened on that displaced charge before the bottom plates could recover through the scaler (about 2 ns). With ideal switches in place of the input gates the same deck gave 1.9994 at ss_cold, 1.9989 at tt and 1.9982 at ff_hot, the floor that the OTA's finite gain sets.
@@ -285,9 +315,12 @@ The trim runs in one ngspice session, so a mismatch sample keeps its draw from t
 
 At the trimmed code it then reads each channel at D = −1 and +1 with the residue near zero: the main channel at ±Vref/2 (codes 1 and 3) and the auxiliary channel with ``force_aux`` at ±3Vref/2 (codes 0 and 4). Each reading gives its code's residue at zero input along its channel's slope. From these five lines the backend's rebuilt input (residue + D·Vref)/G is formed for each code, and the step at each threshold is the rebuilt input of the code above less that of the code below (``step_trim_m3_mv`` to ``step_trim_p3_mv``). The five constants that the backend adds by code (``correction_0_mv`` to ``correction_4_mv``) null the rebuilt error at zero input and every step at the nominal thresholds.
 
-At the corner's supply and temperature the session reads the same lines again, with a full line at code 16 for the untrimmed error. It prints the trimmed ratio error, its drift from the trim conditions (``drift_pct``), the untrimmed error, the steps at the corner (``step_m3_mv`` and so on), and the steps left after the trim's constants (``step_corrected_m3_mv`` and so on, their worst as ``step_error_mv``). At tt the corner's conditions are the trim conditions, so the corrected steps there are zero by construction and the figures come from the other corners. The field recalibration then runs in the same session (see Field recalibration).
+At the corner's supply and temperature the session reads the same lines again, with a full line at code 16 for the untrimmed error. It prints the trimmed ratio error, its drift from the trim conditions (``drift_pct``), the untrimmed error, the steps at the corner (``step_m3_mv`` and so on), and the steps left after the trim's constants (``step_corrected_m3_mv`` and so on, their worst as ``step_error_mv``). At tt the corner's conditions are the trim conditions, so the corrected steps there are zero by construction and the figures come from the other corners. The field recalibration then runs in the same session (see Field recalibration). With ``--range-ends``, which the sign-off passes, a session that measures at the trim conditions then reads the trimmed ratio at 1.62 V at −40 C and at 85 C (``ratio_error_cold_low_supply_pct`` and ``ratio_error_hot_low_supply_pct``, and their worst as ``ratio_error_low_supply_pct``), the ends of the ranges that the tt corner leaves out. Every reading away from the trim conditions runs at reltol 1e-4 and the trim conditions' own at 1e-3.
 
 A step follows from three parts. The OTA's offset reaches the channels with gains of 2 and 2/3, each channel's Cs/Cf mismatch scales the reference it subtracts, and a ratio error ε moves the outer steps by ε times 375 mV. After the correction only their drift from the trim conditions is left, so a ratio drift of 0.067% alone uses the ±0.25 mV budget.
+
+Readings away from the trim conditions reading low
+   At −40 C and 1.62 V the trim's reltol of 1e-3 read the ratio low. On a die without mismatch at tt (code 16, sampler of commit 7bfd59d) it gave +0.115% with 2 ns steps and +0.114% with 1 ns steps, against +0.197% at 1e-4 with 2 ns steps and +0.2005% at 1e-5 with 0.5 ns steps. At ss_cold it gave −0.042% against −0.054% at 1e-4. Readings away from the trim conditions now run at 1e-4 (``--away-reltol``), which at tt took each set of conditions about 110 s against 50 s.
 
 First trim reading at −1.3 V
    The CMFB node had no start value and the warm-up was too short. The trim deck starts the node with ``.ic``, and one paused transient (stop, alter, resume) serves every reading at one temperature.
@@ -674,6 +707,9 @@ OTA loop in the stage's hold network
 
    The draft's first run also lost its error figures without stopping. Vectors measured in the transient are not visible after the next ``op`` or ``ac``, so ``hold_op_error_mv`` stayed empty and the ``if`` that should fail passed. String variables and error figures started at 1e6 mended it.
 
+Track operating point without a solution at ss_cold
+   With the bootstrapped input gates the samplers' gate nodes have no DC path while they track, and at ss_cold the deck's track operating point failed in Newton, gmin stepping and source stepping. Its result put ``phi1e`` low, so the deck stopped, and the model command, which runs the same deck, gave no value there. The deck now holds each of the four gate nodes through 100 MΩ at the level that the transient reached at the end of a track phase (2.39 V, 2.54 V and 2.67 V at ss_cold, tt and ff_hot), and in the transient at 0.9 V + 0.9 vdd, near where the bootstraps put them. ``signoff sim signoff/hoksam.toml ota_loop --corner ss_cold,tt,ff_hot`` then gave ``ota_loop_pm`` 81.3 to 88.4 degrees, ``ota_cm_pm`` 73.6 to 76.3 degrees and ``ota_boost_pm`` 55.9 to 63.5 degrees, as on the commit before the bootstraps, with the track point within 0.84 mV of the transient.
+
 Decoder bench
 -------------
 
@@ -769,13 +805,18 @@ Attempts on the recalibrated step
    with those, input switches ideal (not a circuit)                                +0.07, +0.08  −0.05, −0.02
    ==================================================  ============  ============  ============  ============
 
-   Wider input switches take the temperature part and the supply part down together, but at ss_cold the two no longer cancel and the step grows. The edge speed and the balance of the two halves move the term by more than a millivolt either way. The landed sizes therefore sit close to a balance at ss_cold, and no sizing holds that balance over the crossings. With ideal input switches the term falls to about the references' share at every condition tried, so the route is an input switch whose resistance does not move with the input: a bootstrapped switch that holds each gate a fixed voltage above its input. That is a new circuit in the sampler with its own lag and flash check, and it stands in ``signoff/pending`` as ``reference_term``.
+   Wider input switches take the temperature part and the supply part down together, but at ss_cold the two no longer cancel and the step grows. The edge speed and the balance of the two halves move the term by more than a millivolt either way. The landed sizes therefore sit close to a balance at ss_cold, and no sizing holds that balance over the crossings. With ideal input switches the term falls to about the references' share at every condition tried, so the route is an input switch whose resistance does not move with the input: a bootstrapped switch that holds each gate a fixed voltage above its input. The bootstrapped input gates of Channels are that switch (next note).
 
 The redrawn OTA and the smaller summing-node switches, on 8 samples
    ``signoff sim signoff/hoksam.toml trim --corner ss_cold,ff_hot,tt`` on the OTA with mirrored pairs and the refmux's 4/8 µm summing-node switches (extracted OTA, the rest on its schematic, commit 904b5fc) left recalibrated steps of +0.015 mV to +0.343 mV at ss_cold and −0.183 mV to +0.091 mV at ff_hot, with one sample outside ±0.25 mV of 16 (ss_cold sample 5, +0.343 mV at m3 and +0.299 mV at p3). The even part of the outer steps at ss_cold is +0.04 mV to +0.32 mV, +0.16 mV on average, and the inner steps are +0.02 mV to +0.15 mV. On the die without mismatch the smaller switches moved the ss_cold steps from +0.10 mV and +0.16 mV to +0.15 mV and +0.17 mV. The ratio's drift lies within −0.029% and +0.011% at ss_cold and −0.068% and +0.030% at ff_hot. After the 27 C trim alone the worst step is +1.634 mV (ss_cold sample 8, 14 of 24 outside), and the trimmed ratio is met at every corner (−0.077% to +0.050%).
 
+The bootstrapped input gates, on 8 samples
+   In the sign-off run of ``.ci/run`` on commit d019a64 (extracted OTA, bootstrapped input gates, the rest on its schematic) the recalibrated steps lie within −0.273 mV and −0.114 mV at ss_cold and within −0.176 mV and +0.063 mV at ff_hot, with one sample outside ±0.25 mV of 16 (ss_cold sample 8, −0.273 mV at m3 and −0.233 mV at p3). The even part of the outer steps at ss_cold is now −0.00 mV to −0.25 mV, −0.16 mV on average, against +0.04 mV to +0.32 mV with the gates on ``phi1d``, and the inner steps lie within −0.15 mV and +0.01 mV. The term changed its sign but not its size, so the input switches' resistance was not all of it, and what is left has not been traced. The ratio's drift lies within −0.029% and +0.037% at ss_cold and −0.017% and +0.016% at ff_hot. After the 27 C trim alone the worst step is −1.651 mV (ss_cold sample 1, 10 of 24 outside).
+
 Sign-off time
 -------------
+
+``.ci/run`` on commit d019a64, with the bootstrapped input gates, took 55 min 7 s of wall time and 412.4 CPU-minutes (user and system) on the 8-core machine, with two trim sessions outside CI sharing it at low priority, and failed only on the model command at ss_cold (see Benches). Its 24 trim sessions took 217.3 run-minutes, 7.9 to 10.3 minutes each, against 112.3 on commit 38bfe4d: the tt sessions read two more sets of conditions at reltol 1e-4, the readings away from the trim conditions run at 1e-4, and the stage's transients take denser steps around the bootstraps' edges. No cut elsewhere pays for this yet, and ``ci_wall_time`` and ``trim_run_minutes`` in ``signoff/pending`` carry these figures.
 
 ``.ci/run`` on commit a09085b, in a fresh clone with an empty home on the 8-core machine and nothing else running, took 40 min 22 s of wall time. ``make sim`` took 4 min 53 s of it and ``make test`` 35 min 25 s, in which the two configurations ran side by side: ``signoff/hoksam.toml`` for 35 min 10 s (29 min 24 s of spec rows and 5 min 46 s of planted faults) and ``signoff/ota.toml`` for 1 min 32 s. The stage's runs took about 300 run-minutes in all (256 for the rows and 42 for the faults), counted from the run folders' file times and, inside the model command, from the times that it prints for each deck. Each simulation runs on one thread, so that is close to the CPU time. The run before the model and the logic, on commit 3706aa8, took 34.7 minutes of wall time with 256 run-minutes for its rows. A second ``.ci/run`` on commit 1f9bea1, which adds only the datasheet, the plots, the corner packages and notes, took 40 min 8 s (``signoff/hoksam.toml`` 35 min 3 s) and gave the same table figure for figure. The CI limit is 120 minutes, and the project aims at 30, which these runs miss by about 10 minutes.
 

@@ -329,7 +329,7 @@ After the drawn OTA, the model, the logic and the datasheet landed, a fresh clon
      - A signal gain that both channels share makes no step. What steps besides the offsets is the ratio's drift and a reference term that moves apart from the signal gain (+0.13 mV to +0.32 mV at ss_cold, one sign in every sample).
      - blocks the budget
      - Four linear terms, with 0.15 mV for the reference term and 0.1 mV for the ratio's drift after the recalibration.
-     - The trim's step figures. The term was traced by experiment to the samplers' summing-node switches' charge, and its removal is pending (``reference_term``, design notes, Channel step).
+     - The trim's step figures. The term was traced by experiment to the samplers' summing-node switches' charge through the input switches' resistance, which the bootstrapped input gates hold flat (design notes, Channel step).
    * - Q14
      - Sizing the summing-node-to-OTA switches for a pole at 8 times the crossover lowers a random charge mismatch only 1.8 times, and ten times smaller switches raise noise_main to about 215 µV.
      - the switch route cannot meet a 0.05 mV budget
@@ -424,7 +424,7 @@ The recalibration changes the trim and the backend's arithmetic, so one reviewer
 Cases found at the crossings
 ----------------------------
 
-A case run outside the project on the crossings of supply and temperature found a row that the three named corners did not reach.
+Cases run outside the project on the crossings of supply and temperature found rows that the three named corners did not reach.
 
 .. list-table::
    :header-rows: 1
@@ -440,3 +440,8 @@ A case run outside the project on the crossings of supply and temperature found 
      - blocks ota_dc_gain
      - Wider fold sources and cascodes, bias levels moved, longer booster mirrors.
      - ``ota_dc_gain_ranges``.
+   * - X2
+     - Trimmed ratio +0.27% on tt at 1.62 V. Injector common-mode current set the auxiliary sampler 22 mV low, and near-threshold input NMOS turned that into gain.
+     - blocks gain_ratio_trimmed
+     - Bootstrapped input NMOS gates, and readings away from the trim conditions at reltol 1e-4.
+     - ``gain_ratio_trimmed_low_supply``.
