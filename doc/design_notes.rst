@@ -197,7 +197,7 @@ Decision path
 -------------
 
 Flash input network
-   The flash sees the input through the same differential time constant as the channels, so that each comparator decides on the input that the channels sample. Each leg has the main scaler's resistance, 11 of the string's 312.5 Ω units with the last one 0.3 µm longer (3.47 kΩ). Each side has a 0.85 pF MIM capacitor, which together with its comparator's input matches a sampler's Cs + Cf with its switches and their junctions. The capacitor and the longer last unit were set on the ``lag`` bench.
+   The flash sees the input through the same differential time constant as the channels, so that each comparator decides on the input that the channels sample. Each leg has 11 of the string's 312.5 Ω units with the last one 0.3 µm longer (3.47 kΩ), the main scaler's leg before the samplers' input gates were bootstrapped. Each side has a 0.85 pF MIM capacitor, which together with its comparator's input matches a sampler's Cs + Cf with its switches and their junctions. The capacitor and the longer last unit were set on the ``lag`` bench.
 
 Thresholds pulled 6.75 mV inward at tt
    Kickback, because the shared signal nodes and the ladder taps had different capacitance per comparator gate. Each comparator input now has its own ``flash_input`` network, on the signal and on the reference side alike, so the kick cancels by symmetry (±0.4 mV at every corner).
@@ -236,7 +236,7 @@ Auxiliary lag moving 70 ps to 230 ps with the code
    The selector tree's capacitance delayed the injected signal. A 25 kΩ divider, a 0.35 µm injector and a 12 fF feed-forward capacitor across each injector bring the spread to about 20 ps.
 
 Auxiliary channel 120 ps behind the main one at tt
-   The string's distributed poly capacitance adds delay that the Thevenin resistance does not show. The main and flash legs have 11 units (3.47 kΩ) instead of 10.67.
+   The string's distributed poly capacitance adds delay that the Thevenin resistance does not show. The main and flash legs have 11 units (3.47 kΩ) instead of 10.67. The main leg's last unit is now shorter, as the note on the bootstrap's lag below gives.
 
 Lag readings moving with switch size
    The lag bench first read the held voltage at 95 ns, into hold, which added the input switches' injected charge. It now reads at 89.9 ns, after ``phi1e`` opens and before ``phi1d`` does.
@@ -279,6 +279,31 @@ Bootstrap gate drive following the input at the start of the track
 
 Lag bench starting in track
    The lag bench started with ``phi1`` high, so its operating point left the bootstraps uncharged and the first track phase ran on gates near vdd, which moved the auxiliary channel's lag at code 16 to +184 ps at tt. The bench now raises ``phi1`` at 0 as the stage fixture does, and its operating point charges the bootstraps. At tt the lags are −24.1 ps, −6.0 ps and −22.8 ps at codes 0, 16 and 31 (−28.2 ps, −9.5 ps and −24.8 ps before the bootstrap), and the flash's lag is −349 ps against −301 ps.
+
+Auxiliary channel 84 ps ahead at ss_cold after the bootstrap
+   With the bootstrapped input gates the model command stopped at ss_cold, because the ``lag`` deck found the auxiliary channel 84.1 ps ahead of the main one at code 0, against the plan's 50 ps (−39.5 ps at code 16 and −37.3 ps at code 31). Before the bootstrap the same corner read −28.0 ps, +18.8 ps and +19.4 ps, and tt and ff_hot moved by less than 4 ps. The table splits the change on copies of that run's ss_cold lag deck (run by hand with signoff's start-up file, extracted OTA).
+
+   ==============================================  =========  ==========  ==========
+   Input NMOS gate drive                           code 0     code 16     code 31
+   ==============================================  =========  ==========  ==========
+   ``phi1d``, as before the bootstrap              −27.2 ps   +18.7 ps    +20.0 ps
+   bootstrap (built)                               −84.1 ps   −39.5 ps    −37.3 ps
+   bootstrap without its 50 fF bottom plate        −76.0 ps   −31.3 ps    −28.7 ps
+   ideal source at the input plus 0.85 vdd         −71.3 ps   −26.7 ps    −23.4 ps
+   ==============================================  =========  ==========  ==========
+
+   The bootstrap's load on the input accounts for about 13 ps and the switch itself for the rest. At ss_cold the old gates left the switches at 77 Ω to 317 Ω, highest near mid-rail, where the auxiliary channel's third of the swing stays. That slowed the auxiliary channel more than the main one, and the main leg's last unit, lengthened by 0.3 µm on the old switches, made up for it. With flat switches the main channel was left behind. The main leg's last unit is now 1.43 µm in place of 1.8 µm (306 Ω, 3.43 kΩ a leg), which speeds the main channel by about 40 ps at every corner. Copies of the sign-off run's lag decks gave these lags, for three lengths of the last unit:
+
+   ===========  ===========================  ===========================  ===========================
+   Last unit    tt (codes 0, 16, 31)         ss_cold                      ff_hot
+   ===========  ===========================  ===========================  ===========================
+   1.8 µm       −24.1, −6.0, −22.8 ps        −84.1, −39.5, −37.3 ps       −36.4, −20.4, −33.9 ps
+   1.485 µm     +11.8, +30.0, +13.2 ps       −44.0, +0.5, +2.7 ps         −6.4, +9.7, −3.8 ps
+   1.43 µm      +18.1, +36.2, +19.5 ps       −37.0, +7.5, +9.7 ps         −1.1, +14.9, +1.4 ps
+   1.40 µm      +21.5, +39.7, +22.9 ps       −33.2, +11.3, +13.5 ps       +1.8, +17.8, +4.3 ps
+   ===========  ===========================  ===========================  ===========================
+
+   At 1.43 µm the worst lag is 37.0 ps at ss_cold and 36.2 ps at tt. The flash's input network keeps its 1.8 µm unit, so the flash now reads the input 307 ps, 70 ps and 339 ps ahead of the main channel at tt, ss_cold and ff_hot, against 349 ps, 117 ps and 374 ps, inside the plan's 0.5 ns. No crossing has been run on the new leg.
 
 Channel gain 0.6% above its capacitor ratio at ss_cold
    The main channel's residue was 2.0117 to 2.0124 times the input that its sampler held just before ``phi1e`` fell at ss_cold, against 2.0012 at tt and 1.9985 at ff_hot, and the trimmed ratio of sample 1 drifted to −0.192% at ss_cold. ``phi1e_b`` comes one inverter after ``phi1e``, and its driver, sized like the one for the 0.35 pF of NMOS gates on ``phi1e``, carried 1.6 pF of PMOS gates, so it rose in 0.58 ns against 0.22 ns. The NMOS halves of the summing-node switches and the bridge therefore opened about 0.2 ns before the PMOS halves. Their channel charge kicked both top plates, and while the PMOS halves still held the top plates at vcm the kick passed through Cs and Cf to the bottom plates. There the input gates, whose channel capacitance changes steeply with the input at ss_cold, moved the two sides by different amounts (1.5 mV differential at 100 mV), and the PMOS halves opened on that displaced charge before the bottom plates could recover through the scaler (about 2 ns). With ideal switches in place of the input gates the same deck gave 1.9994 at ss_cold, 1.9989 at tt and 1.9982 at ff_hot, the floor that the OTA's finite gain sets.

@@ -3,7 +3,9 @@
 .subckt flash_input vss vinp vinn outp outn
 
 * Positive leg, 11 units in series, 3.47 kohm
-* Match the main scaler's leg, so the flash sees the channels' time constant.
+* Follow the main scaler's leg, so the flash sees about the channels' time constant. The last
+* unit here is 1.8 um, 0.37 um longer than the main leg's, which leaves the flash 70 ps to
+* 340 ps ahead of the main channel, inside the plan's 0.5 ns.
 * Use the string's unit (w=2.85 l=1.485, 312.5 ohm) so corners track it.
 xrp1  vinp  np1   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
 xrp2  np1   np2   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
@@ -15,7 +17,7 @@ xrp7  np6   np7   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
 xrp8  np7   np8   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
 xrp9  np8   np9   vss sky130_fd_pr__res_high_po w=2.85 l=1.485
 xrp10 np9   np10  vss sky130_fd_pr__res_high_po w=2.85 l=1.485
-* Lengthen the last unit by 0.3 um (+36 ohm), which centres the lag over the corners.
+* Lengthen the last unit by 0.3 um (+36 ohm), set on the lag bench.
 xrp11 np10  outp  vss sky130_fd_pr__res_high_po w=2.85 l=1.8
 
 * Negative leg, the same
