@@ -137,7 +137,9 @@ def parse_arguments(argv):
     parser.add_argument("--stage", nargs="+", type=Path,
                         help="netlists that define the hoksam subcircuit in place of the "
                              "project's spice/ files (test fixtures)")
-    parser.add_argument("--reltol", type=float, default=1e-3, help="transient reltol")
+    parser.add_argument("--reltol", type=float, default=1e-4,
+                        help="transient reltol (default 1e-4, as the trim's readings away from "
+                             "its conditions)")
     parser.add_argument("--dir", type=Path, help="working folder (default build/recal)")
     return parser.parse_args(argv)
 

@@ -129,10 +129,11 @@ def parse_arguments(argv):
     parser.add_argument("--stage", nargs="+", type=Path,
                         help="netlists that define the hoksam subcircuit in place of the "
                              "project's spice/ files (test fixtures)")
-    parser.add_argument("--reltol", type=float, default=1e-3,
-                        help="transient reltol at the trim conditions (default 1e-3, which "
-                             "agreed with 1e-6 within 3 uV of main residue on the stage at tt, "
-                             "27 C and 1.8 V)")
+    parser.add_argument("--reltol", type=float, default=3e-4,
+                        help="transient reltol at the trim conditions (default 3e-4, which "
+                             "agreed with 1e-5 within 2 uV of residue in each of the four "
+                             "readings at code 16 on a mismatch sample at tt, 27 C and 1.8 V, "
+                             "where 1e-3 read up to 93 uV off)")
     parser.add_argument("--away-reltol", type=float, default=1e-4,
                         help="transient reltol at any other conditions (default 1e-4, which "
                              "agreed with 1e-5 and 0.5 ns steps within 0.005%% of ratio on the "
@@ -404,7 +405,7 @@ class Trim:
     following periods are read. Only a new temperature starts a new transient.
     """
 
-    def __init__(self, session, average, warmup, reltol=1e-3, away_reltol=1e-4,
+    def __init__(self, session, average, warmup, reltol=3e-4, away_reltol=1e-4,
                  trim_conditions=(27.0, 1.8)):
         self.session = session
         self.average = average

@@ -108,9 +108,9 @@ Each block's benches were timed once at tt with ``signoff sim signoff/hoksam.tom
 Results
 -------
 
-The scaler and lag figures come from ``make crossings`` on commit 09a9be7 (seven crossings, 42 runs in 22.6 minutes) and from ``python3 benches/crossings.py --corner ss_low_passives --corner ff_high_passives`` on commit ddb4d9b (12 runs in 6.8 minutes). The flash, OTA, whole-stage and decoder interface figures come from ``make crossings`` on commit f995449 (all nine crossings, 54 runs in 55.4 minutes beside a sign-off run), which simulates the drawn OTA's extracted netlist and the clock generator whose ``phi1e_b`` drivers open both halves of the summing switches together. That run repeated the scaler and lag benches too, and their figures are the same as the earlier runs' to the digits given here, as neither bench holds the OTA or the clock generator. Every other block is simulated from its schematic. Rows are judged by signoff against the specification's limits. The design benches have no row, so their figures are set against the budgets of the architecture's Blocks, Timing and Budgets sections. A figure that misses its row or budget is in bold.
+The scaler figures come from ``make crossings`` on commit 09a9be7 (seven crossings, 42 runs in 22.6 minutes) and from ``python3 benches/crossings.py --corner ss_low_passives --corner ff_high_passives`` on commit ddb4d9b (12 runs in 6.8 minutes). The flash, OTA, whole-stage and decoder interface figures come from ``make crossings`` on commit f995449 (all nine crossings, 54 runs in 55.4 minutes beside a sign-off run), which simulates the drawn OTA's extracted netlist and the clock generator whose ``phi1e_b`` drivers open both halves of the summing switches together. That run repeated the scaler bench too, and its figures are the same as the earlier runs' to the digits given here. The lag figures have a run of their own on the current samplers, given with their table. Every other block is simulated from its schematic. Rows are judged by signoff against the specification's limits. The design benches have no row, so their figures are set against the budgets of the architecture's Blocks, Timing and Budgets sections. A figure that misses its row or budget is in bold.
 
-Every row of the benches in the tables below holds at every crossing. These crossings run no OTA gain bench and no trim, and their runs predate the samplers' bootstrapped input gates, on which ``make crossings`` has not been run. The OTA's gain and the trimmed ratio at the ends of the supply and temperature ranges have runs of their own, in the next two sections. The channels' lag misses its budget at ss_low_passives and ss_cold_low_passives, and the trim selector's share of the injector path misses its budget at ss_cold_low_passives.
+Every row of the benches in the tables below holds at every crossing. These crossings run no OTA gain bench and no trim, and apart from the lag their runs predate the samplers' bootstrapped input gates, on which the other benches of ``make crossings`` have not been run. The OTA's gain and the trimmed ratio at the ends of the supply and temperature ranges have runs of their own, in the next two sections. The channels' lag misses its budget at ss_hot and ss_cold_low_passives, and the trim selector's share of the injector path misses its budget at ss_cold_low_passives.
 
 OTA gain at the ends of the ranges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -240,7 +240,7 @@ The budgets are steps of 0.1% ± 0.01%, a range that covers the untrimmed spread
 Channels and flash timing
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The budgets are 50 ps between the channels at codes 0, 16 and 31, and 0.5 ns between the flash and the main channel. A positive lag means that the auxiliary channel (or the flash) delays the input more than the main channel does.
+The budgets are 50 ps between the channels at codes 0, 16 and 31, and 0.5 ns between the flash and the main channel. A positive lag means that the auxiliary channel (or the flash) delays the input more than the main channel does. These figures come from ``python3 benches/crossings.py --bench lag --jobs 2`` on commit c4e91f1 (9 runs in 14.0 minutes beside a trim run), with the bootstrapped input gates, the main scaler's shorter leg and the stage's clock generator and loads on the lag bench.
 
 .. list-table::
    :header-rows: 1
@@ -251,50 +251,50 @@ The budgets are 50 ps between the channels at codes 0, 16 and 31, and 0.5 ns bet
      - Code 31 (ps)
      - Flash against main (ps)
    * - ss_hot
-     - +20.7
-     - +37.0
-     - +12.8
-     - −17.8
+     - +34.1
+     - **+59.3**
+     - +27.3
+     - −335.2
    * - ff_cold
-     - −20.7
-     - −3.6
-     - −13.5
-     - −80.8
+     - −0.6
+     - +16.4
+     - +6.6
+     - −273.8
    * - ff_hot_low_supply
-     - −35.8
-     - −18.4
-     - −30.5
-     - −91.8
+     - −17.3
+     - +1.6
+     - −13.0
+     - −380.8
    * - ss_trim
-     - −13.4
-     - +15.3
-     - +1.5
-     - +105.4
+     - +22.8
+     - +49.7
+     - +34.0
+     - −164.3
    * - ff_trim
-     - −24.9
-     - −9.9
-     - −21.8
-     - −88.6
+     - −2.3
+     - +13.5
+     - +0.5
+     - −342.8
    * - ss_low_passives
-     - **−52.1**
-     - −16.3
-     - −14.4
-     - −102.9
+     - −29.4
+     - +5.0
+     - +5.2
+     - −301.8
    * - ff_high_passives
-     - +6.0
-     - +8.3
-     - −23.0
-     - +89.8
+     - +42.7
+     - +47.1
+     - +13.5
+     - −228.4
    * - ss_cold_low_passives
-     - **−63.1**
-     - −13.8
-     - −0.8
-     - −115.7
+     - **−75.0**
+     - −26.2
+     - −11.5
+     - −221.2
    * - ff_hot_high_passives
-     - +7.5
-     - +10.3
-     - −22.8
-     - +99.3
+     - +45.1
+     - +48.7
+     - +15.0
+     - −220.3
 
 Flash
 ~~~~~
@@ -456,4 +456,4 @@ The rows are no code error over the 33-step staircase and a residue margin of at
 Misses
 ------
 
-With low resistors and capacitors on the slow process, the auxiliary channel delays the input less than the main channel at code 0 by 52.1 ps at 27 C and 1.8 V, and by 63.1 ps at −40 C and 1.62 V, against the 50 ps budget. At −40 C and 1.62 V the trim selector also takes 1.18% of the injector path, against 1%. Both grow where the low-Vt switches are slow while the resistors around them are low, and the cause has not been traced further. The stage still converts the staircase without a code error there. Neither is a row yet, and neither circuit has been changed for it.
+On the slow process at 85 C and 1.8 V the auxiliary channel delays the input more than the main channel at code 16 by 59.3 ps, and with low resistors and capacitors at −40 C and 1.62 V it delays it less at code 0 by 75.0 ps, against the 50 ps budget. The two misses lie on opposite sides, 134 ps apart, so no length of the main scaler's leg meets both. The lag moves with the trim code by up to 49 ps at a crossing, and a repair must narrow that spread. At −40 C and 1.62 V with low passives the trim selector also takes 1.18% of the injector path, against 1%, in a run that predates the bootstrap. The selector's share grows where the low-Vt switches are slow while the resistors around them are low, and neither cause has been traced further. In the run of f995449, before the bootstrap, the stage converted the staircase without a code error at both crossings. Neither figure is a row yet.

@@ -340,12 +340,29 @@ The trim runs in one ngspice session, so a mismatch sample keeps its draw from t
 
 At the trimmed code it then reads each channel at D = −1 and +1 with the residue near zero: the main channel at ±Vref/2 (codes 1 and 3) and the auxiliary channel with ``force_aux`` at ±3Vref/2 (codes 0 and 4). Each reading gives its code's residue at zero input along its channel's slope. From these five lines the backend's rebuilt input (residue + D·Vref)/G is formed for each code, and the step at each threshold is the rebuilt input of the code above less that of the code below (``step_trim_m3_mv`` to ``step_trim_p3_mv``). The five constants that the backend adds by code (``correction_0_mv`` to ``correction_4_mv``) null the rebuilt error at zero input and every step at the nominal thresholds.
 
-At the corner's supply and temperature the session reads the same lines again, with a full line at code 16 for the untrimmed error. It prints the trimmed ratio error, its drift from the trim conditions (``drift_pct``), the untrimmed error, the steps at the corner (``step_m3_mv`` and so on), and the steps left after the trim's constants (``step_corrected_m3_mv`` and so on, their worst as ``step_error_mv``). At tt the corner's conditions are the trim conditions, so the corrected steps there are zero by construction and the figures come from the other corners. The field recalibration then runs in the same session (see Field recalibration). With ``--range-ends``, which the sign-off passes, a session that measures at the trim conditions then reads the trimmed ratio at 1.62 V at −40 C and at 85 C (``ratio_error_cold_low_supply_pct`` and ``ratio_error_hot_low_supply_pct``, and their worst as ``ratio_error_low_supply_pct``), the ends of the ranges that the tt corner leaves out. Every reading away from the trim conditions runs at reltol 1e-4 and the trim conditions' own at 1e-3.
+At the corner's supply and temperature the session reads the same lines again, with a full line at code 16 for the untrimmed error. It prints the trimmed ratio error, its drift from the trim conditions (``drift_pct``), the untrimmed error, the steps at the corner (``step_m3_mv`` and so on), and the steps left after the trim's constants (``step_corrected_m3_mv`` and so on, their worst as ``step_error_mv``). At tt the corner's conditions are the trim conditions, so the corrected steps there are zero by construction and the figures come from the other corners. The field recalibration then runs in the same session (see Field recalibration). With ``--range-ends``, which the sign-off passes, a session that measures at the trim conditions then reads the trimmed ratio at 1.62 V at −40 C and at 85 C (``ratio_error_cold_low_supply_pct`` and ``ratio_error_hot_low_supply_pct``, and their worst as ``ratio_error_low_supply_pct``), the ends of the ranges that the tt corner leaves out. Every reading away from the trim conditions runs at reltol 1e-4 and the trim conditions' own at 3e-4.
 
 A step follows from three parts. The OTA's offset reaches the channels with gains of 2 and 2/3, each channel's Cs/Cf mismatch scales the reference it subtracts, and a ratio error ε moves the outer steps by ε times 375 mV. After the correction only their drift from the trim conditions is left, so a ratio drift of 0.067% alone uses the ±0.25 mV budget.
 
 Readings away from the trim conditions reading low
    At −40 C and 1.62 V the trim's reltol of 1e-3 read the ratio low. On a die without mismatch at tt (code 16, sampler of commit 7bfd59d) it gave +0.115% with 2 ns steps and +0.114% with 1 ns steps, against +0.197% at 1e-4 with 2 ns steps and +0.2005% at 1e-5 with 0.5 ns steps. At ss_cold it gave −0.042% against −0.054% at 1e-4. Readings away from the trim conditions now run at 1e-4 (``--away-reltol``), which at tt took each set of conditions about 110 s against 50 s.
+
+Trim picking a code two away at the trim conditions
+   With the bootstrapped input gates the sign-off run on commit c4e91f1 failed ``gain_ratio_trimmed_low_supply`` at tt sample 8 with −0.154%. The trim had read the untrimmed error at code 16 as −0.046% and kept code 16. Its four readings at code 16 at reltol 1e-3 were off by −95 µV, +4 µV, +57 µV and −18 µV against reltol 1e-5, and the run before, one resistor length away, had read −0.108% and kept code 17. At reltol 1e-4 and 1e-5 the same session reads −0.154% and −0.156% and keeps code 18, in the main scaler of either run, so the resistor was not the cause. The table gives each reading's difference from reltol 1e-5 on that die (``calibration/trim.py`` on copies of the run's session folder, extracted OTA).
+
+   ====================================  ==========  ==========  ==========  ==========  ============
+   Setting at 27 C and 1.8 V             main +      main −      aux +       aux −       27 C, 1.8 V
+   ====================================  ==========  ==========  ==========  ==========  ============
+   reltol 1e-3                           −95.5 µV    +3.9 µV     +56.9 µV    −18.0 µV    160 s
+   reltol 1e-3, 0.5 ns largest step      −38.4 µV    −71.8 µV    +56.8 µV    −8.0 µV
+   reltol 1e-3, ``trtol=1``              −28.2 µV    −2.1 µV     −2.3 µV     +5.4 µV
+   reltol 1e-3, Gear integration         −0.7 µV     +1.7 µV     −1.5 µV     +4.6 µV     237 s
+   reltol 3e-4                           −1.8 µV     +1.5 µV     +1.0 µV     +0.8 µV     256 s
+   reltol 2e-4                           +1.7 µV     +0.8 µV     −2.5 µV     +1.4 µV
+   reltol 1e-4                           −2.5 µV     −0.1 µV     −0.1 µV     +0.3 µV     327 s
+   ====================================  ==========  ==========  ==========  ==========  ============
+
+   The last column is the run time of the 16 readings at the trim conditions, where the session was run through, with four to eight runs on the machine. The trim conditions now run at reltol 3e-4 (``--reltol``). ``signoff sim signoff/hoksam.toml trim --corner tt -j 6`` then kept code 18 for sample 8 and gave −0.033% to +0.045% for the 8 samples at 27 C and 1.8 V and −0.028% to +0.059% at 1.62 V (sample 8 +0.047% at −40 C and +0.059% at 85 C). Its 8 sessions took 86.6 CPU-minutes beside another run of 26 CPU-minutes.
 
 First trim reading at −1.3 V
    The CMFB node had no start value and the warm-up was too short. The trim deck starts the node with ``.ic``, and one paused transient (stop, alter, resume) serves every reading at one temperature.

@@ -23,13 +23,13 @@ First review
    * - R2
      - The string's midpoint is a virtual ground for a differential signal, so each auxiliary tap has 3.33 kΩ of Thevenin resistance. A 6.6 kΩ main scaler would make the channels sample 1.6 ns apart.
      - blocks the equal time constants
-     - ``scaler_main`` and the flash input network are 3.33 kΩ per leg, built from the string's own units.
+     - ``scaler_main`` and the flash input network are 3.43 kΩ and 3.47 kΩ per leg, built from the string's own units, the extra units for the string's distributed capacitance.
      - ``lag`` bench at codes 0, 16 and 31.
    * - R3
      - At ss_cold and 1.62 V a standard NMOS switch is off near mid-rail, so the switch resistance of the two channels differs by hundreds of ohms.
      - blocks the 50 ps budget
-     - Transmission gates of low-Vt devices, flat within 100 Ω over 0.69 V to 1.11 V at ss_cold.
-     - ``lag`` bench at ss_cold and ff_hot, where the channels meet 50 ps. The switches' flatness is not met at ss_cold (77 Ω to 317 Ω) and stands in ``signoff/pending``. The crossing at fast and hot with 1.62 V is not run yet.
+     - Transmission gates of low-Vt devices whose NMOS halves take a bootstrapped gate, 34.5 Ω to 39.1 Ω over 0.65 V to 1.15 V at ss_cold.
+     - ``lag`` bench at every corner, where the channels meet 50 ps. The crossing at fast and hot with 1.62 V is not run yet.
    * - R4
      - A one-pole settling budget with 60 degrees of margin leaves 0.41 mV to 0.95 mV of error after 80 ns at ss_cold.
      - blocks residue_settling
@@ -441,7 +441,7 @@ Cases run outside the project on the crossings of supply and temperature found r
      - Wider fold sources and cascodes, bias levels moved, longer booster mirrors.
      - ``ota_dc_gain_ranges``.
    * - X2
-     - Trimmed ratio +0.27% on tt at 1.62 V. Injector common-mode current set the auxiliary sampler 22 mV low, and near-threshold input NMOS turned that into gain.
+     - Trimmed ratio +0.27% on tt at 1.62 V. Injector current set the auxiliary sampler 22 mV low, and near-threshold input NMOS made that gain.
      - blocks gain_ratio_trimmed
-     - Bootstrapped input NMOS gates, and readings away from the trim conditions at reltol 1e-4.
+     - Bootstrapped input gates, a shorter main scaler leg, trim readings at reltol 3e-4 and 1e-4.
      - ``gain_ratio_trimmed_low_supply``.
