@@ -115,7 +115,7 @@ Every row of the benches in the tables below holds at every crossing. These cros
 OTA gain at the ends of the ranges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sign-off's row ``ota_dc_gain_ranges`` runs ``ota_dc`` on the extracted OTA at each end of the supply and temperature ranges on the tt, ss and ff processes, with the passives of the named corners. In the sign-off run of ``.ci/run`` on commit d019a64 it holds at all 12 crossings against its 80 dB limit.
+The sign-off's row ``ota_dc_gain_ranges`` runs ``ota_dc`` on the extracted OTA at each end of the supply and temperature ranges on the tt, ss and ff processes, with the passives of the named corners. In the sign-off run of ``.ci/run`` on commit d457775 it holds at all 12 crossings against its 80 dB limit.
 
 .. list-table::
    :header-rows: 1

@@ -167,7 +167,7 @@ A residue offset reaches the rebuilt input divided by the channel's gain, 2 for 
 Results
 -------
 
-Every figure in the table comes from the sign-off run of ``.ci/run`` on commit d019a64 (``signoff run signoff/hoksam.toml``, 2026-12-23, 8 cores), the same command that CI runs. The OTA's own rows simulate its extracted layout, and its loop rows the extracted OTA in the stage's hold network, whose other blocks are schematics. The OTA's gain is read at the three corners and again at each end of the supply and temperature ranges on every process. The stage's rows simulate the extracted OTA in every bench that holds it, and the other blocks from their schematics with junction areas and estimated wire loads. The model's rows take the model's parameters from block decks at the same corner on the same netlists, and the agreement row compares the model with the whole stage at 33 DC inputs. The logic rows run the decoder's RTL in Icarus Verilog, and the flow rows come from the routed decoder. Mismatch rows use fixed seeds, 8 samples for the trim and 30 for the flash. The trimmed ratio is read at tt, ss_cold and ff_hot, and the tt samples again at 1.62 V at −40 C and 85 C. Rows marked stretch are printed and gate nothing. The last two rows before the ranges' rows are the project's own budget for the channel step, after the 27 C trim's correction alone and after the field recalibration. The ``settle`` deck steps at the 200 ns period in both channels and from beyond full scale, and compares each step's conversion with a conversion at the same input after quiet ones. Its stretched-hold figure, the former row, gave 0.5 µV, 4.6 µV and 3.7 µV at tt, ss_cold and ff_hot in the same run. The plots and the model's converter figures below keep the runs that they name.
+Every figure in the table comes from the sign-off run of ``.ci/run`` on commit d457775 (``signoff run signoff/hoksam.toml``, 2026-12-23, 8 cores), the same command that CI runs. The OTA's own rows simulate its extracted layout, and its loop rows the extracted OTA in the stage's hold network, whose other blocks are schematics. The OTA's gain is read at the three corners and again at each end of the supply and temperature ranges on every process. The stage's rows simulate the extracted OTA in every bench that holds it, and the other blocks from their schematics with junction areas and estimated wire loads. The model's rows take the model's parameters from block decks at the same corner on the same netlists, and the agreement row compares the model with the whole stage at 33 DC inputs. The logic rows run the decoder's RTL in Icarus Verilog, and the flow rows come from the routed decoder. Mismatch rows use fixed seeds, 8 samples for the trim and 30 for the flash. The trimmed ratio is read at tt, ss_cold and ff_hot, and the tt samples again at 1.62 V at −40 C and 85 C. Rows marked stretch are printed and gate nothing. The last two rows before the ranges' rows are the project's own budget for the channel step, after the 27 C trim's correction alone and after the field recalibration. The ``settle`` deck steps at the 200 ns period in both channels and from beyond full scale, and compares each step's conversion with a conversion at the same input after quiet ones. Its stretched-hold figure, the former row, gave 0.4 µV, 4.3 µV and 3.7 µV at tt, ss_cold and ff_hot in the same run. The plots and the model's converter figures below keep the runs that they name.
 
 .. list-table::
    :header-rows: 1
@@ -217,21 +217,21 @@ Every figure in the table comes from the sign-off run of ``.ci/run`` on commit d
      - met
    * - Full-scale residue step, differential error at the end of the 90 ns hold phase, whole stage with the extracted OTA
      - at most 250
-     - 71.7
+     - 71
      - uV
      - ff_hot
      - schematic stage, extracted OTA
      - met on the schematic
    * - Aux-to-main gain ratio against 1/3 after one trim at 27 C and 1.8 V, every mismatch sample
      - at least -0.15, at most 0.15
-     - -0.071677
+     - 0.060304
      - %
-     - tt sample 2
+     - ss_cold sample 3
      - schematic stage, extracted OTA
      - met on the schematic
    * - Aux-to-main gain ratio against 1/3 at the middle trim code, printed
      - no limit
-     - 0.014596
+     - 0.016679
      - %
      - tt sample 1
      - schematic stage, extracted OTA
@@ -266,21 +266,21 @@ Every figure in the table comes from the sign-off run of ``.ci/run`` on commit d
      - met on the schematic
    * - Main-channel input-referred noise, rms differential, sampled kT/C plus ladder and OTA noise estimated with .noise
      - at most 200
-     - 165.99
+     - 165.51
      - uV
      - tt
      - schematic with the extracted OTA
      - met on the schematic
    * - Auxiliary-channel input-referred noise, rms differential, estimated with .noise, printed
      - no limit
-     - 497.73
+     - 496.03
      - uV
      - tt
      - schematic with the extracted OTA
      - measured on the schematic (stretch)
    * - Supply power of the whole stage while converting, on transistors
      - at most 3
-     - 0.87959
+     - 0.87961
      - mW
      - tt
      - schematic stage, extracted OTA
@@ -294,7 +294,7 @@ Every figure in the table comes from the sign-off run of ``.ci/run`` on commit d
      - met on the schematic
    * - Residue margin inside plus and minus Vref over a full-scale sine
      - at least 100
-     - 174.5
+     - 174.47
      - mV
      - tt
      - schematic stage, extracted OTA
@@ -315,32 +315,32 @@ Every figure in the table comes from the sign-off run of ``.ci/run`` on commit d
      - met on the schematic
    * - Largest difference between the model's and the transistors' residue over 33 DC inputs
      - at most 1
-     - 
+     - 0.1993
      - mV
-     - 
+     - ff_hot
      - model against the schematic stage, extracted OTA
-     - not measured
+     - met on the schematic
    * - Model peak SNDR on the 120-tone QAM signal, with the auxiliary channel against without it
      - at least 4
-     - 
+     - 3.6343
      - dB
-     - 
+     - tt
      - model
-     - not measured (stretch)
+     - missed on the schematic (stretch)
    * - Model peak SNDR on the 120-tone QAM signal, ideal 10-bit backend, printed
      - no limit
-     - 
+     - 58.186
      - dB
-     - 
+     - tt
      - model
-     - not measured (stretch)
+     - measured on the schematic (stretch)
    * - Model MTPR at the SNDR peak on the 120-tone QAM signal, printed
      - no limit
-     - 
+     - 64.672
      - dB
-     - 
+     - tt
      - model
-     - not measured (stretch)
+     - measured on the schematic (stretch)
    * - Failed checks of the decoder's self-checking bench around the model
      - at most 0
      - 0
@@ -378,16 +378,16 @@ Every figure in the table comes from the sign-off run of ``.ci/run`` on commit d
      - met
    * - Step of the rebuilt input at the worst channel or reference boundary after the trim's per-code correction, every mismatch sample
      - at least -0.25, at most 0.25
-     - -1.6506
+     - -1.6847
      - mV
      - ss_cold sample 1
      - schematic stage, extracted OTA
      - missed on the schematic
    * - Step of the rebuilt input at the worst channel or reference boundary after the field recalibration of the channel offsets, every mismatch sample
      - at least -0.25, at most 0.25
-     - -0.27252
+     - -0.28829
      - mV
-     - ss_cold sample 8
+     - ss_cold sample 3
      - schematic stage, extracted OTA
      - missed on the schematic
    * - OTA DC gain, lowest over a 1 Vppd differential output, extracted, at each end of the supply and temperature ranges
@@ -399,7 +399,7 @@ Every figure in the table comes from the sign-off run of ``.ci/run`` on commit d
      - met
    * - Aux-to-main gain ratio against 1/3 at 1.62 V, -40 C and 85 C on the typical process after one trim at 27 C and 1.8 V, every mismatch sample
      - at least -0.15, at most 0.15
-     - -0.05411
+     - 0.059127
      - %
      - tt sample 8
      - schematic stage, extracted OTA
@@ -407,7 +407,7 @@ Every figure in the table comes from the sign-off run of ``.ci/run`` on commit d
 
 The drawn OTA's own configuration, ``signoff/ota.toml``, ended in SIGNOFF PASS in the same run: DRC clean in KLayout and Magic, LVS matched, a DC gain of 90.62 dB to 93.06 dB on the extracted layout, and both of its planted faults caught. At the ends of the supply and temperature ranges the gain is lowest on the ff process at 1.62 V and 85 C, 85.82 dB against 80 dB. The stage's two planted faults, the auxiliary channel's legs crossed at the top level and a decoder that ignores ``force_aux``, failed ``model_agreement`` and ``logic_failures`` as they must.
 
-Two rows and one stretch row are missed. The channel step after the 27 C trim's correction alone misses the plan's ±0.25 mV at ss_cold (up to −1.65 mV) and ff_hot (up to +0.59 mV), as the two channels' offsets drift at random from the trim conditions (the analysis and three attempts are in the design notes, Channel step). The field recalibration brings every sample within −0.27 mV at ss_cold and −0.18 mV at ff_hot, still outside ±0.25 mV in 1 of 8 samples at ss_cold. The model's rows gave no value in this run: at ss_cold the model command stopped on the noise deck, whose tracking samplers' bootstrapped gates had no DC path, and the next commit, 741c9c2, holds them. The trimmed ratio holds ±0.15% at tt, ss_cold and ff_hot and in the tt samples at 1.62 V at −40 C and 85 C. The other crossings of supply and temperature were read once outside CI, in the Crossings guide.
+Two rows and one stretch row are missed. The channel step after the 27 C trim's correction alone misses the plan's ±0.25 mV at ss_cold (up to −1.68 mV) and ff_hot (up to +0.62 mV), as the two channels' offsets drift at random from the trim conditions (the analysis and three attempts are in the design notes, Channel step). The field recalibration brings every sample within −0.29 mV at ss_cold and ±0.09 mV at ff_hot, still outside ±0.25 mV in 3 of 8 samples at ss_cold. The model's SNDR gain is 3.63 dB to 3.82 dB, below the 4 dB of its stretch row, as the Model section below explains. The trimmed ratio holds ±0.15% at tt, ss_cold and ff_hot and in the tt samples at 1.62 V at −40 C and 85 C. The other crossings of supply and temperature were read once outside CI, in the Crossings guide.
 
 .. image:: residue.png
    :width: 70%

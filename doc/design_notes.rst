@@ -855,10 +855,34 @@ The redrawn OTA and the smaller summing-node switches, on 8 samples
 The bootstrapped input gates, on 8 samples
    In the sign-off run of ``.ci/run`` on commit d019a64 (extracted OTA, bootstrapped input gates, the rest on its schematic) the recalibrated steps lie within −0.273 mV and −0.114 mV at ss_cold and within −0.176 mV and +0.063 mV at ff_hot, with one sample outside ±0.25 mV of 16 (ss_cold sample 8, −0.273 mV at m3 and −0.233 mV at p3). The even part of the outer steps at ss_cold is now −0.00 mV to −0.25 mV, −0.16 mV on average, against +0.04 mV to +0.32 mV with the gates on ``phi1d``, and the inner steps lie within −0.15 mV and +0.01 mV. The term changed its sign but not its size, so the input switches' resistance was not all of it, and what is left has not been traced. The ratio's drift lies within −0.029% and +0.037% at ss_cold and −0.017% and +0.016% at ff_hot. After the 27 C trim alone the worst step is −1.651 mV (ss_cold sample 1, 10 of 24 outside).
 
+   In the sign-off run on commit d457775, whose trim reads its own conditions at reltol 3e-4, the recalibrated steps lie within −0.288 mV and −0.202 mV at ss_cold and within −0.083 mV and +0.068 mV at ff_hot, with three samples outside ±0.25 mV of 16 (ss_cold samples 3, 4 and 8, −0.288 mV, −0.266 mV and −0.274 mV). Sample 4 kept its code 12 and moved from −0.114 mV, so the readings at reltol 1e-3 had moved the constants as well as the codes. The ratio's drift lies within −0.001% and +0.035% at ss_cold and −0.034% and +0.027% at ff_hot. After the 27 C trim alone the worst step is −1.685 mV (ss_cold sample 1, 10 of 24 outside).
+
 Sign-off time
 -------------
 
-``.ci/run`` on commit d019a64, with the bootstrapped input gates, took 55 min 7 s of wall time and 412.4 CPU-minutes (user and system) on the 8-core machine, with two trim sessions outside CI sharing it at low priority, and failed only on the model command at ss_cold (see Benches). Its 24 trim sessions took 217.3 run-minutes, 7.9 to 10.3 minutes each, against 112.3 on commit 38bfe4d: the tt sessions read two more sets of conditions at reltol 1e-4, the readings away from the trim conditions run at 1e-4, and the stage's transients take denser steps around the bootstraps' edges. No cut elsewhere pays for this yet, and ``ci_wall_time`` and ``trim_run_minutes`` in ``signoff/pending`` carry these figures.
+``.ci/run`` on commit d457775, in a fresh clone with an empty home and nothing else on the 8-core machine, took 64 min 52 s of wall time and passed with SIGNOFF OPEN for the stage (only ``channel_step`` and ``channel_step_recalibrated`` open, both pending) and SIGNOFF PASS for the OTA. It printed 491.35 CPU-minutes of user time and 3.66 of system time, 495.0 CPU-minutes in all, against 454.6 on commit c4e91f1 (59 min 42 s, which failed ``gain_ratio_trimmed_low_supply`` with the trim conditions at reltol 1e-3, see Trim) and 294.6 on commit 38bfe4d. ``make test`` took 64 min 17 s. The table gives each bench's run-minutes in the runs on c4e91f1 and d457775, from the run folders' file times.
+
+==========  ====  ====================  ====================  ===========
+Bench       Runs  Run-minutes, c4e91f1  Run-minutes, d457775  Longest run
+==========  ====  ====================  ====================  ===========
+trim        24    239.0                 262.8                 11.9
+flash       90    40.8                  42.0                  0.7
+model       3     26.8                  32.3                  11.5
+stage_dc    3     24.5                  29.3                  9.9
+settle      3     27.4                  24.3                  8.2
+ota_dc      15    14.3                  15.7                  1.8
+stage_sine  1     8.6                   10.3                  10.3
+ota_start   3     8.3                   7.7                   2.7
+ota_loop    3     9.0                   7.6                   2.8
+flow        1     2.8                   3.7                   3.7
+power       1     3.0                   3.3                   3.3
+noise       1     2.5                   3.0                   3.0
+logic       1     0.1                   0.2                   0.2
+==========  ====  ====================  ====================  ===========
+
+The trim's 24 sessions still take the largest share. Against 112.3 run-minutes on commit 38bfe4d they now read the ends of the ranges in the tt sessions, read away from the trim conditions at reltol 1e-4 and at them at 3e-4, and step more densely around the bootstraps' edges. No cut elsewhere pays for this, and ``ci_wall_time`` and ``trim_run_minutes`` in ``signoff/pending`` carry these figures.
+
+``.ci/run`` on commit d019a64, with the bootstrapped input gates, took 55 min 7 s of wall time and 412.4 CPU-minutes (user and system) on the 8-core machine, with two trim sessions outside CI sharing it at low priority, and failed only on the model command at ss_cold (see Benches). Its 24 trim sessions took 217.3 run-minutes, 7.9 to 10.3 minutes each, against 112.3 on commit 38bfe4d: the tt sessions read two more sets of conditions at reltol 1e-4, the readings away from the trim conditions run at 1e-4, and the stage's transients take denser steps around the bootstraps' edges.
 
 ``.ci/run`` on commit a09085b, in a fresh clone with an empty home on the 8-core machine and nothing else running, took 40 min 22 s of wall time. ``make sim`` took 4 min 53 s of it and ``make test`` 35 min 25 s, in which the two configurations ran side by side: ``signoff/hoksam.toml`` for 35 min 10 s (29 min 24 s of spec rows and 5 min 46 s of planted faults) and ``signoff/ota.toml`` for 1 min 32 s. The stage's runs took about 300 run-minutes in all (256 for the rows and 42 for the faults), counted from the run folders' file times and, inside the model command, from the times that it prints for each deck. Each simulation runs on one thread, so that is close to the CPU time. The run before the model and the logic, on commit 3706aa8, took 34.7 minutes of wall time with 256 run-minutes for its rows. A second ``.ci/run`` on commit 1f9bea1, which adds only the datasheet, the plots, the corner packages and notes, took 40 min 8 s (``signoff/hoksam.toml`` 35 min 3 s) and gave the same table figure for figure. The CI limit is 120 minutes, and the project aims at 30, which these runs miss by about 10 minutes.
 

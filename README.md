@@ -18,7 +18,7 @@ Hoksam is the first stage of a 5 MS/s pipeline ADC for the receive path of a DMT
 
 ## Results
 
-The table comes from the sign-off run `signoff run signoff/hoksam.toml` in `.ci/run` on commit d019a64 (2026-12-23, 8 cores, 55.1 minutes for the whole of `.ci/run` with two trim sessions outside CI sharing the machine), the same command that CI runs. The OTA's own rows simulate its extracted layout (`met`), and `ota_dc_gain_ranges` repeats its gain at each end of the supply and temperature ranges on every process. The OTA's loop rows simulate the extracted OTA in the stage's hold network, whose samplers, refmux and clock generator are schematics. Every other transistor row simulates the extracted OTA wherever its bench holds the OTA, and every other block from its schematic with junction areas and estimated wire loads, which signoff reports as `on the schematic`. The model's rows come from the real-number model, whose parameters the `model` bench takes from block decks on the same netlists at each corner, and the agreement row compares it with the whole stage. The logic rows run the decoder's RTL in Icarus, and the flow rows come from the routed decoder. Mismatch rows use fixed seeds (8 samples for the trim, 30 for the flash). The trimmed ratio is judged at tt, ss_cold and ff_hot by `gain_ratio_trimmed`, and the tt samples are read again at 1.62 V at −40 C and 85 C by `gain_ratio_trimmed_low_supply`. The project's own rows, from the plan's budget for the channel step, give the step after the 27 C trim's per-code correction alone and after the field recalibration of the channel offsets. Rows that are missed stand in `signoff/pending` with their reasons, so the run ends in SIGNOFF OPEN, not PASS. The `settle` deck steps at the 200 ns period in both channels, from beyond full scale too, and compares each step's conversion with a conversion at the same input after quiet ones. Its stretched-hold figure, the former row, is printed beside it: 0.5 µV, 4.6 µV and 3.7 µV at tt, ss_cold and ff_hot in the same run (see the design notes, Benches). The datasheet, `doc/datasheet.rst`, gives the same table with each row's source, and the model's converter figures.
+The table comes from the sign-off run `signoff run signoff/hoksam.toml` in `.ci/run` on commit d457775 (2026-12-23, 8 cores, 64.9 minutes for the whole of `.ci/run` with nothing else on the machine), the same command that CI runs. The OTA's own rows simulate its extracted layout (`met`), and `ota_dc_gain_ranges` repeats its gain at each end of the supply and temperature ranges on every process. The OTA's loop rows simulate the extracted OTA in the stage's hold network, whose samplers, refmux and clock generator are schematics. Every other transistor row simulates the extracted OTA wherever its bench holds the OTA, and every other block from its schematic with junction areas and estimated wire loads, which signoff reports as `on the schematic`. The model's rows come from the real-number model, whose parameters the `model` bench takes from block decks on the same netlists at each corner, and the agreement row compares it with the whole stage. The logic rows run the decoder's RTL in Icarus, and the flow rows come from the routed decoder. Mismatch rows use fixed seeds (8 samples for the trim, 30 for the flash). The trimmed ratio is judged at tt, ss_cold and ff_hot by `gain_ratio_trimmed`, and the tt samples are read again at 1.62 V at −40 C and 85 C by `gain_ratio_trimmed_low_supply`. The project's own rows, from the plan's budget for the channel step, give the step after the 27 C trim's per-code correction alone and after the field recalibration of the channel offsets. Rows that are missed stand in `signoff/pending` with their reasons, so the run ends in SIGNOFF OPEN, not PASS. The `settle` deck steps at the 200 ns period in both channels, from beyond full scale too, and compares each step's conversion with a conversion at the same input after quiet ones. Its stretched-hold figure, the former row, is printed beside it: 0.4 µV, 4.3 µV and 3.7 µV at tt, ss_cold and ff_hot in the same run (see the design notes, Benches). The datasheet, `doc/datasheet.rst`, gives the same table with each row's source, and the model's converter figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -27,35 +27,35 @@ The table comes from the sign-off run `signoff run signoff/hoksam.toml` in `.ci/
 | OTA common-mode feedback loop phase margin | at least 45 | 73.559 | deg | ss_cold | 73.559 | 76.316 | met on the schematic |
 | Phase margin of the worse gain-boost loop | at least 45 | 55.942 | deg | ff_hot | 55.942 | 63.495 | met on the schematic |
 | Start-up of the OTA bias and common mode after a 1 us supply ramp | at most 10 | 2.788 | us | ss_cold | 2.188 | 2.788 | met |
-| Full-scale residue step, differential error at the end of the 90 ns hold phase, whole stage with the extracted OTA | at most 250 | 71.7 | uV | ff_hot | 10 | 71.7 | met on the schematic |
-| Aux-to-main gain ratio against 1/3 after one trim at 27 C and 1.8 V, every mismatch sample | at least -0.15, at most 0.15 | -0.071677 | % | tt sample 2 | -0.071677 | 0.061886 | met on the schematic |
-| Aux-to-main gain ratio against 1/3 at the middle trim code, printed | no limit | 0.014596 | % | tt sample 1 | -0.29071 | 0.50165 | measured on the schematic (stretch) |
+| Full-scale residue step, differential error at the end of the 90 ns hold phase, whole stage with the extracted OTA | at most 250 | 71 | uV | ff_hot | 11.2 | 71 | met on the schematic |
+| Aux-to-main gain ratio against 1/3 after one trim at 27 C and 1.8 V, every mismatch sample | at least -0.15, at most 0.15 | 0.060304 | % | ss_cold sample 3 | -0.053244 | 0.060304 | met on the schematic |
+| Aux-to-main gain ratio against 1/3 at the middle trim code, printed | no limit | 0.016679 | % | tt sample 1 | -0.28086 | 0.46784 | measured on the schematic (stretch) |
 | Flash threshold at -3Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic | at least -60, at most 60 | 23.216 | mV | ss_cold, 3sigma of 30 samples | -21.891 | 23.216 | met on the schematic |
 | Flash threshold at -Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic | at least -60, at most 60 | 17.692 | mV | ss_cold, 3sigma of 30 samples | -15.492 | 17.692 | met on the schematic |
 | Flash threshold at +Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic | at least -60, at most 60 | -15.445 | mV | ff_hot, 3sigma of 30 samples | -15.445 | 14.045 | met on the schematic |
 | Flash threshold at +3Vref/4, error as mean plus and minus 3 sigma, untrimmed, schematic | at least -60, at most 60 | -27.135 | mV | ss_cold, 3sigma of 30 samples | -27.135 | 25.71 | met on the schematic |
-| Main-channel input-referred noise, rms differential, sampled kT/C plus ladder and OTA noise estimated with .noise | at most 200 | 165.99 | uV | tt | 165.99 | 165.99 | met on the schematic |
-| Auxiliary-channel input-referred noise, rms differential, estimated with .noise, printed | no limit | 497.73 | uV | tt | 497.73 | 497.73 | measured on the schematic (stretch) |
-| Supply power of the whole stage while converting, on transistors | at most 3 | 0.87959 | mW | tt | 0.87959 | 0.87959 | met on the schematic |
+| Main-channel input-referred noise, rms differential, sampled kT/C plus ladder and OTA noise estimated with .noise | at most 200 | 165.51 | uV | tt | 165.51 | 165.51 | met on the schematic |
+| Auxiliary-channel input-referred noise, rms differential, estimated with .noise, printed | no limit | 496.03 | uV | tt | 496.03 | 496.03 | measured on the schematic (stretch) |
+| Supply power of the whole stage while converting, on transistors | at most 3 | 0.87961 | mW | tt | 0.87961 | 0.87961 | met on the schematic |
 | Samples of a full-scale sine whose rebuilt input misses the sampled input by more than Vref/16 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Residue margin inside plus and minus Vref over a full-scale sine | at least 100 | 174.5 | mV | tt | 174.5 | 174.5 | met on the schematic |
+| Residue margin inside plus and minus Vref over a full-scale sine | at least 100 | 174.47 | mV | tt | 174.47 | 174.47 | met on the schematic |
 | DC inputs of a 33-step full-range staircase whose rebuilt input misses the applied input by more than Vref/16 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Residue margin inside plus and minus Vref over a 33-step full-range staircase | at least 100 | 169.86 | mV | ss_cold | 169.86 | 173.63 | met on the schematic |
-| Largest difference between the model's and the transistors' residue over 33 DC inputs | at most 1 |  | mV |  |  |  | not measured |
-| Model peak SNDR on the 120-tone QAM signal, with the auxiliary channel against without it | at least 4 |  | dB |  |  |  | not measured (stretch) |
-| Model peak SNDR on the 120-tone QAM signal, ideal 10-bit backend, printed | no limit |  | dB |  |  |  | not measured (stretch) |
-| Model MTPR at the SNDR peak on the 120-tone QAM signal, printed | no limit |  | dB |  |  |  | not measured (stretch) |
+| Largest difference between the model's and the transistors' residue over 33 DC inputs | at most 1 | 0.1993 | mV | ff_hot | 0.17103 | 0.1993 | met on the schematic |
+| Model peak SNDR on the 120-tone QAM signal, with the auxiliary channel against without it | at least 4 | 3.6343 | dB | tt | 3.6343 | 3.8234 | missed on the schematic (stretch) |
+| Model peak SNDR on the 120-tone QAM signal, ideal 10-bit backend, printed | no limit | 58.186 | dB | tt | 57.671 | 58.458 | measured on the schematic (stretch) |
+| Model MTPR at the SNDR peak on the 120-tone QAM signal, printed | no limit | 64.672 | dB | tt | 64.272 | 64.673 | measured on the schematic (stretch) |
 | Failed checks of the decoder's self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown decoder outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed decoder at the slow and fast corners with a 5% derate | at least 0 | 3.5864 | ns | tt | 3.5864 | 3.5864 | met |
 | Worst hold slack of the routed decoder at the slow and fast corners with a 5% derate | at least 0 | 88.846 | ns | tt | 88.846 | 88.846 | met |
 | Routing and DRC violations of the routed decoder | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Step of the rebuilt input at the worst channel or reference boundary after the trim's per-code correction, every mismatch sample | at least -0.25, at most 0.25 | -1.6506 | mV | ss_cold sample 1 | -1.6506 | 0.59335 | missed on the schematic |
-| Step of the rebuilt input at the worst channel or reference boundary after the field recalibration of the channel offsets, every mismatch sample | at least -0.25, at most 0.25 | -0.27252 | mV | ss_cold sample 8 | -0.27252 | 0.062905 | missed on the schematic |
+| Step of the rebuilt input at the worst channel or reference boundary after the trim's per-code correction, every mismatch sample | at least -0.25, at most 0.25 | -1.6847 | mV | ss_cold sample 1 | -1.6847 | 0.6154 | missed on the schematic |
+| Step of the rebuilt input at the worst channel or reference boundary after the field recalibration of the channel offsets, every mismatch sample | at least -0.25, at most 0.25 | -0.28829 | mV | ss_cold sample 3 | -0.28829 | 0.067712 | missed on the schematic |
 | OTA DC gain, lowest over a 1 Vppd differential output, extracted, at each end of the supply and temperature ranges | at least 80 | 85.823 | dB | ff_hot temp=85 vdd=1.62 | 85.823 | 95.571 | met |
-| Aux-to-main gain ratio against 1/3 at 1.62 V, -40 C and 85 C on the typical process after one trim at 27 C and 1.8 V, every mismatch sample | at least -0.15, at most 0.15 | -0.05411 | % | tt sample 8 | -0.05411 | 0.051562 | met on the schematic |
+| Aux-to-main gain ratio against 1/3 at 1.62 V, -40 C and 85 C on the typical process after one trim at 27 C and 1.8 V, every mismatch sample | at least -0.15, at most 0.15 | 0.059127 | % | tt sample 8 | -0.027796 | 0.059127 | met on the schematic |
 
-The drawn OTA has its own configuration, `signoff/ota.toml`, whose run in the same CI job ended in SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, and a DC gain of 93.06 dB at tt, 90.62 dB at ss_cold and 91.97 dB at ff_hot on the extracted layout, with both planted OTA faults caught. At the ends of the supply and temperature ranges its gain is lowest on the ff process at 1.62 V and 85 C, 85.82 dB. The trimmed ratio of the tt samples lies within −0.054% and +0.052% at 1.62 V at both ends of the temperature range. The stage's two planted faults (the auxiliary channel's legs crossed at the top level, and a decoder that ignores `force_aux`) were caught in the stage's run. The run misses the 30 minutes that CI aims at (see the design notes, Sign-off time).
+The drawn OTA has its own configuration, `signoff/ota.toml`, whose run in the same CI job ended in SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, and a DC gain of 93.06 dB at tt, 90.62 dB at ss_cold and 91.97 dB at ff_hot on the extracted layout, with both planted OTA faults caught. At the ends of the supply and temperature ranges its gain is lowest on the ff process at 1.62 V and 85 C, 85.82 dB. The trimmed ratio of the tt samples lies within −0.028% and +0.059% at 1.62 V at both ends of the temperature range. The stage's two planted faults (the auxiliary channel's legs crossed at the top level, and a decoder that ignores `force_aux`) were caught in the stage's run. The run misses the 30 minutes that CI aims at (see the design notes, Sign-off time).
 
 ## Using it
 
