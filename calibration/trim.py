@@ -133,7 +133,7 @@ def parse_arguments(argv):
                         help="transient reltol at the trim conditions (default 3e-4, which "
                              "agreed with 1e-5 within 2 uV of residue in each of the four "
                              "readings at code 16 on a mismatch sample at tt, 27 C and 1.8 V, "
-                             "where 1e-3 read up to 93 uV off)")
+                             "where 1e-3 read up to 96 uV off)")
     parser.add_argument("--away-reltol", type=float, default=1e-4,
                         help="transient reltol at any other conditions (default 1e-4, which "
                              "agreed with 1e-5 and 0.5 ns steps within 0.005%% of ratio on the "

@@ -29,7 +29,7 @@ First review
      - At ss_cold and 1.62 V a standard NMOS switch is off near mid-rail, so the switch resistance of the two channels differs by hundreds of ohms.
      - blocks the 50 ps budget
      - Transmission gates of low-Vt devices whose NMOS halves take a bootstrapped gate, 34.5 Ω to 39.1 Ω over 0.65 V to 1.15 V at ss_cold.
-     - ``lag`` bench at every corner, where the channels meet 50 ps. The crossing at fast and hot with 1.62 V is not run yet.
+     - ``lag`` bench at every corner, where the channels meet 50 ps. At the crossings it misses 50 ps at ss_hot and ss_cold_low_passives (``crossing_lag`` in ``signoff/pending``).
    * - R4
      - A one-pole settling budget with 60 degrees of margin leaves 0.41 mV to 0.95 mV of error after 80 ns at ss_cold.
      - blocks residue_settling
